@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# dc_post.tcl    dc bench figures from the input grid
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
+source [file join $root lib ranfet fit.tcl]
+
+# Grid file and load
+# The deck writes dcgrid.txt in its run folder, which signoff names
+# SIGNOFF_DIR; a path on the command line serves the tests.
+if {[llength $argv] == 1} {
+    set grid [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set grid [file join $env(SIGNOFF_DIR) dcgrid.txt]
+} else {
+    puts stderr "dc_post: no grid file given and SIGNOFF_DIR is not set"
+    exit 2
+}
+
+if {[catch {
+    set table [::ranfet::fit::read_table $grid]
+    set xs    [::ranfet::fit::column $table xin]
+    set ys    [::ranfet::fit::column $table yin]
+    set vouts [::ranfet::fit::column $table vout]
+    set iprod [::ranfet::fit::column $table iprod]
+    set isup  [::ranfet::fit::column $table isup]
+    ::ranfet::fit::check_grid $xs $ys 13 0.15
+
+    set surface [::ranfet::fit::surface_figures $xs $ys $vouts]
+    set current [::ranfet::fit::product_fit $xs $ys $iprod]
+    set idd     [::ranfet::fit::greatest $isup]
+} message]} {
+    puts stderr "dc_post: $message"
+    exit 1
+}
+
+# Figures
+# product_gain is the fitted slope of I(outp) - I(outn), the currents sunk
+# by the cell at its outputs, against X times Y.
+puts [format "idd_ua = %.4f"             [expr {$idd * 1e6}]]
+puts [format "full_scale_mv = %.4f"      [expr {[dict get $surface full_scale] * 1e3}]]
+puts [format "nonlin_pct_fs = %.4f"      [dict get $surface nonlin_pct]]
+puts [format "offset_pct_fs = %.4f"      [dict get $surface offset_pct]]
+puts [format "product_gain_ua_v2 = %.3f" [expr {[dict get $current k] * 1e6}]]
+puts [format "worst_x_mv = %.1f"         [expr {[dict get $surface worst_x] * 1e3}]]
+puts [format "worst_y_mv = %.1f"         [expr {[dict get $surface worst_y] * 1e3}]]

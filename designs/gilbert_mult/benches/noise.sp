@@ -1,0 +1,59 @@
+* noise.sp    noise bench of gilbert_mult: full scale over integrated output noise
+.include $ROOT/designs/gilbert_mult/bias.spice
+
+* ----------------------------------------------------------------------------
+* Cell, loads and bias
+* ----------------------------------------------------------------------------
+
+xdut vdd vss xp xn yp yn outp outn ibias gilbert_mult
+vdd   vdd  0   {vdd}
+vss   vss  0   0
+iref  vdd  ibias  10u
+vlp   vdd  lp  0
+vln   vdd  ln  0
+rlp   lp   outp  2k
+rln   ln   outn  2k
+clp   outp vss  30f
+cln   outn vss  30f
+
+* ----------------------------------------------------------------------------
+* Inputs: X and Y differential about VCMX and VCMY, 1 kOhm per pin
+* ----------------------------------------------------------------------------
+
+vx    nx   0   dc 0  ac 1
+vy    ny   0   dc 0
+exp   sxp  0   vol='vcmx + v(nx) / 2'
+exn   sxn  0   vol='vcmx - v(nx) / 2'
+eyp   syp  0   vol='vcmy + v(ny) / 2'
+eyn   syn  0   vol='vcmy - v(ny) / 2'
+rxp   sxp  xp  1k
+rxn   sxn  xn  1k
+ryp   syp  yp  1k
+ryn   syn  yn  1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* full scale from the same grid as the dc bench
+dc vy -0.15 0.151 0.025 vx -0.15 0.151 0.025
+let xin   = v(nx)
+let yin   = v(ny)
+let vout  = v(outp) - v(outn)
+let iprod = i(vlp) - i(vln)
+let isup  = -i(vdd)
+wrdata dcgrid.txt xin yin vout iprod isup
+
+* output noise at the full-scale point, X = Y = +150 mV
+alter vx dc = 0.15
+alter vy dc = 0.15
+noise v(outp, outn) vx dec 50 1k 1G
+setplot noise1
+wrdata noisespec.txt onoise_spectrum
+setplot noise2
+let vn_total_uv = onoise_total * 1e6
+print vn_total_uv
+print vn_total_uv > noisetotal.txt
+.endc
+.end

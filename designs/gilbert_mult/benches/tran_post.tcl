@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# tran_post.tcl    settling times from the transient bench
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
+source [file join $root lib ranfet fit.tcl]
+source [file join $root lib ranfet settle.tcl]
+
+# Run folder: SIGNOFF_DIR, or a folder on the command line for the tests
+if {[llength $argv] == 1} {
+    set dir [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set dir $env(SIGNOFF_DIR)
+} else {
+    puts stderr "tran_post: no run folder given and SIGNOFF_DIR is not set"
+    exit 2
+}
+
+# the step starts at 1 ns and takes 20 ps; the final value is read at 50 ns
+set t_start 1e-9
+set t_mid   1.01e-9
+set t_final 50e-9
+
+set figures {}
+if {[catch {
+    foreach input {x y} {
+        set trace [::ranfet::fit::read_table [file join $dir settle_$input.txt]]
+        set times [::ranfet::fit::column $trace time]
+        set vouts [::ranfet::fit::column $trace vout]
+        set t [::ranfet::settle::time $times $vouts $t_start $t_mid $t_final 0.01]
+        lappend figures [format "settle_%s_ns = %.4f" $input [expr {$t * 1e9}]]
+    }
+} message]} {
+    puts stderr "tran_post: $message"
+    exit 1
+}
+puts [join $figures \n]

@@ -1,0 +1,3 @@
+# written for corners.test: a table header that never closes
+[[corner]
+name = "tt"
