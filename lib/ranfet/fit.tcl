@@ -64,6 +64,20 @@ proc ::ranfet::fit::column {table name} {
     return [dict get $table $name]
 }
 
+# Run folder of a bench: the one named on the command line (the tests), or
+# SIGNOFF_DIR, where signoff runs the deck.  Exits when there is neither.
+proc ::ranfet::fit::run_folder {tool argv} {
+    global env
+    if {[llength $argv] == 1} {
+        return [lindex $argv 0]
+    }
+    if {[info exists env(SIGNOFF_DIR)]} {
+        return $env(SIGNOFF_DIR)
+    }
+    puts stderr "$tool: no run folder given and SIGNOFF_DIR is not set"
+    exit 2
+}
+
 # ----------------------------------------------------------------------------
 # Grid checks
 # ----------------------------------------------------------------------------

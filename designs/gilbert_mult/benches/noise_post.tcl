@@ -6,15 +6,7 @@ set root [file dirname [file dirname [file dirname [file dirname [file normalize
 source [file join $root lib ranfet fit.tcl]
 source [file join $root lib ranfet spectrum.tcl]
 
-# Run folder: SIGNOFF_DIR, or a folder on the command line for the tests
-if {[llength $argv] == 1} {
-    set dir [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set dir $env(SIGNOFF_DIR)
-} else {
-    puts stderr "noise_post: no run folder given and SIGNOFF_DIR is not set"
-    exit 2
-}
+set dir [::ranfet::fit::run_folder noise_post $argv]
 
 if {[catch {
     set grid [::ranfet::fit::read_table [file join $dir dcgrid.txt]]

@@ -6,15 +6,7 @@ set root [file dirname [file dirname [file dirname [file dirname [file normalize
 source [file join $root lib ranfet fit.tcl]
 source [file join $root lib ranfet settle.tcl]
 
-# Run folder: SIGNOFF_DIR, or a folder on the command line for the tests
-if {[llength $argv] == 1} {
-    set dir [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set dir $env(SIGNOFF_DIR)
-} else {
-    puts stderr "tran_post: no run folder given and SIGNOFF_DIR is not set"
-    exit 2
-}
+set dir [::ranfet::fit::run_folder tran_post $argv]
 
 # the step starts at 1 ns and takes 20 ps; the final value is read at 50 ns
 set t_start 1e-9
