@@ -123,8 +123,15 @@ test pick-surface-1 {two planted residuals: the larger is reported, either order
 set cases [file join $root tests cases]
 set post  [file join $root designs gilbert_mult benches dc_post.tcl]
 
+# a run folder holding the case as its dcgrid.txt; a missing case leaves
+# the folder empty
 proc run_post {file} {
-    set code [catch {exec [info nameofexecutable] $::post $file 2>@1} output]
+    set dir [makeDirectory dc_run]
+    if {[file exists $file]} {
+        file copy -force $file [file join $dir dcgrid.txt]
+    }
+    set code [catch {exec [info nameofexecutable] $::post $dir 2>@1} output]
+    removeDirectory dc_run
     return [list $code $output]
 }
 

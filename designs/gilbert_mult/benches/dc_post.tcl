@@ -5,17 +5,8 @@
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 source [file join $root lib ranfet fit.tcl]
 
-# Grid file and load
-# The deck writes dcgrid.txt in its run folder, which signoff names
-# SIGNOFF_DIR; a path on the command line serves the tests.
-if {[llength $argv] == 1} {
-    set grid [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set grid [file join $env(SIGNOFF_DIR) dcgrid.txt]
-} else {
-    puts stderr "dc_post: no grid file given and SIGNOFF_DIR is not set"
-    exit 2
-}
+# the deck writes dcgrid.txt in its run folder
+set grid [file join [::ranfet::fit::run_folder dc_post $argv] dcgrid.txt]
 
 if {[catch {
     set table [::ranfet::fit::read_table $grid]
