@@ -4,15 +4,27 @@
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MODELS   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 DESIGN   := designs/gilbert_mult
 BUILD    := build/gilbert_mult
 CONFIG   := signoff/gilbert_mult.toml
 REPORT   := build/signoff/gilbert_mult
 
-NETLIST  := $(DESIGN)/gilbert_mult.spice $(DESIGN)/bias.spice
-LAYOUT   := $(DESIGN)/gilbert_mult.mag $(BUILD)/gilbert_mult.gds $(BUILD)/gilbert_mult.lef
+NETLIST  := $(DESIGN)/gilbert_mult.spice $(DESIGN)/bias.spice $(DESIGN)/harness.spice
+LAYOUT   := $(BUILD)/gilbert_mult.mag $(BUILD)/gilbert_mult.gds $(BUILD)/gilbert_mult.lef
+SOURCES  := $(DESIGN)/sizes.tcl $(DESIGN)/rows.tcl $(DESIGN)/ports.tcl
 
-.PHONY: all netlist layout views report test signoff check clean
+# every target but clean needs the kit
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(wildcard $(MAGICRC)),)
+$(error PDK_ROOT='$(PDK_ROOT)' holds no sky130A Magic set-up ($(MAGICRC)); set PDK_ROOT to the folder that holds sky130A)
+endif
+ifeq ($(wildcard $(MODELS)),)
+$(error PDK_ROOT='$(PDK_ROOT)' holds no sky130A model library ($(MODELS)); set PDK_ROOT to the folder that holds sky130A)
+endif
+endif
+
+.PHONY: all netlist layout views report study test signoff check clean
 
 all: netlist layout report
 
@@ -22,16 +34,22 @@ all: netlist layout report
 
 netlist: $(NETLIST)
 
-$(NETLIST) &: $(DESIGN)/netlist.tcl $(DESIGN)/sizes.tcl $(DESIGN)/rows.tcl
+$(NETLIST) &: $(DESIGN)/netlist.tcl $(SOURCES)
 	tclsh $(DESIGN)/netlist.tcl
 
-layout: $(LAYOUT)
+# The draw goes into build/; the committed .mag is replaced only after a
+# complete draw, so a failed one leaves it as it was.
+layout: $(DESIGN)/gilbert_mult.mag
 
-$(LAYOUT) &: $(DESIGN)/layout.tcl $(DESIGN)/sizes.tcl $(DESIGN)/rows.tcl
+$(DESIGN)/gilbert_mult.mag: $(LAYOUT)
+	cp $(BUILD)/gilbert_mult.mag $@
+
+$(LAYOUT) &: $(DESIGN)/layout.tcl $(SOURCES)
 	@mkdir -p $(BUILD)
+	@rm -f $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(DESIGN)/layout.tcl > $(BUILD)/layout.log 2>&1 \
-	    || { tail -20 $(BUILD)/layout.log; exit 1; }
-	@grep -q "^layout:" $(BUILD)/layout.log || { tail -20 $(BUILD)/layout.log; exit 1; }
+	    || { tail -20 $(BUILD)/layout.log; rm -f $(LAYOUT); exit 1; }
+	@grep -q "^layout:" $(BUILD)/layout.log || { tail -20 $(BUILD)/layout.log; rm -f $(LAYOUT); exit 1; }
 
 # the committed LEF is refreshed from the build, and signoff compares the two
 views: layout
@@ -39,6 +57,11 @@ views: layout
 
 report: netlist layout
 	@tclsh $(DESIGN)/report.tcl
+
+# headroom of every device over the input grid, schematic, every corner
+# and crossing
+study: netlist
+	tclsh $(DESIGN)/study/headroom.tcl
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -51,24 +74,34 @@ signoff:
 	signoff run $(CONFIG)
 
 # Runs every stage even when one fails, prints the stage times and the
-# open items, and fails when the tests or signoff fail.
+# open items, and fails when the tests, the study or signoff fail.  The
+# verdict of signoff is printed again as the last line.
 check:
 	@rm -rf build
+	@mkdir -p build
 	@status=0; \
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory -B all || status=1; \
 	built=$$(date +%s); \
 	tclsh tests/all.tcl || status=1; \
 	tested=$$(date +%s); \
-	signoff run $(CONFIG) || status=1; \
+	$(MAKE) --no-print-directory study || status=1; \
+	studied=$$(date +%s); \
+	{ signoff run $(CONFIG); echo $$? > build/signoff.status; } 2>&1 | tee build/signoff.txt; \
+	[ "$$(cat build/signoff.status)" = 0 ] || status=1; \
 	signed=$$(date +%s); \
+	echo; echo "== coupling of the extracted cell"; \
+	tclsh $(DESIGN)/study/coupling.tcl || status=1; \
 	echo; echo "== signoff table ($(REPORT)/spec/table.md)"; cat $(REPORT)/spec/table.md || status=1; \
 	echo; echo "== figures by corner ($(REPORT)/spec/values.csv)"; cat $(REPORT)/spec/values.csv || status=1; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	echo; echo "== stage times"; \
 	echo "build    $$((built - start)) s"; \
 	echo "tests    $$((tested - built)) s"; \
-	echo "signoff  $$((signed - tested)) s"; \
+	echo "study    $$((studied - tested)) s"; \
+	echo "signoff  $$((signed - studied)) s"; \
+	echo; verdict=$$(grep '^SIGNOFF ' build/signoff.txt | tail -1); \
+	if [ -n "$$verdict" ]; then echo "$$verdict"; else echo "SIGNOFF (no verdict line)"; status=1; fi; \
 	exit $$status
 
 clean:

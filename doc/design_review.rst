@@ -5,11 +5,13 @@ Ranfet design review table
 -------
 
 This table follows each finding of the Design review of the Ranfet plan
-(rows R1 to R10) and each case of the second review of the plan (rows S1 and
-S2) into the project. A row names the failing case, its severity, the fix
+(rows R1 to R10), each case of the second review of the plan (rows S1 and
+S2), the findings of the review of the first cut (rows C1 to C11) and those
+of the review of the changed plan (rows D1 to D5) into the project. A row names the failing case, its severity, the fix
 made here or the reason there is none yet, and the test or run that covers
 it. Where the part it concerns is not built, the row names the pending item
-of signoff/pending that holds it.
+of signoff/pending that holds it. Figures are from make check on
+2026-12-25 (signoff 1.6c, RC extraction) unless a row names another run.
 
 2 Findings
 ----------
@@ -32,20 +34,20 @@ The rows are listed in the order of the review.
      - high
      - The predictor is not built. The ac bench measures both bandwidths on
        the extracted cell, so every node of the path is in the figure.
-     - ac bench at five corners (bandwidth_x 332 MHz, bandwidth_y 289 MHz at
+     - ac bench at five corners (bandwidth_x 330 MHz, bandwidth_y 304 MHz at
        worst); pending ranfet:sizer and gilbert_mult:spec:predicted_bandwidth_x
        and _y hold the pole combiner and its tests.
    * - R2
      - At ss_hot and 1.62 V the on Y device runs out of VDS at the grid
        corners once xp is held to 1.47 V.
      - high
-     - VCMX is 1.39 V and VCMY 1.15 V in the sizes file. The tail and Y pair
-       were sized so that every device stays in saturation at the four grid
-       corners at every corner and both crossings; the least margin is
-       61 mV (on Y device, ss_hot).
-     - headroom study (designs/gilbert_mult/study/headroom.tcl, section 5 of
-       the hand-sizing record); tests pins-sizes-1 and pins-limit-1 to -4;
-       crossing runs with signoff sim.
+     - VCMX is 1.39 V and VCMY 1.15 V in the sizes file. Every device stays
+       in saturation over the whole input grid at every corner and both
+       crossings. The least margin is that of the on Y device at X = 0,
+       Y = +150 mV: 50.0 mV at ss_hot and 40.5 mV at ff, 125 C, 1.62 V.
+     - headroom study (make study, run by make check; section 5 of the
+       hand-sizing record); tests pins-sizes-1 and pins-limit-1 to -4;
+       crossing runs with signoff sim (section 9 of the hand-sizing record).
    * - R3
      - onoise_spectrum is an amplitude; read as a density it puts the
        flicker corner at a third of its value.
@@ -91,11 +93,11 @@ The rows are listed in the order of the review.
        bandwidth at ss_hot.
      - medium
      - The full scale is budgeted at 40 mV or more at ss_hot and held by the
-       project row full_scale (49.6 mV). The quad area was set from the
+       project row full_scale (49.3 mV). The quad area was set from the
        kit's mismatch slope with the 1.3 margin (3.5 % estimated, 4.6 % with
        the margin).
-     - offset bench, 40 samples at five corners (2.96 % FS at worst); ac
-       bench (289 MHz at ss_hot); full_scale row.
+     - offset bench, 40 samples at five corners (2.98 % FS at worst); ac
+       bench (304 MHz at ss_hot); full_scale row.
    * - R9
      - CI on 2 cores overruns the fault budget, and every fault copy carries
        the raw sweeps.
@@ -135,16 +137,208 @@ extracted cell before a fix was chosen.
        I(outp) - I(outn) is positive and V(outp) - V(outn) is negative. The
        dc bench measures the load currents and prints the fitted product
        current gain; the project row product_sign requires it positive.
-     - row product_sign at five corners (1103 to 2292 uA/V2); fault
+     - row product_sign at five corners (1096 to 2280 uA/V2); fault
        swapped_outputs, caught by spec:product_sign; pending views:verilog_a
        holds the rule for the model.
    * - S2
      - The 40 mV full-scale budget cannot give 40 dB SNR at ss_hot: the
        loads alone allow only about that, and the transistors add noise.
      - medium
-     - The case holds. The extracted cell gives 429 uV of output noise and
-       38.3 dB at ss_hot with a 49.6 mV full scale; 40 dB needs a full scale
-       near 61 mV, which takes the nonlinearity at ff_cold past 5 % on the
+     - The case holds. The extracted cell gives 444 uV of output noise and
+       37.9 dB at ss_hot with a 49.3 mV full scale; 40 dB needs a full scale
+       near 63 mV, which takes the nonlinearity at ff_cold past 5 % on the
        points tried. The SNR line is part of the hand-sizing record.
      - noise bench at five corners; section 7 and 8 of the hand-sizing
        record; pending stretch:output_noise.
+
+4 Review of the first cut
+-------------------------
+
+The findings of the review of the first cut were each repaired or held as
+below. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - C1
+     - Y-pair mismatch shows as X feedthrough, which the offset row cannot
+       see, because it reads only X = Y = 0.
+     - high
+     - The lock was refreshed. It adds the binding row
+       nonlinearity_mismatch (3 sigma of 40 samples at five corners, at
+       most 5 % FS). The dc post also fits K X Y + a X + b Y + c and prints
+       feed_x_pct_fs, feed_y_pct_fs, vos_x_mv and vos_y_mv, so the offset
+       bench shows them per sample. The hand-sized cell misses the row with
+       15.36 % FS at fs (Y offset 7.2 to 7.6 mV sigma).
+     - row nonlinearity_mismatch at five corners; fit.test feed-grid-1 and
+       -2 (planted a and b of both signs), feed-asym-1, feed-fewest-1 and
+       post-good-2; pending gilbert_mult:spec:nonlinearity_mismatch until
+       the sizing study of the tool-sized cell meets it.
+   * - C2
+     - A nominal nonlinearity of 4.36 % FS at ff_cold leaves no room for
+       mismatch.
+     - high
+     - Not repaired on the hand-sized cell, whose Y pair the sizer issue
+       re-sizes. Under mismatch the ff_cold residual is 7.42 % FS on average
+       and 14.93 % at 3 sigma.
+     - row nonlinearity_mismatch at ff_cold; pending
+       gilbert_mult:spec:nonlinearity_mismatch.
+   * - C3
+     - The extraction was capacitance only.
+     - medium
+     - The locked limits set parasitics = "rc". Every figure in the README
+       and doc/ was taken again on the RC-extracted netlist. The rows moved
+       by under 5 %.
+     - every spec row of the signoff run in make check; section 9 of the
+       hand-sizing record.
+   * - C4
+     - The headroom study reported only the four grid corners, while the on
+       Y device's least margin is at X = 0, Y = +/-150 mV.
+     - medium
+     - The study sweeps the whole 13 by 13 grid at the five corners and both
+       crossings, and reports each device's least margin and where it
+       falls (50.0 mV at ss_hot and 40.5 mV at ff, 125 C, 1.62 V, both at
+       X = 0). Sections 5 and 9 of the hand-sizing record were corrected.
+     - make study in make check; headroom.test planted-1 (least planted at
+       X = 0), least-1 to -4, weakest-1 and -2, and the input and corner
+       cases.
+   * - C5
+     - The spine order put xn beside outp alone, and X reached the output
+       with Y = 0 at 3.7 % of the Y = +150 mV gain at 1 GHz.
+     - low
+     - The spines are ordered so that each input of a pair has neighbours
+       of the same kind, with vss shields between the X inputs and the
+       outputs. The X imbalance of the extracted coupling fell from -1.863
+       to -0.099 fF, and the feedthrough at 1 GHz from 3.50 to 2.42 % at
+       ss_hot. The rest comes from the gate network resistance of the two X
+       pairs (section 10 of the hand-sizing record).
+     - ac bench figures feed_x_100mhz_pct and feed_x_1ghz_pct at five
+       corners; coupling study in make check (coupling.test); first cut run
+       in a copy of its commit.
+   * - C6
+     - The schematic and the layout wrote the port order twice, in
+       different orders.
+     - medium
+     - designs/gilbert_mult/ports.tcl holds the one port list. The netlist
+       writer types the .subckt line and the harness instance from it, and
+       the layout script numbers the ports of the .mag (and so the LEF).
+     - ports.test ports-subckt-1, ports-mag-1 and ports-lef-1, with the
+       .mag reader's cases mag-gap-1, mag-unnumbered-1, mag-missing-1 and
+       mag-swapped-1; benches.test harness-ports-1.
+   * - C7
+     - The reference current of the sizes file never reached the benches.
+     - medium
+     - bias.spice carries iref from the sizes file. The cell, supplies,
+       reference current, loads and input drive are in the generated
+       harness.spice, which every bench includes, so a deck keeps only its
+       sources and control block.
+     - benches.test iref-reach-1 (a 12 uA sizes file biases every deck at
+       12 uA), iref-reach-2, decks-include-1 and decks-own-1.
+   * - C8
+     - A data file cut inside its last number parsed, and dc_post printed
+       idd_ua = 1041660.
+     - medium
+     - Every reader fails, naming the file, on a file without a final
+       newline, on a last line with fewer columns and on nan, inf or a
+       number ngspice would not write.
+     - fit.test post-cut-1, post-fewer-1, post-nan-1, table-number-1 and
+       table-newline-1; settle.test post-cut-1; noise.test
+       post-noise_cutspec-1, post-noise_cuttotal-1 and the three
+       post-noise_nan*-1 cases; headroom.test
+       input-cut-1, input-cut-2 and input-nan-1.
+   * - C9
+     - With PDK_ROOT wrong, make deleted the committed .mag, and every make
+       rewrote its timestamp.
+     - low
+     - The layout is drawn into build/ and copied beside the script only
+       after a complete draw. The .mag carries a fixed timestamp. The
+       Makefile stops with a message naming PDK_ROOT when the kit is not
+       under it.
+     - build.test pdk-empty-1, pdk-wrong-1, pdk-good-1 and draw-fail-1 (the
+       deliberate test bug draw_error.patch on a copy); .ci/run fails when
+       make check leaves the work tree changed.
+   * - C10
+     - tcllib and Python 3.11 (tomllib) were used but neither checked nor
+       installed.
+     - medium
+     - .ci/run checks for tcllib and for a python3 with tomllib and
+       installs the Debian packages tcllib and python3 where either is
+       missing, and checks that ngspice is version 45. The README names
+       them.
+     - .ci/run.
+   * - C11
+     - 8 of 25 one-line mutations of the measurement code survived the
+       tests.
+     - medium
+     - A test was written for each. All eight were applied again, one at a
+       time, to a copy of the final code, and each failed the suite. None of
+       the eight changes no result. The guard in settle.tcl against an
+       output outside the band at the last sample cannot fire while the
+       final value is read from the last sample, and the mutation of its
+       index is killed because it makes the guard fire one sample early.
+     - settle.test settle-penult-1; fit.test pick-worst-4, product-asym-1,
+       product-fewest-1 and post-good-1 (every figure dc_post prints);
+       noise.test rms-edge-1 to -3 and post-band-1.
+
+5 Review of the changed plan
+----------------------------
+
+The findings of the review of the changed plan concern the sizing of the
+tool-sized cell. They are held by pending rows until the sizing study of
+the sizer issue covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - D1
+     - A Y pair of 2 x 5.0/1.0 um gave 6.5 to 8.1 % FS under mismatch,
+       because the budget counted 3 sigma from zero and ignored the
+       compressed slope of the fit.
+     - high
+     - No sizing study exists yet. The offset bench already prints the
+       quantities the budget needs per sample (feed_x_pct_fs and vos_y_mv),
+       and the hand-sizing record checks the budget form
+       NL_nom + 2.6 sigma against the measured row at tt (14.8 against
+       15.33 % FS).
+     - pending ranfet:sizer and gilbert_mult:spec:nonlinearity_mismatch.
+   * - D2
+     - A Pelgrom-only prediction passed a point that measured 6.5 to 8.1 %.
+     - high
+     - No sizing study exists yet.
+     - pending ranfet:sizer and gilbert_mult:spec:nonlinearity_mismatch.
+   * - D3
+     - No point meeting nonlinearity_mismatch with every other row was
+       shown.
+     - high
+     - The row stays binding and is listed with the hand-sized cell's
+       figure (15.36 % FS) until the tool-sized cell meets it or three
+       recorded attempts show it out of reach.
+     - pending gilbert_mult:spec:nonlinearity_mismatch.
+   * - D4
+     - A Y pair grown at fixed W/L raised the ff_cold nonlinearity and put
+       the on Y device in triode.
+     - medium
+     - No sizing study exists yet. The headroom study now reports each
+       device's least margin over the whole grid, which the study of a
+       longer Y device needs.
+     - headroom study in make check; pending ranfet:sizer.
+   * - D5
+     - The headroom budget named the grid corner while the least margin is
+       at X = 0.
+     - low
+     - The headroom study finds the least over the whole grid, at X = 0 for
+       the on Y device at every corner and at the ff, 125 C, 1.62 V
+       crossing.
+     - headroom study in make check; headroom.test planted-1.

@@ -54,6 +54,15 @@ test settle-late-1 {a late excursion out of the band sets the time, not the firs
     near $s [expr {8.0005e-9 - 1.01e-9}] 2e-13
 } -result 1
 
+# the last sample out of the band is the one before the end: at 49 ns the
+# output is 20 mV from its final 1 V, against a 10 mV band, so the exit
+# lies half way to 50 ns, at 49.5 ns, and 49.5 - 1.01 = 48.49 ns
+test settle-penult-1 {the last exit between the last two samples is interpolated} -body {
+    set s [::ranfet::settle::time {0 0.5e-9 2e-9 49e-9 50e-9} {0 0 1 1.02 1.0} \
+               1e-9 1.01e-9 50e-9 0.01]
+    near $s 48.49e-9 1e-15
+} -result 1
+
 test settle-flat-1 {an output that does not step fails} -body {
     ::ranfet::settle::time {0 1e-9 2e-9 50e-9} {0.1 0.1 0.1 0.1} 1e-9 1.01e-9 50e-9 0.01
 } -returnCodes error -match glob -result {*does not step*}
@@ -92,6 +101,11 @@ test post-missing-1 {a run folder without the Y trace fails} -body {
 test post-garbled-1 {a garbled trace fails} -body {
     lassign [run_post tran_garbled] code output
     list $code [string match {*not a finite number*} $output]
+} -result {1 1}
+
+test post-cut-1 {a trace cut inside its last number, without a final newline, fails} -body {
+    lassign [run_post tran_cut] code output
+    list $code [string match {*settle_y.txt: the last line is incomplete*} $output]
 } -result {1 1}
 
 cleanupTests

@@ -45,7 +45,7 @@ test sizes-missing-1 {a sizes dict without the quad fails} -body {
 proc run_writer {sizes_file} {
     set dir [makeDirectory writer_run]
     set code [catch {exec [info nameofexecutable] [file join $::design netlist.tcl] \
-        [file join $dir out.spice] [file join $dir bias.spice] $sizes_file 2>@1} output]
+        $dir $sizes_file 2>@1} output]
     removeDirectory writer_run
     list $code $output
 }
@@ -97,19 +97,18 @@ test rows-quad-1 {each quad device has one finger in each quad row, A B / B A} -
     lsort [lmap {key rows} $seen {list $key $rows}]
 } -result {{{xn outn s1} {quad_a quad_b}} {{xn outp s2} {quad_a quad_b}} {{xp outn s2} {quad_a quad_b}} {{xp outp s1} {quad_a quad_b}}}
 
-test netlist-fresh-1 {the committed schematic and bias file are what the writer gives} -body {
+test netlist-fresh-1 {the committed schematic, bias file and harness are what the writer gives} -body {
     set dir [makeDirectory netlist_fresh]
-    exec [info nameofexecutable] [file join $design netlist.tcl] \
-        [file join $dir gilbert_mult.spice] [file join $dir bias.spice]
+    exec [info nameofexecutable] [file join $design netlist.tcl] $dir
     set same {}
-    foreach name {gilbert_mult.spice bias.spice} {
+    foreach name {gilbert_mult.spice bias.spice harness.spice} {
         set a [open [file join $dir $name]]; set b [open [file join $design $name]]
         lappend same [expr {[read $a] eq [read $b]}]
         close $a; close $b
     }
     removeDirectory netlist_fresh
     set same
-} -result {1 1}
+} -result {1 1 1}
 
 test netlist-form-1 {no instance carries m=, and every finger is one kit device} -body {
     set chan [open [file join $design gilbert_mult.spice]]

@@ -5,15 +5,16 @@
 # Run from the project root in batch:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #       designs/gilbert_mult/layout.tcl
-# Writes designs/gilbert_mult/gilbert_mult.mag, build/gilbert_mult/gilbert_mult.gds
-# and build/gilbert_mult/gilbert_mult.lef; make views copies the LEF beside
-# the .mag for committing.  All paths are relative to the project root, so
-# a copy of the project builds into its own tree.
+# Writes build/gilbert_mult/gilbert_mult.mag, .gds and .lef; the Makefile
+# copies the .mag beside this script only after a complete draw, and make
+# views does the same for the LEF.  All paths are relative to the project
+# root, so a copy of the project builds into its own tree.
 
 set design designs/gilbert_mult
 set build  build/gilbert_mult
 source $design/sizes.tcl
 source $design/rows.tcl
+source $design/ports.tcl
 file mkdir $build
 
 # ----------------------------------------------------------------------------
@@ -73,8 +74,13 @@ set gap          0.6
 set pad_offset   0.275
 set tap_offset   0.8
 
-set spines {vdd vss ibias tail yp yn s1 s2 xp xn outp outn}
-set pins   {vdd vss ibias yp yn xp xn outp outn}
+# Spines from left to right.  The two inputs of a pair have neighbours of
+# the same kind: yp and yn sit between their own Y drain (s1, s2) and
+# ibias, and xp, xn, outp and outn each have a supply or the other net of
+# their own pair beside them.  A spine of xn beside outp alone coupled X
+# into one output.  The vss spines after the first are shields, tied to
+# the substrate ring at the top.
+set spines {vdd tail vss s1 yp ibias yn s2 vss xp xn vss outp outn vss}
 
 proc unique {items} {
     set out {}
@@ -95,10 +101,19 @@ foreach row $rows {
 }
 set spine_x0 [expr {$half_width + 1.5}]
 set spine_x [dict create]
+set shields {}
 set i 0
 foreach net $spines {
-    dict set spine_x $net [expr {$spine_x0 + $i * $spine_pitch}]
+    set x [expr {$spine_x0 + $i * $spine_pitch}]
+    if {[dict exists $spine_x $net]} {
+        lappend shields $x
+    } else {
+        dict set spine_x $net $x
+    }
     incr i
+}
+foreach net [dict keys $ports] {
+    if {![dict exists $spine_x $net]} {error "port $net has no spine"}
 }
 
 # ----------------------------------------------------------------------------
@@ -130,8 +145,9 @@ foreach row $rows {
 }
 set rows_bottom $y
 
-# start from an empty cell, never from a copy on disk
-file delete -force $design/gilbert_mult.mag gilbert_mult.mag
+# start from an empty cell, never from a copy on disk; the committed
+# view beside the script is left alone
+file delete -force gilbert_mult.mag $build/gilbert_mult.mag
 load gilbert_mult -silent
 select top cell
 erase *
@@ -304,7 +320,8 @@ dict for {net points} $taps {
 # Spines and pins
 # ----------------------------------------------------------------------------
 
-# vss and vdd reach their rings on the top side through via1 and via2
+# vss and vdd reach their rings on the top side through via1 and via2;
+# the shields run the full height of the spines
 dict lappend spine_span vss $top
 dict lappend spine_span vdd [lindex $ring_n 3]
 via1 [dict get $spine_x vss] $top
@@ -312,41 +329,51 @@ via2 [dict get $spine_x vss] $top
 via1 [dict get $spine_x vdd] [lindex $ring_n 3]
 via2 [dict get $spine_x vdd] [lindex $ring_n 3]
 
-foreach net $spines {
+set lowest $top
+dict for {net ys} $spine_span {
+    set lowest [expr {min($lowest, [tcl::mathfunc::min {*}$ys])}]
+}
+foreach sx $shields {
+    via1 $sx $top
+    via2 $sx $top
+    vwire m3 $sx $lowest $top $spine_width
+}
+
+foreach net [dict keys $spine_x] {
     set sx [dict get $spine_x $net]
     set ys [dict get $spine_span $net]
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
-    if {$net in $pins} {set y2 $edge}
+    if {[dict exists $ports $net]} {set y2 $edge}
     vwire m3 $sx $y1 $y2 $spine_width
 }
 
+# pins numbered in the order of the port list
 set index 0
-foreach net $pins {
+dict for {net port} $ports {
     incr index
     set sx [dict get $spine_x $net]
     rect m3 [expr {$sx - $spine_width / 2.0}] [expr {$edge - 0.6}] \
             [expr {$sx + $spine_width / 2.0}] $edge
     label $net c m3
     port make $index
-    switch -- $net {
-        vdd     {port use power;  port class inout}
-        vss     {port use ground; port class inout}
-        outp    -
-        outn    {port use signal; port class output}
-        default {port use signal; port class input}
-    }
+    port use [dict get $port use]
+    port class [dict get $port class]
 }
 
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
 
+# A fixed timestamp keeps the .mag the same on every run, so a build
+# leaves the committed view unchanged.
 select top cell
 property FIXED_BBOX [box values]
-# save writes into the working folder; the .mag is moved beside the script
+cellname timestamp gilbert_mult 1
+
+# save writes into the working folder; the .mag is moved into build/
 save gilbert_mult
-file rename -force gilbert_mult.mag $design/gilbert_mult.mag
+file rename -force gilbert_mult.mag $build/gilbert_mult.mag
 gds write $build/gilbert_mult.gds
 lef write $build/gilbert_mult.lef
 puts "layout: [box width] x [box height] internal units"

@@ -18,6 +18,7 @@ if {[catch {
     ::ranfet::fit::check_grid $xs $ys 13 0.15
 
     set surface [::ranfet::fit::surface_figures $xs $ys $vouts]
+    set feed    [::ranfet::fit::feedthrough_figures $xs $ys $vouts [dict get $surface full_scale]]
     set current [::ranfet::fit::product_fit $xs $ys $iprod]
     set idd     [::ranfet::fit::greatest $isup]
 } message]} {
@@ -35,3 +36,10 @@ puts [format "offset_pct_fs = %.4f"      [dict get $surface offset_pct]]
 puts [format "product_gain_ua_v2 = %.3f" [expr {[dict get $current k] * 1e6}]]
 puts [format "worst_x_mv = %.1f"         [expr {[dict get $surface worst_x] * 1e3}]]
 puts [format "worst_y_mv = %.1f"         [expr {[dict get $surface worst_y] * 1e3}]]
+
+# feedthrough at 150 mV on one input with the other at 0, and the input
+# offsets, from the fit of K X Y + a X + b Y + c
+puts [format "feed_x_pct_fs = %.4f"      [dict get $feed feed_x_pct]]
+puts [format "feed_y_pct_fs = %.4f"      [dict get $feed feed_y_pct]]
+puts [format "vos_x_mv = %.4f"           [expr {[dict get $feed vos_x] * 1e3}]]
+puts [format "vos_y_mv = %.4f"           [expr {[dict get $feed vos_y] * 1e3}]]

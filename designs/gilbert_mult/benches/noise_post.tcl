@@ -26,12 +26,10 @@ if {[catch {
 
     # ngspice's own integral (onoise_total) must agree with the squared
     # amplitude integrated here
-    set chan [open [file join $dir noisetotal.txt] r]
-    set text [read $chan]
-    close $chan
-    if {![regexp {vn_total_uv\s*=\s*(\S+)} $text -> total_uv]
-            || ![string is double -strict $total_uv] || $total_uv <= 0.0} {
-        error "noisetotal.txt holds no positive vn_total_uv"
+    set total_file [file join $dir noisetotal.txt]
+    set total_uv [::ranfet::fit::read_print $total_file vn_total_uv]
+    if {$total_uv <= 0.0} {
+        error "printed value $total_file: vn_total_uv $total_uv is not positive"
     }
     set ratio [expr {$vn * 1e6 / $total_uv}]
     if {abs($ratio - 1.0) > 0.03} {

@@ -1,34 +1,13 @@
 * tran.sp    transient bench of gilbert_mult: settling after full-scale steps on X and Y
 .include $ROOT/designs/gilbert_mult/bias.spice
+.include $ROOT/designs/gilbert_mult/harness.spice
 .param xstep=1 ystep=0
 
-* ----------------------------------------------------------------------------
-* Cell, loads and bias
-* ----------------------------------------------------------------------------
-
-xdut vdd vss xp xn yp yn outp outn ibias gilbert_mult
-vdd   vdd  0   {vdd}
-vss   vss  0   0
-iref  vdd  ibias  10u
-rlp   vdd  outp  2k
-rln   vdd  outn  2k
-clp   outp vss  30f
-cln   outn vss  30f
-
-* ----------------------------------------------------------------------------
-* Inputs: the stepped input goes from -150 to +150 mV in 20 ps at 1 ns, the
-* other is held at +150 mV; xstep and ystep choose which one steps
-* ----------------------------------------------------------------------------
-
+* The stepped input goes from -150 to +150 mV in 20 ps at 1 ns, the other
+* is held at +150 mV; xstep and ystep choose which one steps.
 vs    ns   0   pulse(-0.15 0.15 1n 20p 20p 1 2)
-exp   sxp  0   vol='vcmx + (xstep * v(ns) + (1 - xstep) * 0.15) / 2'
-exn   sxn  0   vol='vcmx - (xstep * v(ns) + (1 - xstep) * 0.15) / 2'
-eyp   syp  0   vol='vcmy + (ystep * v(ns) + (1 - ystep) * 0.15) / 2'
-eyn   syn  0   vol='vcmy - (ystep * v(ns) + (1 - ystep) * 0.15) / 2'
-rxp   sxp  xp  1k
-rxn   sxn  xn  1k
-ryp   syp  yp  1k
-ryn   syn  yn  1k
+ex    nx   0   vol='xstep * v(ns) + (1 - xstep) * 0.15'
+ey    ny   0   vol='ystep * v(ns) + (1 - ystep) * 0.15'
 
 .control
 set num_threads=1

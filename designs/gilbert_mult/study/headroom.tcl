@@ -1,21 +1,21 @@
 # ----------------------------------------------------------------------------
-# headroom.tcl    VDS - VDSAT of every device class at the grid corners
+# headroom.tcl    VDS - VDSAT of every device class over the grid
 # ----------------------------------------------------------------------------
 
 # Run from the project root: tclsh designs/gilbert_mult/study/headroom.tcl
-# Simulates the schematic at the five corners of the limits file and the
-# two crossings, one ngspice process each, and prints one table a corner.
 # The netlist names either end of a finger its drain, so abs(VDS) is used.
 
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 source [file join $root lib ranfet corners.tcl]
 source [file join $root lib ranfet fit.tcl]
 
-set pdk     [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set lib     [file join $pdk sky130A libs.tech combined sky130.lib.spice]
-set design  [file join $root designs gilbert_mult]
-set out     [file join $root build study headroom]
-set model   msky130_fd_pr__nfet_01v8
+set pdk      [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set lib      [file join $pdk sky130A libs.tech combined sky130.lib.spice]
+set design   [file join $root designs gilbert_mult]
+set out      [file join $root build study headroom]
+set model    msky130_fd_pr__nfet_01v8
+set count    13
+set span     0.15
 
 # one finger stands for each device
 set devices {
@@ -28,6 +28,150 @@ set devices {
     tail  M1   "tail finger"
     ref   M11  "reference finger"
 }
+
+# ----------------------------------------------------------------------------
+# Margins
+# ----------------------------------------------------------------------------
+
+# Index of the least value of a list; the first wins a tie.
+proc headroom_least {values} {
+    if {[llength $values] == 0} {
+        error "headroom: least of an empty list"
+    }
+    set best 0
+    set low [lindex $values 0]
+    set i 0
+    foreach value $values {
+        if {$value < $low} {
+            set low $value
+            set best $i
+        }
+        incr i
+    }
+    return $best
+}
+
+# Margins of one device class, abs(VDS) - VDSAT in V.  Returns the least
+# over every point of the table with its X and Y, the margins at the four
+# grid corners in the order (-,-) (-,+) (+,-) (+,+) of X and Y, and gm/ID
+# at balance.
+proc headroom_margins {table key} {
+    set xs    [::ranfet::fit::column $table xin]
+    set ys    [::ranfet::fit::column $table yin]
+    set vds   [::ranfet::fit::column $table ${key}_vds]
+    set vdsat [::ranfet::fit::column $table ${key}_vdsat]
+    set ids   [::ranfet::fit::column $table ${key}_id]
+    set gms   [::ranfet::fit::column $table ${key}_gm]
+    foreach list [list $ys $vds $vdsat $ids $gms] {
+        if {[llength $list] != [llength $xs]} {
+            error "headroom: the columns of $key differ in length"
+        }
+    }
+    set all [lmap d $vds s $vdsat {expr {abs($d) - $s}}]
+    set low [headroom_least $all]
+
+    set margins {}
+    foreach {gx gy} {-0.15 -0.15 -0.15 0.15 0.15 -0.15 0.15 0.15} {
+        set found 0
+        foreach x $xs y $ys m $all {
+            if {abs($x - $gx) < 1e-6 && abs($y - $gy) < 1e-6} {
+                lappend margins $m
+                set found 1
+                break
+            }
+        }
+        if {!$found} {error "headroom: no point at X = $gx, Y = $gy"}
+    }
+
+    set ratio {}
+    foreach x $xs y $ys i $ids g $gms {
+        if {abs($x) < 1e-6 && abs($y) < 1e-6} {
+            if {$i == 0} {error "headroom: $key carries no current at balance"}
+            set ratio [expr {abs($g) / abs($i)}]
+            break
+        }
+    }
+    if {$ratio eq {}} {error "headroom: no point at balance"}
+
+    return [dict create least [lindex $all $low] x [lindex $xs $low] y [lindex $ys $low] \
+        margins $margins gm_id $ratio]
+}
+
+# Key of the device class with the least margin, from a list of key and
+# margins dict pairs; the first wins a tie.
+proc headroom_weakest {results} {
+    if {[llength $results] == 0} {
+        error "headroom: no device to compare"
+    }
+    set keys  [lmap {key m} $results {set key}]
+    set least [lmap {key m} $results {dict get $m least}]
+    return [lindex $keys [headroom_least $least]]
+}
+
+# A negative margin puts the device in triode.
+proc headroom_flag {margin} {
+    expr {$margin < 0 ? "TRIODE" : ""}
+}
+
+proc grid_name {x y} {
+    format "X%+d Y%+d" [expr {round($x * 1e3)}] [expr {round($y * 1e3)}]
+}
+
+# One table row: margins in mV, where the least falls, gm/ID in 1/V.
+proc headroom_row {key about m} {
+    set cells [lmap v [dict get $m margins] {format %.1f [expr {$v * 1e3}]}]
+    set least [dict get $m least]
+    string trimright [format "  %-5s %-24s %8.1f  %-10s %12s %12s %12s %12s %7.2f  %s" \
+        $key $about [expr {$least * 1e3}] [grid_name [dict get $m x] [dict get $m y]] \
+        {*}$cells [dict get $m gm_id] [headroom_flag $least]]
+}
+
+# ----------------------------------------------------------------------------
+# Run folders
+# ----------------------------------------------------------------------------
+
+# The full grid of X and Y, or an error.
+proc headroom_grid {table} {
+    set xs [::ranfet::fit::column $table xin]
+    set ys [::ranfet::fit::column $table yin]
+    ::ranfet::fit::check_grid $xs $ys $::count $::span
+}
+
+# First line of an ngspice log that reports an error, or nothing.
+proc headroom_log_error {text} {
+    if {[regexp -nocase -line {^.*(\merror\M|\mfatal\M|\maborted\M).*$} $text line]} {
+        return [string trim $line]
+    }
+    return ""
+}
+
+# Points of one finished run, read after its log is searched for errors.
+# Every error names the corner and the log.
+proc headroom_corner {name dir} {
+    set log [file join $dir ngspice.log]
+    set failed [catch {
+        set chan [open $log]
+        set text [read $chan]
+        close $chan
+        set line [headroom_log_error $text]
+        if {$line ne ""} {
+            error "ngspice reports '$line'"
+        }
+        set table [::ranfet::fit::read_table [file join $dir points.txt]]
+        headroom_grid $table
+    } message]
+    if {$failed} {
+        error "headroom: corner $name failed: $message (log $log)"
+    }
+    return $table
+}
+
+# the tests source this file for the procedures alone
+if {[info exists headroom_library]} return
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
 
 set corners [::ranfet::corners::read [file join $root signoff gilbert_mult.limits.toml]]
 lappend corners {name ss_cold process ss vdd 1.62 temp -40} {name ff_hot process ff vdd 1.62 temp 125}
@@ -46,42 +190,6 @@ foreach {key inst about} $devices {
     }
 }
 
-# Margins of one device class: abs(VDS) - VDSAT in V at each grid corner,
-# in the order (-,-) (-,+) (+,-) (+,+) of X and Y, their least, and gm/ID
-# at balance.
-proc headroom_margins {table key} {
-    set xs    [::ranfet::fit::column $table xin]
-    set ys    [::ranfet::fit::column $table yin]
-    set vds   [::ranfet::fit::column $table ${key}_vds]
-    set vdsat [::ranfet::fit::column $table ${key}_vdsat]
-    set ids   [::ranfet::fit::column $table ${key}_id]
-    set gms   [::ranfet::fit::column $table ${key}_gm]
-    set margins {}
-    foreach {gx gy} {-0.15 -0.15 -0.15 0.15 0.15 -0.15 0.15 0.15} {
-        set found 0
-        foreach x $xs y $ys d $vds s $vdsat {
-            if {abs($x - $gx) < 1e-6 && abs($y - $gy) < 1e-6} {
-                lappend margins [expr {abs($d) - $s}]
-                set found 1
-            }
-        }
-        if {!$found} {error "headroom: no point at X = $gx, Y = $gy"}
-    }
-    set ratio {}
-    foreach x $xs y $ys i $ids g $gms {
-        if {abs($x) < 1e-6 && abs($y) < 1e-6} {set ratio [expr {$g / $i}]}
-    }
-    if {$ratio eq {}} {error "headroom: no point at balance"}
-    return [dict create margins $margins least [tcl::mathfunc::min {*}$margins] gm_id $ratio]
-}
-
-proc grid_name {x y} {
-    format "X%+.0f Y%+.0f" [expr {$x * 1e3}] [expr {$y * 1e3}]
-}
-
-# the tests source this file for headroom_margins alone
-if {[info exists headroom_library]} return
-
 foreach corner $corners {
     set name [dict get $corner name]
     set dir [file join $out $name]
@@ -89,38 +197,141 @@ foreach corner $corners {
     set deck [string map [list @LIB@ $lib @PROCESS@ [dict get $corner process] \
         @TEMP@ [dict get $corner temp] @VDD@ [dict get $corner vdd] \
         @NETLIST@ [file join $design gilbert_mult.spice] @BIAS@ [file join $design bias.spice] \
+        @HARNESS@ [file join $design harness.spice] \
         @SAVES@ [join $saves] @LETS@ [join $lets \n] @COLUMNS@ [join $columns]] $template]
     set chan [open [file join $dir headroom.sp] w]
-    puts $chan $deck
+    puts -nonewline $chan $deck
     close $chan
-    file delete -force [file join $dir points.txt]
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b headroom.sp > ngspice.log 2>@1}]
-    cd $here
+    file delete -force [file join $dir points.txt] [file join $dir ngspice.log]
+}
+
+# ----------------------------------------------------------------------------
+# Runs, one ngspice process a corner
+# ----------------------------------------------------------------------------
+
+# no more runs at once than cores
+if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+    set cores 1
+}
+set waiting [lmap corner $corners {dict get $corner name}]
+set running 0
+array set status {}
+
+proc launch {} {
+    global waiting running cores out output
+    while {$running < $cores && [llength $waiting] > 0} {
+        set waiting [lassign $waiting name]
+        set here [pwd]
+        cd [file join $out $name]
+        set failed [catch {open |[list ngspice -b headroom.sp 2>@1] r} chan]
+        cd $here
+        if {$failed} {
+            set ::status($name) "ngspice did not start ($chan)"
+            continue
+        }
+        fconfigure $chan -blocking 0
+        set output($name) ""
+        fileevent $chan readable [list collect $name $chan]
+        incr running
+    }
+    if {$running == 0} {set ::done 1}
+}
+
+proc collect {name chan} {
+    append ::output($name) [read $chan]
+    if {[eof $chan]} {finish $name $chan}
+}
+
+# The log is written and the status set once the run has ended.
+proc finish {name chan} {
+    global output status out running
+    fconfigure $chan -blocking 1
+    set failed [catch {
+        append output($name) [read $chan]
+        close $chan
+    } message options]
+    set log [open [file join $out $name ngspice.log] w]
+    puts -nonewline $log $output($name)
+    close $log
+
     if {$failed} {
-        error "headroom: ngspice exited non-zero at $name (see [file join $dir ngspice.log])"
+        set code [dict get $options -errorcode]
+        set status($name) [expr {[lindex $code 0] eq "CHILDSTATUS"
+            ? "ngspice exited with code [lindex $code 2]" : "ngspice failed ($message)"}]
+        set line [headroom_log_error $output($name)]
+        if {$line ne ""} {append status($name) ", reporting '$line'"}
     }
-    set chan [open [file join $dir ngspice.log]]
-    set log [read $chan]
-    close $chan
-    if {[regexp -line {^.*(Error|error:|Fatal).*$} $log line]} {
-        error "headroom: ngspice failed at $name: $line (see [file join $dir ngspice.log])"
+    if {![info exists status($name)]} {
+        set status($name) ok
     }
-    set table [::ranfet::fit::read_table [file join $dir points.txt]]
-    set xs [::ranfet::fit::column $table xin]
-    set ys [::ranfet::fit::column $table yin]
-    ::ranfet::fit::check_grid $xs $ys 3 0.15
+    incr running -1
+    launch
+}
+
+launch
+if {$running > 0} {vwait done}
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+set failures {}
+set summary {}
+foreach corner $corners {
+    set name [dict get $corner name]
+    set dir [file join $out $name]
+    set title [format "%s: %s, %.2f V, %g C" $name [dict get $corner process] \
+        [dict get $corner vdd] [dict get $corner temp]]
+    if {$status($name) ne "ok"} {
+        lappend failures "headroom: corner $name failed: $status($name) (log [file join $dir ngspice.log])"
+        lappend summary $title {}
+        continue
+    }
+    if {[catch {
+        set table [headroom_corner $name $dir]
+        set results [lmap {key inst about} $devices {list $key [headroom_margins $table $key]}]
+        set results [concat {*}$results]
+    } message]} {
+        if {![string match "headroom: corner*" $message]} {
+            set message "headroom: corner $name failed: $message (log [file join $dir ngspice.log])"
+        }
+        lappend failures $message
+        lappend summary $title {}
+        continue
+    }
 
     puts ""
-    puts [format "%s: %s, %.2f V, %g C; VDS - VDSAT in mV at the grid corners, gm/ID at balance" \
-        $name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
-    set heads {}
-    foreach {x y} {-0.15 -0.15 -0.15 0.15 0.15 -0.15 0.15 0.15} {lappend heads [grid_name $x $y]}
-    puts [format "  %-5s %-26s %12s %12s %12s %12s %8s %8s" device "" {*}$heads least "gm/ID"]
+    puts "$title"
+    puts "  VDS - VDSAT in mV: least over the $count by $count grid and where, then at the grid corners; gm/ID at balance in 1/V"
+    set heads [lmap {x y} {-0.15 -0.15 -0.15 0.15 0.15 -0.15 0.15 0.15} {grid_name $x $y}]
+    puts [format "  %-5s %-24s %8s  %-10s %12s %12s %12s %12s %7s" \
+        device class least at {*}$heads gm/ID]
     foreach {key inst about} $devices {
-        set m [headroom_margins $table $key]
-        set cells [lmap v [dict get $m margins] {format %.0f [expr {$v * 1e3}]}]
-        puts [format "  %-5s %-26s %12s %12s %12s %12s %8.0f %8.2f" $key $about {*}$cells \
-            [expr {[dict get $m least] * 1e3}] [dict get $m gm_id]]
-    }}
+        puts [headroom_row $key $about [dict get $results $key]]
+    }
+    set weakest [headroom_weakest $results]
+    lappend summary $title [list $weakest [dict get $results $weakest]]
+}
+
+# ----------------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------------
+
+puts ""
+puts "Least VDS - VDSAT of any device over the grid, in mV"
+array set abouts [concat {*}[lmap {key inst about} $devices {list $key $about}]]
+foreach {title pick} $summary {
+    if {$pick eq {}} {
+        puts [format "  %-28s  FAILED" $title]
+        continue
+    }
+    lassign $pick key m
+    puts [string trimright [format "  %-28s  %-5s %-24s %8.1f  %-10s  %s" $title $key $abouts($key) \
+        [expr {[dict get $m least] * 1e3}] [grid_name [dict get $m x] [dict get $m y]] \
+        [headroom_flag [dict get $m least]]]]
+}
+
+if {[llength $failures] > 0} {
+    foreach line $failures {puts stderr $line}
+    exit 1
+}
