@@ -144,9 +144,10 @@ times 0.15 V over FS) and the input offsets (b/K for X and a/K for Y). The
 Y pair of two 1.5 um by 0.3 um fingers (0.9 um2 a device) has
 sigma(VT) = 3.356 / sqrt(0.9) = 3.54 mV a device, or 5.0 mV for the pair.
 The table below gives the mismatch figures of the offset bench over the
-40 samples, per corner.
+40 samples, per corner, from the figures that the dc post printed for each
+sample in the signoff run of make check on 2026-12-25.
 
-| corner | sigma of the Y offset a/K (mV) | sigma of the X feedthrough (% FS) | sigma of the X offset b/K (mV) | nonlinearity under mismatch, mean (% FS) | 3 sigma about the mean (% FS) |
+| corner | sigma of the Y offset a/K (mV) | sigma of the X feedthrough (% FS) | sigma of the X offset b/K (mV) | nonlinearity under mismatch, mean (% FS) | mean + 3 sigma, the row figure (% FS) |
 |---|---|---|---|---|---|
 | tt | 7.43 | 4.96 | 0.49 | 6.05 | 15.33 |
 | ss_hot | 7.62 | 5.08 | 0.49 | 5.95 | 15.30 |
