@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile    Ranfet: gilbert_mult netlist, layout, tests and sign-off
+# Makefile    Ranfet: device tables, gilbert_mult, tests and sign-off
 # ----------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
@@ -14,6 +14,12 @@ NETLIST  := $(DESIGN)/gilbert_mult.spice $(DESIGN)/bias.spice $(DESIGN)/harness.
 LAYOUT   := $(BUILD)/gilbert_mult.mag $(BUILD)/gilbert_mult.gds $(BUILD)/gilbert_mult.lef
 SOURCES  := $(DESIGN)/sizes.tcl $(DESIGN)/rows.tcl $(DESIGN)/ports.tcl
 
+# device tables: one ngspice process a corner, as many at once as cores
+JOBS     ?= $(shell nproc 2>/dev/null || echo 1)
+TABLES   := build/tables/built
+TABLE_SOURCES := bin/ranfet $(wildcard decks/*) signoff/gilbert_mult.limits.toml \
+            $(addprefix lib/ranfet/,corners.tcl devices.tcl deck.tcl table.tcl runner.tcl worker.tcl)
+
 # every target but clean needs the kit
 ifneq ($(MAKECMDGOALS),clean)
 ifeq ($(wildcard $(MAGICRC)),)
@@ -24,9 +30,25 @@ $(error PDK_ROOT='$(PDK_ROOT)' holds no sky130A model library ($(MODELS)); set P
 endif
 endif
 
-.PHONY: all netlist layout views report study test signoff check clean
+.PHONY: all tables netlist layout views report study test signoff check bench-tables clean
 
-all: netlist layout report
+all: tables netlist layout report
+
+# ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+
+tables: $(TABLES)
+
+$(TABLES): $(TABLE_SOURCES)
+	@rm -f $@
+	PDK_ROOT=$(PDK_ROOT) tclsh bin/ranfet tables --jobs $(JOBS)
+	@touch $@
+
+# build time, disk and memory of the whole set on 2 cores, and the
+# lookup rate; a benchmark, not a test
+bench-tables:
+	PDK_ROOT=$(PDK_ROOT) tclsh tests/bench_tables.tcl
 
 # ----------------------------------------------------------------------------
 # Schematic and layout
@@ -34,7 +56,7 @@ all: netlist layout report
 
 netlist: $(NETLIST)
 
-$(NETLIST) &: $(DESIGN)/netlist.tcl $(SOURCES)
+$(NETLIST) &: $(DESIGN)/netlist.tcl $(SOURCES) lib/ranfet/devices.tcl
 	tclsh $(DESIGN)/netlist.tcl
 
 # The draw goes into build/; the committed .mag is replaced only after a
@@ -81,7 +103,9 @@ check:
 	@mkdir -p build
 	@status=0; \
 	start=$$(date +%s); \
-	$(MAKE) --no-print-directory -B all || status=1; \
+	$(MAKE) --no-print-directory -B tables || status=1; \
+	tabled=$$(date +%s); \
+	$(MAKE) --no-print-directory -B netlist layout report || status=1; \
 	built=$$(date +%s); \
 	tclsh tests/all.tcl || status=1; \
 	tested=$$(date +%s); \
@@ -96,7 +120,8 @@ check:
 	echo; echo "== figures by corner ($(REPORT)/spec/values.csv)"; cat $(REPORT)/spec/values.csv || status=1; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	echo; echo "== stage times"; \
-	echo "build    $$((built - start)) s"; \
+	echo "tables   $$((tabled - start)) s"; \
+	echo "build    $$((built - tabled)) s"; \
 	echo "tests    $$((tested - built)) s"; \
 	echo "study    $$((studied - tested)) s"; \
 	echo "signoff  $$((signed - studied)) s"; \

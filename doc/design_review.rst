@@ -6,12 +6,15 @@ Ranfet design review table
 
 This table follows each finding of the Design review of the Ranfet plan
 (rows R1 to R10), each case of the second review of the plan (rows S1 and
-S2), the findings of the review of the first cut (rows C1 to C11) and those
-of the review of the changed plan (rows D1 to D5) into the project. A row names the failing case, its severity, the fix
-made here or the reason there is none yet, and the test or run that covers
-it. Where the part it concerns is not built, the row names the pending item
-of signoff/pending that holds it. Figures are from make check on
-2026-12-25 (signoff 1.6c, RC extraction) unless a row names another run.
+S2), the findings of the review of the first cut (rows C1 to C11), those
+of the review of the changed plan (rows D1 to D5) and those of the review
+of the one-process-per-corner runner (rows E1 to E4) into the project,
+with the findings made while the tables were built (rows T1 and T2). A
+row names the failing case, its severity, the fix made here or the reason
+there is none yet, and the test or run that covers it. Where the part it
+concerns is not built, the row names the pending item of signoff/pending
+that holds it. Figures are from make check on 2026-12-25 (signoff 1.6c,
+RC extraction) unless a row names another run.
 
 2 Findings
 ----------
@@ -61,8 +64,15 @@ The rows are listed in the order of the review.
      - Linear interpolation between table nodes misses the 2 % second
        simulation at high gm/ID, on the VSB step and between long lengths.
      - medium
-     - The tables are not built.
-     - pending ranfet:tables.
+     - ID, gm, gds and gmbs are interpolated in their logarithm, and
+       between lengths as ID times L against log(L). The plan's two-node
+       scheme still missed 2 % (row T1), so VDS and VSB use four-node
+       stencils. The second simulation holds 2 % at the five corners, worst
+       -1.83 % (nfet_01v8 at ff_cold, L = 2.83 um, VSB = 0.1 V).
+     - secondsim.test secondsim-<corner>-<device> (15 cases, VSB 0.1 and
+       0.5 V, L = 2.83 um) and secondsim-weak-1 (20 to 30 S/A at ff_cold);
+       lookup.test lookup-vgs-1 to lookup-all-2 on a synthetic exponential
+       surface; fault ss_table_for_ff.
    * - R5
      - A fault whose patch edits a builder changes nothing if the copy keeps
        the clean build.
@@ -85,9 +95,13 @@ The rows are listed in the order of the review.
      - A Y-path predictor that uses Cgs for the quad source node is 21 to
        30 % high; the tables lacked Css, Cbs and Cbd.
      - medium
-     - The tables are not built. The extracted cell carries the real source
-       node, and the ac bench measures the Y bandwidth on it.
-     - pending ranfet:tables and gilbert_mult:spec:predicted_bandwidth_y.
+     - The tables store Css (with the overlap and junction), Cbs and Cbd,
+       and each table finger has the AD, AS, PD and PS of an inner finger
+       as the layout draws it. The comparison of Css with an ac sweep is
+       not built. The extracted cell carries the real source node, and the
+       ac bench measures the Y bandwidth on it.
+     - deck.test deck-instances-3 and deck-finger-1; pending
+       ranfet:css_check and gilbert_mult:spec:predicted_bandwidth_y.
    * - R8
      - At a full scale of 25 mV no quad area meets both the offset and the Y
        bandwidth at ss_hot.
@@ -102,16 +116,22 @@ The rows are listed in the order of the review.
      - CI on 2 cores overruns the fault budget, and every fault copy carries
        the raw sweeps.
      - medium
-     - No table is built yet. make check prints the time of the build, the
-       tests and signoff.
-     - stage times in the output of make check; pending ranfet:tables holds
-       the deletion of raw sweeps.
+     - Each raw sweep is reduced and deleted as soon as its VSB step is
+       written, and a run folder keeps only its deck and log. The fault
+       ss_table_for_ff patches the lookup alone, so its copy needs no table
+       rebuild. make check prints the table build among the stage times.
+     - runner.test runner-good-1; stage times in the output of make check;
+       make bench-tables.
    * - R10
      - A table cut short makes binary scan return nothing, and the lookup
        returns the previous value.
      - low
-     - The tables are not built.
-     - pending ranfet:tables.
+     - On load the file length must equal the header's axes times the
+       quantities times 4 bytes, and every binary scan must return the
+       count it asked for. A table is written under a temporary name and
+       renamed when complete.
+     - lookup.test lookup-load-cut, -extra, -garbled, -nokey, -magic, -axes
+       and -missing, and lookup-write-1; runner.test runner-short-2.
 
 3 Second review
 ---------------
@@ -342,3 +362,105 @@ the sizer issue covers them.
        the on Y device at every corner and at the ff, 125 C, 1.62 V
        crossing.
      - headroom study in make check; headroom.test planted-1.
+
+6 Review of the one-process-per-corner runner
+---------------------------------------------
+
+The findings of the review of the one-process-per-corner runner were each
+repaired or held as below. Figures are from the tables of make check on
+2026-12-25 and from make bench-tables on the same day (8 cores, build
+pinned to two).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - E1
+     - The flicker noise sensed on the shared drain master sums every
+       instance.
+     - high
+     - Every instance has its own 0 V drain sense source and its own 1 ohm
+       current-controlled voltage source, whose output is the instance's
+       drain current noise. The noise deck senses one instance. The
+       spectrum of nfet_01v8 at L = 4 um in the full tt deck equals that of
+       the device alone at every one of 101 points from 1 Hz to 10 GHz. The
+       flicker-corner reader is not built.
+     - devnoise.test devnoise-match-1; deck.test deck-instances-2 and
+       deck-noise-1; pending ranfet:flicker_corner.
+   * - E2
+     - The tables are 152 MB, and whole raw corners in flight hold 300 to
+       750 MB.
+     - medium
+     - The summed capacitances are formed with let before wrdata, one raw
+       file is written per device and VSB step, and each corner's worker
+       reduces and deletes it while its ngspice goes on with the next step.
+       The set takes 151.6 MB, and the most disk in use during a build
+       with --jobs 2 was 168.4 MB.
+     - make bench-tables; runner.test runner-good-1.
+   * - E3
+     - Sections 1 and 7 of the plan spoke of a deck per device and of 2
+       minutes for tables.
+     - low
+     - The runner holds one deck a corner. The budget of 75 s is printed by
+       make bench-tables, which measured 55.9 s for the set with --jobs 2
+       on two cores.
+     - make bench-tables.
+   * - E4
+     - pfet_01v8 gmbs changes sign at L = 0.18 um, ff_cold, VSG = VSD =
+       2.0 V between VSB = 0.8 and 1.0 V, which breaks magnitudes and log
+       interpolation.
+     - medium
+     - gmbs is stored signed, and a current is interpolated as it is
+       wherever a node of its stencil is at or below zero. The sign change
+       was not reproduced here: with the body VSB above the source, that
+       device gives +17.9 uS at VSB = 0.8 V and +12.6 uS at 1.0 V in a
+       direct ngspice run, and no node of any table holds an ID, gm, gds or
+       gmbs at or below zero. The lookup there agrees with ngspice within
+       2 %.
+     - secondsim.test secondsim-gmbs-1 (VSB 0.85, 0.9 and 0.95 V);
+       lookup.test lookup-gmbs-1 and -2 (a synthetic gmbs through zero).
+
+7 Findings of the table build
+-----------------------------
+
+Two findings came from the second simulation while the tables were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - T1
+     - The plan's interpolation (two nodes in every axis, the logarithm in
+       VGS and VSB, linear in VDS) missed the 2 % second simulation on the
+       points of secondsim.test, worst -3.61 % (pfet_01v8_lvt at ff_cold,
+       L = 1 um, VGS 0.4625 V, VDS 0.175 V, VSB 0.1 V). With the logarithm
+       in VDS too, 42 of the 672 ID and gm checks missed at tt and 88 at
+       ff_cold. The misses sit at VSB = 0.1 V and near the saturation knee
+       in VDS. These runs were made with scripts outside the repository on
+       the tables of 2026-12-25, before the lookup took its present form.
+     - medium
+     - VDS and VSB use four-node Lagrange stencils, shifted inwards at the
+       ends of the axis, with the currents in their logarithm in every
+       axis. VGS and L keep two nodes. The worst error fell to -1.83 %, and
+       one lookup takes 0.30 ms.
+     - secondsim.test at the five corners; lookup.test lookup-stencil-1 to
+       -4; make bench-tables.
+   * - T2
+     - Between the table lengths below 1 um no interpolation follows the
+       kit: neighbouring lengths fall in different model bins, and ID times
+       L is not smooth across them. At tt, L = 0.212 and 0.612 um, ID and gm
+       are off by up to +51.7 % (pfet_01v8).
+     - medium
+     - None in the lookup. The sizer keeps L on the table lengths, as the
+       plan asks. The case stays in as a listed miss.
+     - secondsim.test secondsim-bins-tt; pending tests:secondsim-bins-tt.

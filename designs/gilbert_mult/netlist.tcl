@@ -10,6 +10,8 @@
 # harness.spice; every bench includes both.
 
 set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname [file dirname $here]] lib]
+package require ranfet::devices
 source [file join $here rows.tcl]
 source [file join $here ports.tcl]
 
@@ -23,16 +25,6 @@ if {[llength $argv] > 2} {
 }
 source $source
 set rows [gilbert_rows $sizes]
-
-# Diffusion of one finger side: an end contact has the whole region, an
-# inner contact is shared with the neighbouring finger.
-proc side_geometry {w end} {
-    set depth 0.29
-    if {$end} {
-        return [list [expr {$depth * $w}] [expr {2.0 * ($w + $depth)}]]
-    }
-    return [list [expr {$depth * $w / 2.0}] [expr {$w + $depth}]]
-}
 
 set lines {}
 lappend lines "* gilbert_mult.spice    schematic of the four-quadrant multiplier"
@@ -49,8 +41,8 @@ foreach row $rows {
     for {set i 0} {$i < $count} {incr i} {
         set drain  [lindex $contacts $i]
         set source [lindex $contacts [expr {$i + 1}]]
-        lassign [side_geometry $w [expr {$i == 0}]] ad pd
-        lassign [side_geometry $w [expr {$i == $count - 1}]] as ps
+        lassign [::ranfet::devices::side $w [expr {$i == 0}]] ad pd
+        lassign [::ranfet::devices::side $w [expr {$i == $count - 1}]] as ps
         lappend lines [format "X%s%d %s %s %s vss %s w=%g l=%g ad=%.4g as=%.4g pd=%.4g ps=%.4g" \
             [dict get $row tag] $i $drain [lindex $gates $i] $source \
             [dict get $row device] $w [dict get $row l] $ad $as $pd $ps]

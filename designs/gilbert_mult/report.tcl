@@ -37,3 +37,9 @@ if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $lef -> width height]} {
 }
 puts [format "layout: %.2f um by %.2f um, %.1f um2 ($design/gilbert_mult.mag, $build/gilbert_mult.gds)" \
     $width $height [expr {$width * $height}]]
+
+# device tables the sizing reads
+set tables [lsort [glob -nocomplain build/tables/*/*.tbl]]
+set bytes 0
+foreach path $tables {incr bytes [file size $path]}
+puts [format "device tables: %d under build/tables, %.1f MB" [llength $tables] [expr {$bytes / 1e6}]]

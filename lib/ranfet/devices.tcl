@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------------
+# devices.tcl    characterised devices, sweep grid and finger geometry
+# ----------------------------------------------------------------------------
+
+#   ::ranfet::devices::lengths pfet_01v8_lvt      ;# 0.35 0.5 ... 4
+#   ::ranfet::devices::nodes vgs                  ;# 0.0 0.025 ... 2.0
+#   ::ranfet::devices::finger 1.0                 ;# w 1.0 ad 0.145 as 0.145 pd 1.29 ps 1.29
+
+package provide ranfet::devices 1.0
+
+namespace eval ::ranfet::devices {
+
+    # kit and model library, relative to PDK_ROOT
+    variable kit     sky130
+    variable library sky130A/libs.tech/combined/sky130.lib.spice
+
+    # device, polarity and lengths (um)
+    variable devices {
+        nfet_01v8     {polarity n lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4}}
+        pfet_01v8     {polarity p lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4}}
+        pfet_01v8_lvt {polarity p lengths {0.35 0.5 0.75 1 1.5 2 3 4}}
+    }
+
+    # voltage axes: first node, step, node count (V)
+    variable axes {
+        vsb {0.0  0.2   6}
+        vds {0.05 0.05  40}
+        vgs {0.0  0.025 81}
+    }
+
+    # reference finger width (um)
+    variable finger_width 1.0
+
+    # Depth of a source or drain region between two gates (um), as the
+    # layout script draws it: the gate pitch is L plus this depth.
+    variable diffusion_depth 0.29
+
+    # Quantities of a table point, in stored order.  Sign convention:
+    # for a PMOS, vgs, vds and vsb are VSG, VSD and VBS, and every value
+    # is the one BSIM4 reports in its type-normalised form, which is
+    # positive for both polarities in normal operation.  gmbs is kept
+    # with its sign (it changes sign in a PMOS at high VSB), and the
+    # capacitances are positive to ground.  Cgg, Cgs, Cgd, Css and Cdd
+    # include the overlaps, and Css and Cdd the junctions.
+    variable quantities {id gm gds gmbs cgg cgs cgd css cdd cbs cbd vth vdsat}
+}
+
+# ----------------------------------------------------------------------------
+# Queries
+# ----------------------------------------------------------------------------
+
+proc ::ranfet::devices::names {} {
+    variable devices
+    return [dict keys $devices]
+}
+
+proc ::ranfet::devices::check {device} {
+    variable devices
+    if {![dict exists $devices $device]} {
+        error "device '$device' is not characterised; the devices are [join [dict keys $devices] {, }]"
+    }
+}
+
+proc ::ranfet::devices::polarity {device} {
+    variable devices
+    check $device
+    return [dict get $devices $device polarity]
+}
+
+proc ::ranfet::devices::lengths {device} {
+    variable devices
+    check $device
+    return [dict get $devices $device lengths]
+}
+
+# Node values of a voltage axis, rounded to the step's last digit
+proc ::ranfet::devices::nodes {axis} {
+    variable axes
+    lassign [dict get $axes $axis] first step count
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend values [expr {round(($first + $i * $step) * 1e6) / 1e6}]
+    }
+    return $values
+}
+
+proc ::ranfet::devices::axis {axis} {
+    variable axes
+    return [dict get $axes $axis]
+}
+
+# ----------------------------------------------------------------------------
+# Finger geometry
+# ----------------------------------------------------------------------------
+
+# Area (um2) and perimeter (um) of one side of a finger of width w.  An
+# end side owns its whole region; an inner side shares it with the
+# neighbouring finger.
+proc ::ranfet::devices::side {w end} {
+    variable diffusion_depth
+    if {$end} {
+        return [list [expr {$diffusion_depth * $w}] [expr {2.0 * ($w + $diffusion_depth)}]]
+    }
+    return [list [expr {$diffusion_depth * $w / 2.0}] [expr {$w + $diffusion_depth}]]
+}
+
+# An inner finger: both sides shared
+proc ::ranfet::devices::finger {{w {}}} {
+    variable finger_width
+    if {$w eq {}} {set w $finger_width}
+    lassign [side $w 0] area perimeter
+    return [dict create w $w ad $area as $area pd $perimeter ps $perimeter]
+}

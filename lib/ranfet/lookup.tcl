@@ -1,0 +1,284 @@
+# ----------------------------------------------------------------------------
+# lookup.tcl    interpolated device figures from the tables
+# ----------------------------------------------------------------------------
+
+#   ::ranfet::lookup::folder build/tables
+#   set point [::ranfet::lookup::point nfet_01v8 tt 0.5 0.7 0.9 0.0]
+#   dict get $point gm              ;# S, one finger of Wf
+#   dict get $point nodes vgs       ;# 0.7 (on a node) or the two nodes around it
+
+package provide ranfet::lookup 1.0
+package require ranfet::devices
+package require ranfet::table
+
+namespace eval ::ranfet::lookup {
+    variable folder [file join [file dirname [file dirname [file dirname \
+        [file normalize [info script]]]]] build tables]
+
+    # loaded table handle by corner and device
+    variable handles
+    array set handles {}
+
+    # positions of the currents among the values of two lengths
+    variable logarithmic {}
+
+    # interpolated in their logarithm, and times L between lengths
+    variable currents {id gm gds gmbs}
+
+    # the capacitances scale with the gate length
+    variable capacitances {cgg cgs cgd css cdd}
+
+    # the least length of pfet_01v8_lvt; the kit has no model bin below it
+    variable lvt_least 0.35
+
+    set width [llength $::ranfet::devices::quantities]
+    foreach offset [list 0 $width] {
+        foreach quantity $currents {
+            lappend logarithmic [expr {$offset + [lsearch -exact $::ranfet::devices::quantities $quantity]}]
+        }
+    }
+    unset width offset quantity
+}
+
+proc ::ranfet::lookup::folder {{path {}}} {
+    variable folder
+    variable handles
+    if {$path ne ""} {
+        foreach key [array names handles] {
+            ::ranfet::table::unload $handles($key)
+        }
+        array unset handles
+        set folder [file normalize $path]
+    }
+    return $folder
+}
+
+# Table handle of a corner and device, loaded on first use
+proc ::ranfet::lookup::table {corner device} {
+    variable folder
+    variable handles
+    set key $corner/$device
+    if {![info exists handles($key)]} {
+        set path [::ranfet::table::path $folder $corner $device]
+        if {![file exists $path]} {
+            set built [lsort [lmap dir [glob -nocomplain -type d -directory $folder *] {file tail $dir}]]
+            error "lookup: no table of $device at corner '$corner' in $folder (corners built: [expr {[llength $built] ? [join $built {, }] : {none}}])"
+        }
+        set handle [::ranfet::table::load $path]
+        set header [::ranfet::table::header_of $handle]
+        if {[dict get $header corner name] ne $corner || [dict get $header device] ne $device} {
+            ::ranfet::table::unload $handle
+            error "lookup: $path holds [dict get $header device] at [dict get $header corner name], not $device at $corner"
+        }
+        set handles($key) $handle
+    }
+    return $handles($key)
+}
+
+# ----------------------------------------------------------------------------
+# Axes
+# ----------------------------------------------------------------------------
+
+# Lower node index and fraction on a uniform axis; outside is an error
+# that names the axis and its range.
+proc ::ranfet::lookup::place {name value axis} {
+    lassign $axis first step count
+    set last [expr {$first + ($count - 1) * $step}]
+    if {![string is double -strict $value] || $value < $first - 1e-9 || $value > $last + 1e-9} {
+        error "lookup: $name $value is outside the measured range [format %g $first] to [format %g $last] V"
+    }
+    set position [expr {($value - $first) / $step}]
+    set index [expr {max(0, min(int(floor($position + 1e-9)), $count - 2))}]
+    set fraction [expr {max(0.0, min(1.0, $position - $index))}]
+    return [list $index $fraction]
+}
+
+# Two-node stencil {index weight ...} on a uniform axis
+proc ::ranfet::lookup::stencil_2 {name value axis} {
+    lassign [place $name $value $axis] index t
+    return [list $index [expr {1.0 - $t}] [expr {$index + 1}] $t]
+}
+
+# Four-node (cubic Lagrange) stencil on a uniform axis, shifted inwards
+# at the ends
+proc ::ranfet::lookup::stencil_4 {name value axis} {
+    lassign $axis first step count
+    lassign [place $name $value $axis] index t
+    set low [expr {max(0, min($count - 4, $index - 1))}]
+    set x [expr {($value - $first) / $step - $low}]
+    set stencil {}
+    foreach j {0 1 2 3} {
+        set weight 1.0
+        foreach k {0 1 2 3} {
+            if {$k != $j} {
+                set weight [expr {$weight * ($x - $k) / double($j - $k)}]
+            }
+        }
+        lappend stencil [expr {$low + $j}] $weight
+    }
+    return $stencil
+}
+
+# Lower length index and fraction in log(L)
+proc ::ranfet::lookup::place_length {device l lengths} {
+    set least [lindex $lengths 0]
+    set most  [lindex $lengths end]
+    if {![string is double -strict $l] || $l < $least * (1 - 1e-9) || $l > $most * (1 + 1e-9)} {
+        error "lookup: L $l um is outside the measured lengths of $device, [format %g $least] to [format %g $most] um"
+    }
+    set count [llength $lengths]
+    for {set i 0} {$i < $count - 2} {incr i} {
+        if {$l < [lindex $lengths $i+1] * (1 - 1e-9)} break
+    }
+    set low  [lindex $lengths $i]
+    set high [lindex $lengths $i+1]
+    set fraction [expr {log(double($l) / $low) / log(double($high) / $low)}]
+    return [list $i [expr {max(0.0, min(1.0, $fraction))}]]
+}
+
+# ----------------------------------------------------------------------------
+# Interpolation
+# ----------------------------------------------------------------------------
+
+proc ::ranfet::lookup::between_log {a b t} {
+    if {$a > 0 && $b > 0} {
+        return [expr {exp((1.0 - $t) * log($a) + $t * log($b))}]
+    }
+    return [expr {(1.0 - $t) * $a + $t * $b}]
+}
+
+proc ::ranfet::lookup::between {a b t} {
+    return [expr {(1.0 - $t) * $a + $t * $b}]
+}
+
+# Weighted sum over the stencil nodes of two lengths side by side.
+# values: the flat lists of the nodes, 2 x width values each, one after
+# another; weights: one per node.  The currents are summed in their
+# logarithm, unless a node of the stencil is at or below zero, where
+# they are summed as they are.
+proc ::ranfet::lookup::combine {values weights width} {
+    variable logarithmic
+    set span [expr {2 * $width}]
+    set sums {}
+    for {set k 0} {$k < $span} {incr k} {
+        set sum 0.0
+        set i $k
+        if {$k in $logarithmic} {
+            foreach weight $weights {
+                set value [lindex $values $i]
+                if {$value <= 0} {
+                    set sum {}
+                    break
+                }
+                set sum [expr {$sum + $weight * log($value)}]
+                incr i $span
+            }
+            if {$sum ne {}} {
+                lappend sums [expr {exp($sum)}]
+                continue
+            }
+            set sum 0.0
+            set i $k
+        }
+        foreach weight $weights {
+            set sum [expr {$sum + $weight * [lindex $values $i]}]
+            incr i $span
+        }
+        lappend sums $sum
+    }
+    return $sums
+}
+
+# Between two lengths in log(L): the currents and conductances times L
+# (in their logarithm where both are positive), the capacitances per
+# unit gate length, and the rest as they are.
+proc ::ranfet::lookup::across_lengths {low high l_low l_high t} {
+    variable currents
+    variable capacitances
+    set l [expr {exp((1.0 - $t) * log($l_low) + $t * log($l_high))}]
+    set result {}
+    dict for {quantity a} $low {
+        set b [dict get $high $quantity]
+        if {$quantity in $currents} {
+            set value [expr {[between_log [expr {$a * $l_low}] [expr {$b * $l_high}] $t] / $l}]
+        } elseif {$quantity in $capacitances} {
+            set value [expr {[between [expr {$a / $l_low}] [expr {$b / $l_high}] $t] * $l}]
+        } else {
+            set value [between $a $b $t]
+        }
+        dict set result $quantity $value
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Point
+# ----------------------------------------------------------------------------
+
+# Every stored quantity of one finger of Wf at (L, VGS, VDS, VSB), for a
+# PMOS (VSG, VSD, VBS), with the table nodes it came from.
+proc ::ranfet::lookup::point {device corner l vgs vds vsb {kit sky130}} {
+    variable lvt_least
+    if {$kit ne $::ranfet::devices::kit} {
+        error "lookup: kit '$kit' has no tables; the kit is $::ranfet::devices::kit"
+    }
+    ::ranfet::devices::check $device
+    if {$device eq "pfet_01v8_lvt" && [string is double -strict $l] && $l < $lvt_least * (1 - 1e-9)} {
+        error "lookup: pfet_01v8_lvt has no model bin below L = $lvt_least um (asked $l um); its lengths are $lvt_least to 4 um"
+    }
+    set handle [table $corner $device]
+    set header [::ranfet::table::header_of $handle]
+    set axes [dict get $header axes]
+    set lengths [dict get $axes l]
+    set quantities [dict get $header quantities]
+
+    # Four nodes in VDS and VSB: with two, the lookup missed the 2 %
+    # second simulation near the saturation knee and at VSB = 0.1 V.
+    lassign [place_length $device $l $lengths] i_l t_l
+    set vgs_stencil [stencil_2 VGS $vgs [dict get $axes vgs]]
+    set vds_stencil [stencil_4 VDS $vds [dict get $axes vds]]
+    set vsb_stencil [stencil_4 VSB $vsb [dict get $axes vsb]]
+
+    # both lengths of every stencil node
+    set width [llength $quantities]
+    set nodes {}
+    set weights {}
+    foreach {i_vsb w_vsb} $vsb_stencil {
+        foreach {i_vds w_vds} $vds_stencil {
+            foreach {i_vgs w_vgs} $vgs_stencil {
+                lappend nodes $i_vsb $i_vds $i_vgs $i_l
+                lappend weights [expr {$w_vsb * $w_vds * $w_vgs}]
+            }
+        }
+    }
+    set sums [combine [::ranfet::table::nodes $handle $nodes 2] $weights $width]
+    set at_low {}
+    set at_high {}
+    foreach quantity $quantities low [lrange $sums 0 $width-1] high [lrange $sums $width end] {
+        dict set at_low $quantity $low
+        dict set at_high $quantity $high
+    }
+    set result [across_lengths $at_low $at_high [lindex $lengths $i_l] \
+        [lindex $lengths $i_l+1] $t_l]
+
+    # nodes that carry weight: one where the point sits on a node
+    set nodes {}
+    if {$t_l < 1e-9} {
+        dict set nodes l [lindex $lengths $i_l]
+    } elseif {$t_l > 1 - 1e-9} {
+        dict set nodes l [lindex $lengths $i_l+1]
+    } else {
+        dict set nodes l [lrange $lengths $i_l $i_l+1]
+    }
+    foreach {axis stencil} [list vgs $vgs_stencil vds $vds_stencil vsb $vsb_stencil] {
+        lassign [dict get $axes $axis] first step
+        dict set nodes $axis {}
+        foreach {index weight} $stencil {
+            if {abs($weight) > 1e-9} {
+                dict lappend nodes $axis [format %.4g [expr {$first + $index * $step}]]
+            }
+        }
+    }
+    dict set result nodes $nodes
+    return $result
+}

@@ -1,0 +1,18 @@
+# ----------------------------------------------------------------------------
+# pkgIndex.tcl    packages of lib/ranfet
+# ----------------------------------------------------------------------------
+
+foreach {name file} {
+    ranfet::corners  corners.tcl
+    ranfet::devices  devices.tcl
+    ranfet::deck     deck.tcl
+    ranfet::table    table.tcl
+    ranfet::lookup   lookup.tcl
+    ranfet::runner   runner.tcl
+    ranfet::direct   direct.tcl
+    ranfet::fit      fit.tcl
+    ranfet::settle   settle.tcl
+    ranfet::spectrum spectrum.tcl
+} {
+    package ifneeded $name 1.0 [list source [file join $dir $file]]
+}

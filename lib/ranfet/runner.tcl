@@ -1,0 +1,354 @@
+# ----------------------------------------------------------------------------
+# runner.tcl    one ngspice process a corner, reduced to tables
+# ----------------------------------------------------------------------------
+
+#   ::ranfet::runner::build $corners {nfet_01v8 pfet_01v8 pfet_01v8_lvt} \
+#       -jobs 2 -tables build/tables -runs build/runs
+#   ::ranfet::runner::reduce_step build/runs/tt nfet_01v8 0 $records $chan
+
+package provide ranfet::runner 1.0
+package require ranfet::devices
+package require ranfet::deck
+package require ranfet::table
+
+namespace eval ::ranfet::runner {
+    variable ngspice ngspice
+    variable worker_script [file join [file dirname [file normalize [info script]]] worker.tcl]
+
+    # state of the run in this process, and of the workers, by corner
+    variable runs
+    array set runs {}
+    variable workers
+    array set workers {}
+    variable waiting 0
+}
+
+# Version word of the ngspice on PATH, such as ngspice-45
+proc ::ranfet::runner::version {ngspice} {
+    if {[catch {exec $ngspice -v 2>@1} text] && ![regexp {ngspice-\d+} $text]} {
+        error "runner: '$ngspice -v' failed: [lindex [split $text \n] 0]"
+    }
+    if {![regexp {ngspice-\d+} $text word]} {
+        error "runner: '$ngspice -v' printed no ngspice version"
+    }
+    return $word
+}
+
+# ----------------------------------------------------------------------------
+# Reduction of one raw file
+# ----------------------------------------------------------------------------
+
+# Reads the raw file of one device and VSB step, checks its header, its
+# row count and the VGS and VDS of every row, and appends the values to
+# the table channel.  The file is deleted once it is reduced.
+proc ::ranfet::runner::reduce_step {folder device step records chan} {
+    set path [file join $folder [::ranfet::deck::step_file $device $step]]
+    set where "run $folder, device $device, VSB step $step"
+    if {![file readable $path]} {
+        error "$where: raw file [file tail $path] was not written"
+    }
+    set raw [open $path rb]
+    set text [read $raw]
+    close $raw
+
+    set columns [::ranfet::deck::columns $records $device]
+    set width [llength $columns]
+    set vgs_nodes [::ranfet::devices::nodes vgs]
+    set vds_nodes [::ranfet::devices::nodes vds]
+    set rows [expr {[llength $vgs_nodes] * [llength $vds_nodes]}]
+
+    if {[string index $text end] ne "\n"} {
+        error "$where: the last line of [file tail $path] is incomplete"
+    }
+    set cut [string first \n $text]
+    set names [string range $text 0 $cut-1]
+    if {[lrange $names 1 end] ne $columns} {
+        error "$where: the columns of [file tail $path] are not the ones the deck wrote"
+    }
+    set body [string range $text $cut+1 end]
+    if {[regexp -nocase {nan|inf} $body]} {
+        error "$where: [file tail $path] holds nan or inf"
+    }
+    set count [regexp -all \n $body]
+    if {$count != $rows} {
+        error "$where: [file tail $path] has $count rows where the sweep demands $rows"
+    }
+
+    # every row is the VGS scale and one value a column
+    if {[catch {binary format r* $body} packed]} {
+        error "$where: [file tail $path] holds a value that is not a number"
+    }
+    set row_bytes [expr {4 * ($width + 1)}]
+    if {[string length $packed] != $rows * $row_bytes} {
+        error "$where: [file tail $path] holds [expr {[string length $packed] / 4}] values where the sweep demands [expr {$rows * ($width + 1)}]"
+    }
+
+    # axes of every row, then the values without the VGS and VDS columns
+    set row 0
+    foreach vds $vds_nodes {
+        foreach vgs $vgs_nodes {
+            binary scan $packed @[expr {$row * $row_bytes}]r2 axes
+            lassign $axes got_vgs got_vds
+            if {abs($got_vgs - $vgs) > 1e-6 || abs($got_vds - $vds) > 1e-6} {
+                error "$where: row [expr {$row + 1}] of [file tail $path] is at VGS $got_vgs, VDS $got_vds where VGS $vgs, VDS $vds is due"
+            }
+            puts -nonewline $chan [string range $packed [expr {$row * $row_bytes + 8}] \
+                [expr {($row + 1) * $row_bytes - 1}]]
+            incr row
+        }
+    }
+    file delete -- $path
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# Peak resident memory of a process in MB, or "" where /proc has none
+proc ::ranfet::runner::peak_memory {pid} {
+    set status /proc/$pid/status
+    if {[catch {open $status r} chan]} {return ""}
+    set text [read $chan]
+    close $chan
+    if {[regexp {VmHWM:\s+(\d+)\s+kB} $text -> kb]} {
+        return [expr {$kb / 1024.0}]
+    }
+    return ""
+}
+
+proc ::ranfet::runner::start {corner devices tables_folder runs_folder version} {
+    variable runs
+    variable ngspice
+    set name [dict get $corner name]
+    set folder [file join $runs_folder $name]
+    file delete -force -- $folder
+    file mkdir $folder
+    set chan [open [file join $folder corner.sp] w]
+    puts -nonewline $chan [::ranfet::deck::sweep $corner $devices]
+    close $chan
+
+    set records [::ranfet::deck::instances $devices]
+    set outputs {}
+    foreach device $devices {
+        set header [::ranfet::table::header $device $corner $version]
+        set path [::ranfet::table::path $tables_folder $name $device]
+        dict set outputs $device [dict create path $path header $header \
+            chan [::ranfet::table::open_for_writing $path $header]]
+    }
+
+    set command [list sh -c {cd "$1" && exec "$0" -b corner.sp 2>&1} $ngspice $folder]
+    set pipe [open |$command r]
+    fconfigure $pipe -blocking 0 -buffering line
+    set runs($name) [dict create folder $folder devices $devices records $records \
+        outputs $outputs pipe $pipe pid [lindex [pid $pipe] 0] step 0 \
+        errors {} log {} start [clock milliseconds] memory ""]
+    fileevent $pipe readable [list ::ranfet::runner::readable $name]
+}
+
+proc ::ranfet::runner::fail {name message} {
+    variable runs
+    dict lappend runs($name) errors $message
+}
+
+proc ::ranfet::runner::readable {name} {
+    variable runs
+    set pipe [dict get $runs($name) pipe]
+    while {[gets $pipe line] >= 0} {
+        dict lappend runs($name) log $line
+        if {[regexp -nocase {error|bail out} $line]} {
+            fail $name "run [dict get $runs($name) folder]: ngspice printed '$line'"
+        }
+        if {[regexp {^ranfet: step (\d+) written} $line -> step]} {
+            step_done $name $step
+        }
+    }
+    if {[eof $pipe]} {
+        finish $name
+    }
+}
+
+proc ::ranfet::runner::step_done {name step} {
+    variable runs
+    set run $runs($name)
+    if {[llength [dict get $run errors]]} return
+    set memory [peak_memory [dict get $run pid]]
+    if {$memory ne ""} {dict set runs($name) memory $memory}
+    if {$step != [dict get $run step]} {
+        fail $name "run [dict get $run folder]: VSB step $step written where step [dict get $run step] was due"
+        return
+    }
+    foreach device [dict get $run devices] {
+        set chan [dict get $run outputs $device chan]
+        if {[catch {reduce_step [dict get $run folder] $device $step \
+                [dict get $run records] $chan} message]} {
+            fail $name $message
+            return
+        }
+    }
+    dict incr runs($name) step
+}
+
+proc ::ranfet::runner::finish {name} {
+    variable runs
+    variable waiting
+    set run $runs($name)
+    set pipe [dict get $run pipe]
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        fail $name "run [dict get $run folder]: ngspice exited with an error: [lindex [split $message \n] 0]"
+    }
+    set run $runs($name)
+    set steps [llength [::ranfet::devices::nodes vsb]]
+    if {![llength [dict get $run errors]] && [dict get $run step] != $steps} {
+        set device [lindex [dict get $run devices] 0]
+        fail $name "run [dict get $run folder], device $device: [dict get $run step] of $steps VSB steps written"
+    }
+    set run $runs($name)
+    dict for {device output} [dict get $run outputs] {
+        if {[llength [dict get $run errors]]} {
+            catch {close [dict get $output chan]}
+            file delete -- [dict get $output path].part
+        } elseif {[catch {::ranfet::table::finish [dict get $output chan] \
+                [dict get $output path] [dict get $output header]} message]} {
+            fail $name $message
+        }
+    }
+    set log [open [file join [dict get $run folder] ngspice.txt] w]
+    puts $log [join [dict get $runs($name) log] \n]
+    close $log
+    dict set runs($name) seconds [expr {([clock milliseconds] - [dict get $run start]) / 1000.0}]
+    dict set runs($name) done 1
+    incr waiting -1
+}
+
+# One corner in this process: the ngspice run and its reduction.
+# Returns a dict of seconds and peak memory (MB); fails naming the run.
+proc ::ranfet::runner::run_corner {corner devices tables_folder runs_folder version} {
+    variable runs
+    variable waiting
+    set name [dict get $corner name]
+    array unset runs
+    set waiting 1
+    start $corner $devices $tables_folder $runs_folder $version
+    while {$waiting > 0} {
+        vwait ::ranfet::runner::waiting
+    }
+    set run $runs($name)
+    if {[llength [dict get $run errors]]} {
+        error [join [dict get $run errors] \n]
+    }
+    return [dict create seconds [dict get $run seconds] memory [dict get $run memory]]
+}
+
+# ----------------------------------------------------------------------------
+# Workers
+# ----------------------------------------------------------------------------
+
+# Each corner runs in a worker process of its own (worker.tcl), which
+# reduces its raw files while its ngspice goes on with the next step.
+# The worker gets this process's grid and devices.
+# The worker's last line is "ranfet-worker: ok DICT" or
+# "ranfet-worker: failed MESSAGE" with the message's lines joined by |.
+proc ::ranfet::runner::spawn {corner devices tables_folder runs_folder version} {
+    variable ngspice
+    variable workers
+    variable waiting
+    variable worker_script
+    set script $worker_script
+    set arguments [list $corner $devices [file normalize $tables_folder] \
+        [file normalize $runs_folder] $version $ngspice \
+        $::ranfet::devices::axes $::ranfet::devices::devices]
+    set pipe [open |[list [info nameofexecutable] $script $arguments 2>@1] r]
+    fconfigure $pipe -blocking 0
+    set name [dict get $corner name]
+    set workers($name) [dict create pipe $pipe output {}]
+    fileevent $pipe readable [list ::ranfet::runner::worker_readable $name]
+    incr waiting
+}
+
+proc ::ranfet::runner::worker_readable {name} {
+    variable workers
+    variable waiting
+    set pipe [dict get $workers($name) pipe]
+    dict append workers($name) output [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set code [catch {close $pipe} message]
+    set output [dict get $workers($name) output]
+    if {[regexp -line {^ranfet-worker: ok (.*)$} $output -> result]} {
+        dict set workers($name) result $result
+    } elseif {[regexp -line {^ranfet-worker: failed (.*)$} $output -> text]} {
+        dict set workers($name) errors [split $text |]
+    } else {
+        dict set workers($name) errors [list "worker of corner $name ended without a result: [string trim [string range $output end-300 end]] [expr {$code ? $message : {}}]"]
+    }
+    dict set workers($name) done 1
+    incr waiting -1
+}
+
+# Cores of this machine, 1 where nproc is missing
+proc ::ranfet::runner::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Builds the tables of the devices at every corner, at most jobs ngspice
+# processes at a time and never more than the machine has cores.  Prints a line a corner; fails naming every run
+# that failed.  Returns a dict by corner of seconds and peak memory.
+proc ::ranfet::runner::build {corners devices args} {
+    variable workers
+    variable waiting
+    variable ngspice
+    set options [dict merge {-jobs 1 -tables build/tables -runs build/runs -ngspice ngspice -quiet 0} $args]
+    set jobs [dict get $options -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "runner: --jobs must be a whole number of 1 or more, not '$jobs'"
+    }
+    set jobs [expr {min($jobs, [cores])}]
+    set ngspice [dict get $options -ngspice]
+    foreach device $devices {::ranfet::devices::check $device}
+    ::ranfet::deck::library
+    set version [version $ngspice]
+
+    array unset workers
+    set queue $corners
+    set waiting 0
+    set failed {}
+    set report {}
+    while {[llength $queue] || $waiting > 0} {
+        while {[llength $queue] && $waiting < $jobs && ![llength $failed]} {
+            set queue [lassign $queue corner]
+            spawn $corner $devices [dict get $options -tables] [dict get $options -runs] $version
+        }
+        if {$waiting == 0} break
+        vwait ::ranfet::runner::waiting
+        foreach name [array names workers] {
+            set worker $workers($name)
+            if {![dict exists $worker done] || [dict exists $worker reported]} continue
+            dict set workers($name) reported 1
+            if {[dict exists $worker errors]} {
+                lappend failed {*}[dict get $worker errors]
+                if {![dict get $options -quiet]} {
+                    puts "tables: $name failed"
+                    flush stdout
+                }
+                continue
+            }
+            set result [dict get $worker result]
+            dict set report $name $result
+            if {![dict get $options -quiet]} {
+                set memory [dict get $result memory]
+                puts [format "tables: %-8s %5.1f s  %d tables  ngspice peak %s MB" $name \
+                    [dict get $result seconds] [llength $devices] \
+                    [expr {$memory eq "" ? "unread" : [format %.0f $memory]}]]
+                flush stdout
+            }
+        }
+    }
+    if {[llength $failed]} {
+        error [join $failed \n]
+    }
+    return $report
+}

@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------------
+# deck.test    corner deck, point deck and noise deck texts
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require ranfet::deck
+
+set corner {name ss_hot process ss vdd 1.62 temp 125}
+set deck [::ranfet::deck::sweep $corner [::ranfet::devices::names]]
+
+proc lines {pattern} {
+    global deck
+    return [regexp -all -inline -line $pattern $deck]
+}
+
+test deck-corner-1 {one library load at the corner's process and temperature} -body {
+    list [llength [lines {^\.lib .*}]] [lines {^\.lib .*}] [lines {^\.temp .*}]
+} -match glob -result {1 {{.lib "*/sky130A/libs.tech/combined/sky130.lib.spice" ss}} {{.temp 125}}}
+
+test deck-instances-1 {every device and length is an instance of its own} -body {
+    list [llength [lines {^x\S+ .*}]] [llength [lines {^x\S+ .*pfet_01v8_lvt .*}]]
+} -result {30 8}
+
+test deck-instances-2 {every instance has its own 0 V drain sense and 1 ohm transresistance} -body {
+    set missing {}
+    foreach line [lines {^x\S+ .*}] {
+        set name [string range [lindex $line 0] 1 end]
+        if {![regexp -line "^v$name +\\S+ +d$name +0\$" $deck]
+                || ![regexp -line "^h$name +n$name +0 +v$name +1\$" $deck]
+                || [lindex $line 1] ne "d$name"} {
+            lappend missing $name
+        }
+    }
+    set missing
+} -result {}
+
+test deck-instances-3 {the finger is an inner finger as the layout draws it} -body {
+    lsort -unique [lmap line [lines {^x\S+ .*}] {lrange $line end-6 end}]
+} -result {{w=1.0 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 nf=1} {w=1.0 l=0.18 ad=0.145 as=0.145 pd=1.29 ps=1.29 nf=1} {w=1.0 l=0.25 ad=0.145 as=0.145 pd=1.29 ps=1.29 nf=1} {w=1.0 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29 nf=1} {w=1.0 l=0.5 ad=0.145 as=0.145 pd=1.29 ps=1.29 nf=1} {w=1.0 l=0.75 ad=0.145 as=0.145 pd=1.29 ps=1.29 nf=1} {w=1.0 l=1 ad=0.145 as=0.145 pd=1.29 ps=1.29 nf=1} {w=1.0 l=1.5 ad=0.145 as=0.145 pd=1.29 ps=1.29 nf=1} {w=1.0 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29 nf=1} {w=1.0 l=3 ad=0.145 as=0.145 pd=1.29 ps=1.29 nf=1} {w=1.0 l=4 ad=0.145 as=0.145 pd=1.29 ps=1.29 nf=1}}
+
+# an inner finger of W = 1 um shares 0.29 um deep regions: 0.145 um2
+# and 1 + 0.29 um a side
+test deck-finger-1 {inner and end sides of a finger} -body {
+    list [::ranfet::devices::side 1.0 0] [::ranfet::devices::side 2.0 1]
+} -result {{0.145 1.29} {0.58 4.58}}
+
+test deck-pmos-1 {PMOS instances hang on the mirrored masters} -body {
+    lsort -unique [lmap line [lines {^xp\S+ .*}] {lrange $line 2 4}]
+} -result {{gp 0 bp}}
+
+test deck-steps-1 {six VSB steps, each swept and written per device} -body {
+    list [lines {^alter vsb dc = \S+}] [llength [lines {^dc vgs 0.0 2.0 0.025 vds 0.05 2.0 0.05$}]] \
+        [llength [lines {^wrdata \S+ .*}]] [llength [lines {^set num_threads=1$}]]
+} -result {{{alter vsb dc = 0.0} {alter vsb dc = 0.2} {alter vsb dc = 0.4} {alter vsb dc = 0.6} {alter vsb dc = 0.8} {alter vsb dc = 1.0}} 6 18 1}
+
+test deck-lets-1 {total gate capacitance adds the three overlaps, at every step} -body {
+    set found [lines {^let n0p15_cgg = .*}]
+    list [llength $found] [lsort -unique $found]
+} -result {6 {{let n0p15_cgg = @m.xn0p15.msky130_fd_pr__nfet_01v8[cgg] + @m.xn0p15.msky130_fd_pr__nfet_01v8[cgso] + @m.xn0p15.msky130_fd_pr__nfet_01v8[cgdo] + @m.xn0p15.msky130_fd_pr__nfet_01v8[cgbo]}}}
+
+test deck-lets-2 {Cgs turns the transcapacitance's sign and adds the source overlap} -body {
+    lsort -unique [lines {^let q4_cgs = .*}]
+} -result {{let q4_cgs = @m.xq4.msky130_fd_pr__pfet_01v8_lvt[cgso] - @m.xq4.msky130_fd_pr__pfet_01v8_lvt[cgs]}}
+
+test deck-lengths-1 {a length the tables do not hold fails} -body {
+    ::ranfet::deck::instances nfet_01v8 {0.3}
+} -returnCodes error -match glob -result {deck: nfet_01v8 has no table length 0.3*}
+
+test deck-noise-1 {a noise deck senses the named instance} -body {
+    set text [::ranfet::deck::noise $corner {nfet_01v8} n4 {vgs 0.6 vds 0.9 vsb 0} noise.txt]
+    regexp -all -inline -line {^noise .*} $text
+} -result {{noise v(nn4) vgs dec 10 1 1e10}}
+
+test deck-noise-2 {a noise deck without the named instance fails} -body {
+    ::ranfet::deck::noise $corner {nfet_01v8} p4 {vgs 0.6 vds 0.9 vsb 0} noise.txt
+} -returnCodes error -result {deck: no instance p4 in the deck}
+
+test deck-points-1 {a PMOS point is driven in its own polarity} -body {
+    set text [::ranfet::deck::points $corner {{device pfet_01v8 l 0.5 vgs 0.7 vds 0.9 vsb 0.4}}]
+    regexp -all -inline -line {^v[gdb]pt0 .*} $text
+} -result {{vgpt0   gpt0   0   -0.7} {vdpt0   dpt0   0   -0.9} {vbpt0   bpt0   0   0.4}}
+
+test deck-pdk-1 {a kit folder without the model library fails naming PDK_ROOT} -body {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) /nokit
+    try {
+        ::ranfet::deck::library
+    } finally {
+        set env(PDK_ROOT) $saved
+    }
+} -returnCodes error -match glob -result {*set PDK_ROOT*}
+
+cleanupTests

@@ -1,0 +1,344 @@
+# ----------------------------------------------------------------------------
+# lookup.test    table files, stencils and interpolated lookups
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require ranfet::table
+package require ranfet::lookup
+
+set scratch [file join /tmp ranfet_lookup_[pid]]
+file delete -force -- $scratch
+file mkdir $scratch
+set quantities $::ranfet::devices::quantities
+
+# -match near: expected is a list of {value tolerance} pairs, one for each
+# number of the result; a failure prints each number that is off
+proc match_near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        puts "near: [llength $expected] numbers expected, [llength $actual] found"
+        return 0
+    }
+    set ok 1
+    foreach pair $expected value $actual {
+        lassign $pair want tol
+        if {![string is double -strict $value] || abs($value - $want) > $tol} {
+            puts "near: expected $want within $tol, actual $value"
+            set ok 0
+        }
+    }
+    return $ok
+}
+customMatch near match_near
+
+# ----------------------------------------------------------------------------
+# Synthetic tables
+# ----------------------------------------------------------------------------
+
+# small grid: vsb 0 to 1, vds 0.05 to 0.4, vgs 0 to 0.275 V
+set small_axes {vsb {0.0 0.2 6} vds {0.05 0.05 8} vgs {0.0 0.025 12} l {0.5 1 2 4}}
+
+proc corner {name} {
+    return [dict create name $name process tt vdd 1.8 temp 27]
+}
+
+proc small_header {corner_name {axes {}}} {
+    if {$axes eq {}} {set axes $::small_axes}
+    set header [::ranfet::table::header nfet_01v8 [corner $corner_name] ngspice-test]
+    dict set header axes $axes
+    return $header
+}
+
+# Closed-form surface, quantities in stored order.  ln(id), ln(gm) and
+# ln(gds) are linear in every voltage and id L is constant in L; gmbs
+# crosses zero linearly at VSB 0.5 V for L 4 um; capacitances are L
+# times a polynomial of degree 3 at most; cbs and vth are linear in ln L.
+proc surface {l vgs vds vsb} {
+    set id   [expr {1e-6 * exp(10.0 * $vgs + 0.5 * $vds - 0.3 * $vsb) / $l}]
+    set gm   [expr {10.0 * $id}]
+    set gds  [expr {2e-8 * exp(8.0 * $vgs - 2.0 * $vds - 0.3 * $vsb) / $l}]
+    if {$l == 4} {
+        set gmbs [expr {5e-8 * (0.5 - $vsb) * (1.0 + 2.0 * $vgs) * (1.0 + $vds)}]
+    } else {
+        set gmbs [expr {2e-7 * exp(10.0 * $vgs + 0.5 * $vds - 0.6 * $vsb) / $l}]
+    }
+    set cgg  [expr {$l * (2e-15 + 1e-15 * $vgs + 0.2e-15 * $vds)}]
+    set cgs  [expr {$l * (1.2e-15 + 0.8e-15 * $vgs - 0.1e-15 * $vsb)}]
+    set cgd  [expr {$l * (0.5e-15 + 0.3e-15 * (0.4 - $vds) ** 2)}]
+    set css  [expr {$l * (1.5e-15 + 0.2e-15 * $vsb ** 3)}]
+    set cdd  [expr {$l * (0.8e-15 + 0.1e-15 * $vds)}]
+    set cbs  [expr {0.3e-15 * (1.0 + 0.5 * log($l)) - 0.05e-15 * $vsb}]
+    set cbd  [expr {0.3e-15 + 0.05e-15 * $vds}]
+    set vth  [expr {0.45 + 0.1 * $vsb + 0.02 * log($l)}]
+    set vdsat [expr {0.05 + 0.5 * $vgs + 0.02 * $vds * $vsb}]
+    return [list $id $gm $gds $gmbs $cgg $cgs $cgd $css $cdd $cbs $cbd $vth $vdsat]
+}
+
+# Writes a table of the header's axes; values_of gets l vgs vds vsb
+proc write_table {path header values_of} {
+    set chan [::ranfet::table::open_for_writing $path $header]
+    set axes [dict get $header axes]
+    lassign [dict get $axes vsb] vsb_first vsb_step vsb_count
+    lassign [dict get $axes vds] vds_first vds_step vds_count
+    lassign [dict get $axes vgs] vgs_first vgs_step vgs_count
+    for {set i 0} {$i < $vsb_count} {incr i} {
+        for {set j 0} {$j < $vds_count} {incr j} {
+            for {set k 0} {$k < $vgs_count} {incr k} {
+                foreach l [dict get $axes l] {
+                    set values [{*}$values_of $l [expr {$vgs_first + $k * $vgs_step}] \
+                        [expr {$vds_first + $j * $vds_step}] [expr {$vsb_first + $i * $vsb_step}]]
+                    puts -nonewline $chan [binary format r* $values]
+                }
+            }
+        }
+    }
+    ::ranfet::table::finish $chan $path $header
+}
+
+set tables [file join $scratch tables]
+write_table [::ranfet::table::path $tables tt nfet_01v8] [small_header tt] surface
+# a table of corner tt under the folder of corner ff
+write_table [::ranfet::table::path $tables ff nfet_01v8] [small_header tt] surface
+::ranfet::lookup::folder $tables
+
+# the 13 quantities of a lookup, in stored order
+proc looked_up {l vgs vds vsb} {
+    set point [::ranfet::lookup::point nfet_01v8 tt $l $vgs $vds $vsb]
+    return [lmap quantity $::quantities {dict get $point $quantity}]
+}
+
+# the closed form, each within 1e-5 relative
+proc expected {l vgs vds vsb} {
+    return [lmap value [surface $l $vgs $vds $vsb] {list $value [expr {1e-5 * abs($value)}]}]
+}
+
+# ----------------------------------------------------------------------------
+# Exact interpolation of the synthetic surface
+# ----------------------------------------------------------------------------
+
+test lookup-node-1 {on a node the lookup gives the node's values} -body {
+    looked_up 1 0.1 0.2 0.4
+} -match near -result [expected 1 0.1 0.2 0.4]
+
+test lookup-vgs-1 {midway between two VGS nodes} -body {
+    looked_up 1 0.1125 0.2 0.4
+} -match near -result [expected 1 0.1125 0.2 0.4]
+
+test lookup-vds-1 {midway in an inner VDS interval} -body {
+    looked_up 1 0.1 0.225 0.4
+} -match near -result [expected 1 0.1 0.225 0.4]
+
+test lookup-vds-2 {midway in the first VDS interval} -body {
+    looked_up 1 0.1 0.075 0.4
+} -match near -result [expected 1 0.1 0.075 0.4]
+
+test lookup-vds-3 {midway in the last VDS interval} -body {
+    looked_up 1 0.1 0.375 0.4
+} -match near -result [expected 1 0.1 0.375 0.4]
+
+test lookup-vsb-1 {midway in an inner VSB interval} -body {
+    looked_up 1 0.1 0.2 0.5
+} -match near -result [expected 1 0.1 0.2 0.5]
+
+test lookup-vsb-2 {midway in the first and the last VSB interval} -body {
+    concat [looked_up 1 0.1 0.2 0.1] [looked_up 1 0.1 0.2 0.9]
+} -match near -result [concat [expected 1 0.1 0.2 0.1] [expected 1 0.1 0.2 0.9]]
+
+test lookup-length-1 {midway in log(L): sqrt(0.5 * 1) and sqrt(1 * 2)} -body {
+    concat [looked_up [expr {sqrt(0.5)}] 0.1 0.2 0.4] [looked_up [expr {sqrt(2.0)}] 0.1 0.2 0.4]
+} -match near -result [concat [expected [expr {sqrt(0.5)}] 0.1 0.2 0.4] \
+    [expected [expr {sqrt(2.0)}] 0.1 0.2 0.4]]
+
+test lookup-length-2 {the most length, 4 um} -body {
+    looked_up 4 0.1125 0.225 0.4
+} -match near -result [expected 4 0.1125 0.225 0.4]
+
+test lookup-all-1 {midway on all four axes} -body {
+    looked_up [expr {sqrt(2.0)}] 0.1125 0.225 0.5
+} -match near -result [expected [expr {sqrt(2.0)}] 0.1125 0.225 0.5]
+
+test lookup-all-2 {the nodes of a point midway on all four axes} -body {
+    dict get [::ranfet::lookup::point nfet_01v8 tt [expr {sqrt(2.0)}] 0.1125 0.225 0.5] nodes
+} -result {l {1 2} vgs {0.1 0.125} vds {0.15 0.2 0.25 0.3} vsb {0.2 0.4 0.6 0.8}}
+
+# at L 4 um the VSB stencil 0 to 0.6 and 0.4 to 1 V holds gmbs of both signs:
+# 5e-8 * (0.5 - 0.3) * (1 + 0.225) * (1 + 0.225) =  1.500625e-8
+# 5e-8 * (0.5 - 0.7) * (1 + 0.225) * (1 + 0.225) = -1.500625e-8
+test lookup-gmbs-1 {gmbs through zero is summed as it is} -body {
+    list [dict get [::ranfet::lookup::point nfet_01v8 tt 4 0.1125 0.225 0.3] gmbs] \
+         [dict get [::ranfet::lookup::point nfet_01v8 tt 4 0.1125 0.225 0.7] gmbs]
+} -match near -result {{1.500625e-8 1.5e-13} {-1.500625e-8 1.5e-13}}
+
+test lookup-gmbs-2 {the rest of that point follows the surface too} -body {
+    looked_up 4 0.1125 0.225 0.7
+} -match near -result [expected 4 0.1125 0.225 0.7]
+
+# a hair (5e-10 V) outside an end is still on the end node
+test lookup-edge-1 {a hair below the first VGS node reads that node} -body {
+    looked_up 0.5 -5e-10 0.05 0.0
+} -match near -result [expected 0.5 0.0 0.05 0.0]
+
+test lookup-edge-2 {a hair above the last VGS node reads that node} -body {
+    looked_up 4 0.2750000005 0.4 1.0
+} -match near -result [expected 4 0.275 0.4 1.0]
+
+# ----------------------------------------------------------------------------
+# Stencils
+# ----------------------------------------------------------------------------
+
+# inner, x = 1.5 from node 2: -1/16 9/16 9/16 -1/16
+test lookup-stencil-1 {midway in an inner interval} -body {
+    ::ranfet::lookup::stencil_4 VDS 0.225 {0.05 0.05 8}
+} -match near -result {{2 0} {-0.0625 1e-12} {3 0} {0.5625 1e-12}
+    {4 0} {0.5625 1e-12} {5 0} {-0.0625 1e-12}}
+
+# first, x = 0.5 from node 0: 5/16 15/16 -5/16 1/16
+test lookup-stencil-2 {the first interval shifts the stencil inwards} -body {
+    set stencil [::ranfet::lookup::stencil_4 VDS 0.075 {0.05 0.05 8}]
+    lappend stencil [tcl::mathop::+ {*}[lmap {index weight} $stencil {set weight}]]
+} -match near -result {{0 0} {0.3125 1e-12} {1 0} {0.9375 1e-12}
+    {2 0} {-0.3125 1e-12} {3 0} {0.0625 1e-12} {1.0 1e-12}}
+
+# last, x = 2.5 from node 4: 1/16 -5/16 15/16 5/16
+test lookup-stencil-3 {the last interval shifts the stencil inwards} -body {
+    set stencil [::ranfet::lookup::stencil_4 VDS 0.375 {0.05 0.05 8}]
+    lappend stencil [tcl::mathop::+ {*}[lmap {index weight} $stencil {set weight}]]
+} -match near -result {{4 0} {0.0625 1e-12} {5 0} {-0.3125 1e-12}
+    {6 0} {0.9375 1e-12} {7 0} {0.3125 1e-12} {1.0 1e-12}}
+
+test lookup-stencil-4 {on a node its weight is 1} -body {
+    concat [::ranfet::lookup::stencil_4 VDS 0.2 {0.05 0.05 8}] \
+           [::ranfet::lookup::stencil_4 VSB 1.0 {0.0 0.2 6}]
+} -match near -result {{2 0} {0 1e-12} {3 0} {1 1e-12} {4 0} {0 1e-12} {5 0} {0 1e-12}
+    {2 0} {0 1e-12} {3 0} {0 1e-12} {4 0} {0 1e-12} {5 0} {1 1e-12}}
+
+# ----------------------------------------------------------------------------
+# Refused lookups
+# ----------------------------------------------------------------------------
+
+foreach {name arguments message} {
+    vgs-1 {1 -0.001 0.2 0.4} {*VGS -0.001 is outside the measured range 0 to 0.275 V*}
+    vgs-2 {1 0.276 0.2 0.4}  {*VGS 0.276 is outside the measured range 0 to 0.275 V*}
+    vgs-3 {1 abc 0.2 0.4}    {*VGS abc is outside the measured range 0 to 0.275 V*}
+    vds-1 {1 0.1 0.049 0.4}  {*VDS 0.049 is outside the measured range 0.05 to 0.4 V*}
+    vds-2 {1 0.1 0.401 0.4}  {*VDS 0.401 is outside the measured range 0.05 to 0.4 V*}
+    vsb-1 {1 0.1 0.2 -0.001} {*VSB -0.001 is outside the measured range 0 to 1 V*}
+    vsb-2 {1 0.1 0.2 1.001}  {*VSB 1.001 is outside the measured range 0 to 1 V*}
+    l-1   {0.499 0.1 0.2 0.4} {*L 0.499 um is outside the measured lengths of nfet_01v8, 0.5 to 4 um*}
+    l-2   {4.001 0.1 0.2 0.4} {*L 4.001 um is outside the measured lengths of nfet_01v8, 0.5 to 4 um*}
+    l-3   {abc 0.1 0.2 0.4}   {*L abc um is outside the measured lengths of nfet_01v8, 0.5 to 4 um*}
+} {
+    test lookup-range-$name "$arguments is refused with the range" -body {
+        ::ranfet::lookup::point nfet_01v8 tt {*}$arguments
+    } -returnCodes error -match glob -result $message
+}
+
+test lookup-refuse-1 {an unknown device} -body {
+    ::ranfet::lookup::point nfet_99v9 tt 1 0.1 0.2 0.4
+} -returnCodes error -match glob \
+    -result {*'nfet_99v9' is not characterised; the devices are nfet_01v8, pfet_01v8, pfet_01v8_lvt*}
+
+test lookup-refuse-2 {an unknown kit} -body {
+    ::ranfet::lookup::point nfet_01v8 tt 1 0.1 0.2 0.4 nokit
+} -returnCodes error -match glob -result {*kit 'nokit' has no tables; the kit is sky130*}
+
+test lookup-refuse-3 {pfet_01v8_lvt below 0.35 um} -body {
+    ::ranfet::lookup::point pfet_01v8_lvt tt 0.3 0.1 0.2 0.4
+} -returnCodes error -match glob -result {*no model bin below L = 0.35 um (asked 0.3 um)*0.35 to 4 um*}
+
+test lookup-refuse-4 {a corner without a table} -body {
+    ::ranfet::lookup::point nfet_01v8 ss 1 0.1 0.2 0.4
+} -returnCodes error -match glob -result {*no table of nfet_01v8 at corner 'ss'*(corners built: ff, tt)*}
+
+test lookup-refuse-5 {a table of another corner in the folder} -body {
+    ::ranfet::lookup::point nfet_01v8 ff 1 0.1 0.2 0.4
+} -returnCodes error -match glob -result {*ff/nfet_01v8.tbl holds nfet_01v8 at tt, not nfet_01v8 at ff*}
+
+# ----------------------------------------------------------------------------
+# Table files that do not load
+# ----------------------------------------------------------------------------
+
+# Small table bytes: 6 * 8 * 12 * 4 nodes * 13 quantities * 4 = 119808
+set good [file join $tables tt nfet_01v8.tbl]
+set chan [open $good rb]
+set good_bytes [read $chan]
+close $chan
+set good_values [string range $good_bytes end-119807 end]
+
+proc bad_table {name bytes} {
+    set path [file join $::scratch bad lookup_$name.tbl]
+    file mkdir [file dirname $path]
+    set chan [open $path wb]
+    puts -nonewline $chan $bytes
+    close $chan
+    return $path
+}
+
+# preamble of any header text
+proc preamble {text} {
+    return "ranfet-table [string length "$text\n"]\n$text\n"
+}
+
+set bad_header [small_header tt]
+dict unset bad_header library
+set bad_axes [small_header tt {vsb {0.0 0.2 x} vds {0.05 0.05 8} vgs {0.0 0.025 12} l {0.5 1 2 4}}]
+
+foreach {name bytes message} [list \
+    cut     [string range $good_bytes 0 end-4] {119804 bytes of values where the header demands 119808} \
+    extra   "$good_bytes\0\0\0\0"              {119812 bytes of values where the header demands 119808} \
+    garbled "[preamble "format 1 kit \{sky130"]$good_values" {the header is not a Tcl dict} \
+    nokey   "[preamble $bad_header]$good_values" {the header has no 'library'} \
+    magic   "ranfet-tabel [string range $good_bytes 13 end]" {not a Ranfet table*} \
+    axes    "[preamble $bad_axes]$good_values" {the header's axes are garbled} \
+] {
+    set path [bad_table $name $bytes]
+    test lookup-load-$name "a table that fails: $name" -body {
+        ::ranfet::table::load $path
+    } -returnCodes error -match glob -result "table $path: $message"
+}
+
+test lookup-load-missing {a missing table file} -body {
+    ::ranfet::table::load [file join $scratch bad lookup_missing.tbl]
+} -returnCodes error -match glob -result "table [file join $scratch bad lookup_missing.tbl]: file missing*"
+
+test lookup-write-1 {too few values fail in finish and leave no file} -body {
+    set path [file join $scratch short nfet_01v8.tbl]
+    set header [small_header tt]
+    set chan [::ranfet::table::open_for_writing $path $header]
+    puts -nonewline $chan [string range $good_values 0 end-4]
+    set code [catch {::ranfet::table::finish $chan $path $header} message]
+    list $code [string match "table $path: * bytes written where * were due" $message] \
+        [file exists $path] [file exists $path.part]
+} -result {1 1 0 0}
+
+# ----------------------------------------------------------------------------
+# Round trip
+# ----------------------------------------------------------------------------
+
+# value = 10000 vsb + 1000 vds + 100 vgs + 10 l + quantity (node indices)
+proc indexed {l vgs vds vsb} {
+    set i [expr {round($vsb / 0.2)}]
+    set j [expr {round(($vds - 0.05) / 0.05)}]
+    set k [expr {round($vgs / 0.025)}]
+    set m [lsearch -exact {0.5 1} $l]
+    return [lmap q [lsearch -all $::quantities *] {expr {10000 * $i + 1000 * $j + 100 * $k + 10 * $m + $q}}]
+}
+
+set tiny [small_header tt {vsb {0.0 0.2 2} vds {0.05 0.05 2} vgs {0.0 0.025 2} l {0.5 1}}]
+write_table [file join $scratch tiny tt nfet_01v8.tbl] $tiny indexed
+
+test lookup-round-1 {node values come back in quantity order, L nodes side by side} -body {
+    set handle [::ranfet::table::load [file join $scratch tiny tt nfet_01v8.tbl]]
+    set result [list [dict get [::ranfet::table::header_of $handle] quantities] \
+        [::ranfet::table::node $handle 1 0 1 0 2] [::ranfet::table::node $handle 0 1 0 1]]
+    ::ranfet::table::unload $handle
+    set result
+} -result [list $quantities [concat \
+    {10100.0 10101.0 10102.0 10103.0 10104.0 10105.0 10106.0 10107.0 10108.0 10109.0 10110.0 10111.0 10112.0} \
+    {10110.0 10111.0 10112.0 10113.0 10114.0 10115.0 10116.0 10117.0 10118.0 10119.0 10120.0 10121.0 10122.0}] \
+    {1010.0 1011.0 1012.0 1013.0 1014.0 1015.0 1016.0 1017.0 1018.0 1019.0 1020.0 1021.0 1022.0}]
+
+file delete -force -- $scratch
+cleanupTests

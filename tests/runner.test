@@ -1,0 +1,144 @@
+# ----------------------------------------------------------------------------
+# runner.test    corner runs and their reduction to tables
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require ranfet::runner
+
+set fake    [file join $root tests cases fake_ngspice.tcl]
+set scratch [file join /tmp ranfet_runner_[pid]]
+set corner  {name tt process tt vdd 1.8 temp 27}
+
+# A small grid keeps the stand-in's files short: 2 VSB steps, 3 VDS
+# and 4 VGS nodes, two lengths of pfet_01v8_lvt and one of nfet_01v8
+set ::ranfet::devices::axes {vsb {0.0 0.2 2} vds {0.05 0.05 3} vgs {0.0 0.025 4}}
+dict set ::ranfet::devices::devices pfet_01v8_lvt lengths {0.35 0.5}
+dict set ::ranfet::devices::devices nfet_01v8 lengths {1}
+set devices {nfet_01v8 pfet_01v8_lvt}
+
+proc build {fault} {
+    global fake scratch corner devices env
+    file delete -force $scratch
+    set env(RANFET_FAKE) $fault
+    try {
+        ::ranfet::runner::build [list $corner] $devices -jobs 2 -ngspice $fake \
+            -tables [file join $scratch tables] -runs [file join $scratch runs] -quiet 1
+    } finally {
+        unset env(RANFET_FAKE)
+    }
+}
+
+proc leftovers {} {
+    global scratch
+    return [lsort [lmap path [glob -nocomplain -directory [file join $scratch tables tt] *] {
+        file tail $path
+    }]]
+}
+
+# ----------------------------------------------------------------------------
+# A clean run
+# ----------------------------------------------------------------------------
+
+test runner-good-1 {a clean run writes one table a device and deletes the raw files} -body {
+    build ""
+    list [leftovers] [lsort [lmap path [glob -directory [file join $scratch runs tt] *] {file tail $path}]]
+} -result {{nfet_01v8.tbl pfet_01v8_lvt.tbl} {corner.sp ngspice.txt}}
+
+# The stand-in writes 1000 step + 100 row + column; the raw columns of
+# pfet_01v8_lvt are v(d), then 13 quantities of L = 0.35 and 13 of
+# L = 0.5.  Node (vsb 1, vds 2, vgs 3) is row 2 * 4 + 3 = 11 of step 1.
+test runner-order-1 {values land at their vsb, vds, vgs, length and quantity} -body {
+    build ""
+    set table [::ranfet::table::load [file join $scratch tables tt pfet_01v8_lvt.tbl]]
+    set values [::ranfet::table::node $table 1 2 3 0 2]
+    list [lindex $values 0] [lindex $values 12] [lindex $values 13] [lindex $values 25] [llength $values]
+} -result {2101.0 2113.0 2114.0 2126.0 26}
+
+test runner-header-1 {the header carries the corner, the kit version and the finger} -body {
+    build ""
+    set table [::ranfet::table::load [file join $scratch tables tt nfet_01v8.tbl]]
+    set header [::ranfet::table::header_of $table]
+    list [dict get $header corner] [dict get $header ngspice] [dict get $header finger] \
+        [dict get $header axes l]
+} -result {{name tt process tt vdd 1.8 temp 27} ngspice-45 {w 1.0 ad 0.145 as 0.145 pd 1.29 ps 1.29} 1}
+
+# ----------------------------------------------------------------------------
+# Runs that must fail
+# ----------------------------------------------------------------------------
+
+test runner-short-1 {one row too few for one device fails, naming the run and the device} -body {
+    build short:pfet_01v8_lvt
+} -returnCodes error -match glob -result {run */runs/tt, device pfet_01v8_lvt, VSB step 0: pfet_01v8_lvt_0.txt has 11 rows where the sweep demands 12*}
+
+test runner-short-2 {a failed run leaves no table that loads} -body {
+    catch {build short:pfet_01v8_lvt}
+    leftovers
+} -result {}
+
+test runner-exit-1 {ngspice exiting non-zero fails} -body {
+    build exit
+} -returnCodes error -match glob -result {run */runs/tt: ngspice exited with an error*}
+
+test runner-error-1 {an error printed by ngspice fails} -body {
+    build error
+} -returnCodes error -match glob -result {run */runs/tt: ngspice printed 'Error: stand-in failure'*}
+
+test runner-nan-1 {a nan in a raw file fails} -body {
+    build nan:nfet_01v8
+} -returnCodes error -match glob -result {*device nfet_01v8, VSB step 0: nfet_01v8_0.txt holds nan or inf*}
+
+test runner-order-2 {rows out of sweep order fail} -body {
+    build swap:nfet_01v8
+} -returnCodes error -match glob -result {*device nfet_01v8, VSB step 0: row 1 of nfet_01v8_0.txt is at VGS 0.025*}
+
+test runner-steps-1 {a run that stops after one VSB step fails} -body {
+    build stop:1
+} -returnCodes error -match glob -result {run */runs/tt, device nfet_01v8: 1 of 2 VSB steps written*}
+
+test runner-jobs-1 {a job count below 1 fails} -body {
+    ::ranfet::runner::build [list $corner] $devices -jobs 0 -ngspice $fake
+} -returnCodes error -result {runner: --jobs must be a whole number of 1 or more, not '0'}
+
+test runner-ngspice-1 {a missing simulator fails} -body {
+    ::ranfet::runner::build [list $corner] $devices -ngspice /nonexistent/ngspice \
+        -tables [file join $scratch tables] -runs [file join $scratch runs] -quiet 1
+} -returnCodes error -match glob -result {runner: '/nonexistent/ngspice -v' failed*}
+
+# ----------------------------------------------------------------------------
+# Reduction of one raw file
+# ----------------------------------------------------------------------------
+
+proc reduce {text} {
+    global scratch devices
+    file delete -force $scratch
+    file mkdir $scratch
+    set chan [open [file join $scratch nfet_01v8_0.txt] w]
+    puts -nonewline $chan $text
+    close $chan
+    set out [open [file join $scratch out.bin] wb]
+    try {
+        ::ranfet::runner::reduce_step $scratch nfet_01v8 0 [::ranfet::deck::instances $devices] $out
+    } finally {
+        close $out
+    }
+}
+
+test runner-reduce-1 {a raw file cut inside its last line fails} -body {
+    reduce " v-sweep v(d)\n 0.0 0.05 1"
+} -returnCodes error -match glob -result {*nfet_01v8_0.txt is incomplete}
+
+test runner-reduce-2 {a raw file with other columns fails} -body {
+    reduce " v-sweep v(d) n1_id\n 0.0 0.05 1\n"
+} -returnCodes error -match glob -result {*the columns of nfet_01v8_0.txt are not the ones the deck wrote}
+
+test runner-reduce-3 {a missing raw file fails} -body {
+    file delete -force $scratch
+    file mkdir $scratch
+    ::ranfet::runner::reduce_step $scratch nfet_01v8 0 [::ranfet::deck::instances $devices] stdout
+} -returnCodes error -match glob -result {*raw file nfet_01v8_0.txt was not written}
+
+file delete -force $scratch
+cleanupTests

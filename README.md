@@ -14,9 +14,14 @@ first cut is hand-sized (doc/gilbert_mult_hand_sizing.md), drawn by a Magic
 Tcl script from its sizes file, and checked by signoff after Magic's RC
 extraction. It meets every binding row but nonlinearity_mismatch, the product
 fit residual under mismatch, which it misses with 15.36 % FS against 5 % (make
-check on 2026-12-25) because its Y pair is small. The device tables, the sizer
-and the later blocks are not built yet; signoff/pending lists every open
-item.
+check on 2026-12-25) because its Y pair is small.
+
+The device tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt are built at
+the five corners of the locked limits file, one ngspice process a corner
+holding every device and length, and are looked up with `bin/ranfet
+lookup`. The thresholds, the specific current, the figures formed from the
+tables, the sizer and the later blocks are not built yet; signoff/pending
+lists every open item.
 
 ## 2 Set-up
 
@@ -24,16 +29,39 @@ Two commands are used from the project root.
 
 | command | what it does |
 |---|---|
-| `make` | writes the schematic netlist, bias file and bench harness and the layout of gilbert_mult (the .mag, and the GDS and LEF under build/) and prints a short report |
-| `make check` | builds everything from source, runs the tcltest suite (tests/all.tcl) and the headroom study, runs `signoff run signoff/gilbert_mult.toml` whole, and prints the coupling of the extracted cell, signoff's table, the figures at every corner, signoff/pending and the stage times, and last signoff's verdict line again |
+| `make` | builds the device tables under build/tables, writes the schematic netlist, bias file and bench harness and the layout of gilbert_mult (the .mag, and the GDS and LEF under build/) and prints a short report |
+| `make check` | builds everything from source, runs the tcltest suite (tests/all.tcl) and the headroom study, runs `signoff run signoff/gilbert_mult.toml` whole, and prints the coupling of the extracted cell, signoff's table, the figures at every corner, signoff/pending and the stage times (tables, build, tests, study, signoff), and last signoff's verdict line again |
 
 The layout is drawn into build/ and copied beside the script only after a
 complete draw. `make views` copies the LEF just built beside the .mag for
 committing; signoff compares the two. `make study` runs the headroom study
-alone. `.ci/run` installs what is missing, calls `make check`, and fails if
+alone. `make tables` builds the tables alone, with as many ngspice processes
+at once as the machine has cores (`JOBS=N` sets another count), and `make
+bench-tables` prints the build time of the whole set with two jobs, its size
+on disk, the most disk in use, the peak memory of one ngspice process and
+the time of one lookup, against their budgets. `.ci/run` installs what is missing, calls `make check`, and fails if
 the build leaves the work tree changed.
 
-## 3 Tools
+## 3 Device tables
+
+One table file holds one device at one corner, for one finger of W = 1 um
+with the drain and source areas of an inner finger, over L, VGS (0 to
+2.0 V in 25 mV), VDS (0.05 to 2.0 V in 50 mV) and VSB (0 to 1.0 V in
+0.2 V). Each point holds ID, gm, gds, gmbs, Cgg, Cgs, Cgd, Css, Cdd, Cbs,
+Cbd, VTH and VDSAT. For a PMOS, VGS, VDS and VSB are VSG, VSD and VBS.
+Two commands serve them.
+
+| command | what it does |
+|---|---|
+| `bin/ranfet tables ?--device D? ?--corner C? ?--jobs N?` | builds the tables of the devices and corners named (default: all) |
+| `bin/ranfet lookup --device D --corner C --l L --vgs V --vds V --vsb V` | prints every stored quantity at one point, with the table nodes it came from |
+
+The lookup refuses a point outside the measured ranges, an unknown device,
+a kit other than sky130 and pfet_01v8_lvt below L = 0.35 um. Between the
+table lengths below 1 um its values follow no model bin of the kit
+(design review row T2), so sizes keep L on the table lengths.
+
+## 4 Tools
 
 The project needs ngspice 45, Magic, Netgen, KLayout, tclsh with tcltest
 and tcllib (json), Python 3.11 or later (tomllib reads the corner list),
@@ -45,12 +73,14 @@ corners of signoff/gilbert_mult.limits.toml. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
 
-## 4 Repository layout
+## 5 Repository layout
 
 | folder | contents |
 |---|---|
+| bin/ | the ranfet command |
+| decks/ | hand-written SPICE and ngspice control templates of the table and point decks |
 | designs/gilbert_mult/ | sizes file, port list, row plan, netlist writer and its output (schematic, bias file, bench harness), Magic layout script, .mag and LEF, benches, headroom and coupling studies |
-| lib/ranfet/ | Tcl code of the project (product fit, noise integration) |
+| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, lookup, direct runs, product fit, noise integration |
 | signoff/ | gilbert_mult.toml, the locked gilbert_mult.limits.toml, pending |
-| tests/ | tcltest files, tests/cases for inputs written here, tests/faults for planted-bug patches |
+| tests/ | tcltest files, tests/cases for inputs written here, tests/faults for planted-bug patches, the table benchmark |
 | doc/ | hand-sizing record and the project's design review table |
