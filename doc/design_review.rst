@@ -9,7 +9,7 @@ This table follows each finding of the Design review of the Ranfet plan
 S2), the findings of the review of the first cut (rows C1 to C11), those
 of the review of the changed plan (rows D1 to D5) and those of the review
 of the one-process-per-corner runner (rows E1 to E4) into the project,
-with the findings made while the tables were built (rows T1 and T2). A
+with the findings made while the tables were built (rows T1 to T4). A
 row names the failing case, its severity, the fix made here or the reason
 there is none yet, and the test or run that covers it. Where the part it
 concerns is not built, the row names the pending item of signoff/pending
@@ -97,11 +97,13 @@ The rows are listed in the order of the review.
      - medium
      - The tables store Css (with the overlap and junction), Cbs and Cbd,
        and each table finger has the AD, AS, PD and PS of an inner finger
-       as the layout draws it. The comparison of Css with an ac sweep is
-       not built. The extracted cell carries the real source node, and the
-       ac bench measures the Y bandwidth on it.
-     - deck.test deck-instances-3 and deck-finger-1; pending
-       ranfet:css_check and gilbert_mult:spec:predicted_bandwidth_y.
+       as the layout draws it. At the quad finger's operating point of the
+       hand-sized cell (nfet_01v8, L = 2 um, X = Y = 0), the table's Css,
+       Cgg, Cgs, Cgd and Cdd lie within 0.3 % of Im(I)/omega from an ac run
+       at every corner. The extracted cell carries the real source node,
+       and the ac bench measures the Y bandwidth on it.
+     - captables.test captables-quad-<corner>; deck.test deck-instances-3
+       and deck-finger-1; pending gilbert_mult:spec:predicted_bandwidth_y.
    * - R8
      - At a full scale of 25 mV no quad area meets both the offset and the Y
        bandwidth at ss_hot.
@@ -428,7 +430,8 @@ pinned to two).
 7 Findings of the table build
 -----------------------------
 
-Two findings came from the second simulation while the tables were built.
+Four findings came from the second simulations while the tables were
+built.
 
 .. list-table::
    :header-rows: 1
@@ -464,3 +467,32 @@ Two findings came from the second simulation while the tables were built.
      - None in the lookup. The sizer keeps L on the table lengths, as the
        plan asks. The case stays in as a listed miss.
      - secondsim.test secondsim-bins-tt; pending tests:secondsim-bins-tt.
+   * - T3
+     - Capacitances interpolated per unit gate length against log(L) were
+       off by up to 2.06 % (Cdd and Cgd) between the table lengths of 1 to
+       4 um at tt, because Cdd is mostly overlap and junction, which do not
+       grow with L.
+     - low
+     - The capacitances are interpolated linearly in L, which follows a
+       part that grows with L plus a constant part exactly. The worst fell
+       to 0.89 % (Cgs) on the same points. Both were measured with a
+       script outside the repository on the tables of 2026-12-25.
+     - captables.test captables-long-1 (L = 2.83 um); lookup.test
+       lookup-length-1 on a synthetic surface.
+   * - T4
+     - The tables hold BSIM4's operating-point capacitances, while an ac
+       run sees the terminals behind the kit's series source and drain
+       resistance (nrs and nrd times the sheet resistance). The two differ
+       where gm times that resistance is large: pfet_01v8 at L = 0.15 um,
+       VSG 1.5 V, VSD 0.9 V has Css 13.6 % and Cgg 3.3 % above the ac
+       values at tt, and the small Cgd of pfet_01v8_lvt at L = 1 um,
+       VSG = VSD = 0.9 V is 2.4 to 5.2 % below at four corners. With
+       nrd = nrs = 0 the two agree within 0.1 %.
+     - medium
+     - None yet. The figures formed from the tables (fT and the
+       predictions) will be checked against y-parameters of the kit's
+       device, which include the series resistance. Both cases stay in as
+       listed misses.
+     - captables.test captables-series-1, captables-long-1 and
+       captables-short-tt; pending tests:captables-long-1 and
+       tests:captables-short-tt.

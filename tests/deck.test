@@ -83,6 +83,12 @@ test deck-points-1 {a PMOS point is driven in its own polarity} -body {
     regexp -all -inline -line {^v[gdb]pt0 .*} $text
 } -result {{vgpt0   gpt0   0   -0.7} {vdpt0   dpt0   0   -0.9} {vbpt0   bpt0   0   0.4}}
 
+test deck-ac-1 {an ac point drives the gate, the source and the drain of three copies} -body {
+    set text [::ranfet::deck::ac_points $corner {{device nfet_01v8 l 1 vgs 0.7 vds 0.9 vsb 0.2}}]
+    list [regexp -all -inline -line {^v\S+ .*ac 1$} $text] \
+        [regexp -all -inline -line {^let pt0_c\w+ = [^/]*} $text]
+} -result {{{vgpt0g   gpt0g   0   dc 0.7 ac 1} {vspt0s   spt0s   0   dc 0 ac 1} {vdpt0d   dpt0d   0   dc 0.9 ac 1}} {{let pt0_cgg = imag(-i(vgpt0g)) } {let pt0_css = imag(-i(vspt0s)) } {let pt0_cgs = imag(i(vgpt0s)) } {let pt0_cdd = imag(-i(vdpt0d)) } {let pt0_cgd = imag(i(vgpt0d)) }}}
+
 test deck-pdk-1 {a kit folder without the model library fails naming PDK_ROOT} -body {
     set saved $env(PDK_ROOT)
     set env(PDK_ROOT) /nokit

@@ -248,3 +248,55 @@ proc ::ranfet::deck::points {corner points} {
         @TEMP@ [dict get $corner temp] @POINTS@ $block @PRINTS@ [join $prints \n]] \
         [template points.sp]]
 }
+
+# ----------------------------------------------------------------------------
+# Capacitances of single devices from an ac run
+# ----------------------------------------------------------------------------
+
+# Three copies of each point, with the gate, the source or the drain
+# driven by 1 V of ac.  At one low frequency the imaginary part of a
+# terminal current over omega is a capacitance: Cgg, Css and Cdd from
+# the driven terminal, Cgs and Cgd from the gate current with the
+# source or the drain driven.  Printed as pt<k>_<quantity>.
+proc ::ranfet::deck::ac_points {corner points {frequency 1e6}} {
+    set geometry [::ranfet::devices::finger]
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set block {}
+    set prints {}
+    set template [template ac_point.sp]
+    set k 0
+    foreach point $points {
+        set device [dict get $point device]
+        set sign [expr {[::ranfet::devices::polarity $device] eq "n" ? 1.0 : -1.0}]
+        foreach driven {gate source drain} tag {g s d} {
+            set name pt$k$tag
+            append block [string map [list \
+                @NAME@ $name @DEVICE@ $device @L@ [dict get $point l] @DRIVEN@ $driven \
+                @VGS@ [dict get $point vgs] @VDS@ [dict get $point vds] @VSB@ [dict get $point vsb] \
+                @VG@ [expr {$sign * [dict get $point vgs]}] \
+                @VD@ [expr {$sign * [dict get $point vds]}] \
+                @VB@ [expr {-$sign * [dict get $point vsb]}] \
+                @AC_G@ [expr {$tag eq "g" ? "ac 1" : ""}] \
+                @AC_S@ [expr {$tag eq "s" ? "ac 1" : ""}] \
+                @AC_D@ [expr {$tag eq "d" ? "ac 1" : ""}] \
+                @W@ [dict get $geometry w] @AD@ [dict get $geometry ad] \
+                @AS@ [dict get $geometry as] @PD@ [dict get $geometry pd] \
+                @PS@ [dict get $geometry ps]] $template]
+        }
+        # a source's current runs from its + node through it, so the
+        # current into the device terminal is -i(v)
+        foreach {quantity expression} [list \
+                cgg "imag(-i(vgpt${k}g))" \
+                css "imag(-i(vspt${k}s))" \
+                cgs "imag(i(vgpt${k}s))" \
+                cdd "imag(-i(vdpt${k}d))" \
+                cgd "imag(i(vgpt${k}d))"] {
+            lappend prints "let pt${k}_$quantity = $expression / $omega" "print pt${k}_$quantity"
+        }
+        incr k
+    }
+    return [string map [list \
+        @LIBRARY@ [library] @PROCESS@ [dict get $corner process] \
+        @TEMP@ [dict get $corner temp] @POINTS@ $block @FREQUENCY@ $frequency \
+        @PRINTS@ [join $prints \n]] [template ac_points.sp]]
+}

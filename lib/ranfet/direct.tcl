@@ -118,12 +118,29 @@ proc ::ranfet::direct::points_at {corner_points folder {jobs 1}} {
     }
     set results {}
     foreach log [run_all $runs $jobs] run $runs count $counts {
-        lappend results [parse_points $log [lindex $run 1] $count]
+        lappend results [parse_points $log [lindex $run 1] $count $::ranfet::devices::quantities]
     }
     return $results
 }
 
-proc ::ranfet::direct::parse_points {log folder count} {
+# Cgg, Cgs, Cgd, Css and Cdd of each point from the terminal currents of
+# an ac run, one process a corner; the same form as points_at
+proc ::ranfet::direct::capacitances_at {corner_points folder {jobs 1}} {
+    set runs {}
+    set counts {}
+    foreach {corner points} $corner_points {
+        lappend runs [list [::ranfet::deck::ac_points $corner $points] \
+            [file join $folder [dict get $corner name]] "ranfet: ac points done"]
+        lappend counts [llength $points]
+    }
+    set results {}
+    foreach log [run_all $runs $jobs] run $runs count $counts {
+        lappend results [parse_points $log [lindex $run 1] $count {cgg cgs cgd css cdd}]
+    }
+    return $results
+}
+
+proc ::ranfet::direct::parse_points {log folder count quantities} {
     set printed {}
     foreach line [split $log \n] {
         if {[regexp {^pt(\d+)_(\w+) = (\S+)$} [string trim $line] -> k quantity value]} {
@@ -135,7 +152,7 @@ proc ::ranfet::direct::parse_points {log folder count} {
     }
     set results {}
     for {set k 0} {$k < $count} {incr k} {
-        foreach quantity $::ranfet::devices::quantities {
+        foreach quantity $quantities {
             if {![dict exists $printed $k $quantity]} {
                 error "run $folder: point $k printed no $quantity"
             }

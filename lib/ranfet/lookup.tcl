@@ -25,7 +25,7 @@ namespace eval ::ranfet::lookup {
     # interpolated in their logarithm, and times L between lengths
     variable currents {id gm gds gmbs}
 
-    # the capacitances scale with the gate length
+    # capacitances with a part that grows with the gate length
     variable capacitances {cgg cgs cgd css cdd}
 
     # the least length of pfet_01v8_lvt; the kit has no model bin below it
@@ -189,20 +189,24 @@ proc ::ranfet::lookup::combine {values weights width} {
     return $sums
 }
 
-# Between two lengths in log(L): the currents and conductances times L
-# (in their logarithm where both are positive), the capacitances per
-# unit gate length, and the rest as they are.
+# Between two lengths: the currents and conductances times L in their
+# logarithm (where both are positive) against log(L), the capacitances
+# linearly in L, and the rest against log(L).  A capacitance is an
+# overlap and junction part plus a part that grows with L, which linear
+# interpolation in L follows exactly; per unit gate length it was off by
+# up to 2 % between the long lengths.
 proc ::ranfet::lookup::across_lengths {low high l_low l_high t} {
     variable currents
     variable capacitances
     set l [expr {exp((1.0 - $t) * log($l_low) + $t * log($l_high))}]
+    set t_linear [expr {($l - $l_low) / double($l_high - $l_low)}]
     set result {}
     dict for {quantity a} $low {
         set b [dict get $high $quantity]
         if {$quantity in $currents} {
             set value [expr {[between_log [expr {$a * $l_low}] [expr {$b * $l_high}] $t] / $l}]
         } elseif {$quantity in $capacitances} {
-            set value [expr {[between [expr {$a / $l_low}] [expr {$b / $l_high}] $t] * $l}]
+            set value [between $a $b $t_linear]
         } else {
             set value [between $a $b $t]
         }
