@@ -109,33 +109,28 @@ proc ::ranfet::direct::points {corner points folder} {
 # jobs at a time.  corner_points: corner, points, corner, points ...
 # Each run has its own folder under folder.
 proc ::ranfet::direct::points_at {corner_points folder {jobs 1}} {
-    set runs {}
-    set counts {}
-    foreach {corner points} $corner_points {
-        lappend runs [list [::ranfet::deck::points $corner $points] \
-            [file join $folder [dict get $corner name]] "ranfet: points done"]
-        lappend counts [llength $points]
-    }
-    set results {}
-    foreach log [run_all $runs $jobs] run $runs count $counts {
-        lappend results [parse_points $log [lindex $run 1] $count $::ranfet::devices::quantities]
-    }
-    return $results
+    return [runs_at ::ranfet::deck::points "ranfet: points done" \
+        $::ranfet::devices::quantities $corner_points $folder $jobs]
 }
 
 # Cgg, Cgs, Cgd, Css and Cdd of each point from the terminal currents of
 # an ac run, one process a corner; the same form as points_at
 proc ::ranfet::direct::capacitances_at {corner_points folder {jobs 1}} {
+    return [runs_at ::ranfet::deck::ac_points "ranfet: ac points done" \
+        {cgg cgs cgd css cdd} $corner_points $folder $jobs]
+}
+
+proc ::ranfet::direct::runs_at {writer marker quantities corner_points folder jobs} {
     set runs {}
     set counts {}
     foreach {corner points} $corner_points {
-        lappend runs [list [::ranfet::deck::ac_points $corner $points] \
-            [file join $folder [dict get $corner name]] "ranfet: ac points done"]
+        lappend runs [list [$writer $corner $points] \
+            [file join $folder [dict get $corner name]] $marker]
         lappend counts [llength $points]
     }
     set results {}
     foreach log [run_all $runs $jobs] run $runs count $counts {
-        lappend results [parse_points $log [lindex $run 1] $count {cgg cgs cgd css cdd}]
+        lappend results [parse_points $log [lindex $run 1] $count $quantities]
     }
     return $results
 }
