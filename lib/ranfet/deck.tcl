@@ -209,12 +209,28 @@ proc ::ranfet::deck::noise {corner devices name bias file {lengths {}} {band {10
 # Operating points of single devices
 # ----------------------------------------------------------------------------
 
+# Template fields of one device at one point: its own gate, drain and
+# bulk sources, a PMOS driven in its own polarity
+proc ::ranfet::deck::point_fields {point name} {
+    set geometry [::ranfet::devices::finger]
+    set device [dict get $point device]
+    set sign [expr {[::ranfet::devices::polarity $device] eq "n" ? 1.0 : -1.0}]
+    return [list \
+        @NAME@ $name @DEVICE@ $device @L@ [dict get $point l] \
+        @VGS@ [dict get $point vgs] @VDS@ [dict get $point vds] @VSB@ [dict get $point vsb] \
+        @VG@ [expr {$sign * [dict get $point vgs]}] \
+        @VD@ [expr {$sign * [dict get $point vds]}] \
+        @VB@ [expr {-$sign * [dict get $point vsb]}] \
+        @W@ [dict get $geometry w] @AD@ [dict get $geometry ad] \
+        @AS@ [dict get $geometry as] @PD@ [dict get $geometry pd] \
+        @PS@ [dict get $geometry ps]]
+}
+
 # points: list of dicts {device l vgs vds vsb}, a PMOS in its own
 # polarity (VSG, VSD, VBS).  Each device gets its own sources, and the
-# stored quantities of point k are printed as k_<quantity>.
+# stored quantities of point k are printed as pt<k>_<quantity>.
 proc ::ranfet::deck::points {corner points} {
     variable formed
-    set geometry [::ranfet::devices::finger]
     set block {}
     set prints {}
     set template [template point.sp]
@@ -222,20 +238,7 @@ proc ::ranfet::deck::points {corner points} {
     foreach point $points {
         set device [dict get $point device]
         set name pt$k
-        if {[::ranfet::devices::polarity $device] eq "n"} {
-            set sign 1.0
-        } else {
-            set sign -1.0
-        }
-        append block [string map [list \
-            @NAME@ $name @DEVICE@ $device @L@ [dict get $point l] \
-            @VGS@ [dict get $point vgs] @VDS@ [dict get $point vds] @VSB@ [dict get $point vsb] \
-            @VG@ [expr {$sign * [dict get $point vgs]}] \
-            @VD@ [expr {$sign * [dict get $point vds]}] \
-            @VB@ [expr {-$sign * [dict get $point vsb]}] \
-            @W@ [dict get $geometry w] @AD@ [dict get $geometry ad] \
-            @AS@ [dict get $geometry as] @PD@ [dict get $geometry pd] \
-            @PS@ [dict get $geometry ps]] $template]
+        append block [string map [point_fields $point $name] $template]
         set instance @[model_instance [dict create name $name device $device]]
         foreach {quantity expression} $formed {
             regsub -all {\[(\w+)\]} $expression "$instance\[\\1\]" expression
@@ -259,29 +262,19 @@ proc ::ranfet::deck::points {corner points} {
 # the driven terminal, Cgs and Cgd from the gate current with the
 # source or the drain driven.  Printed as pt<k>_<quantity>.
 proc ::ranfet::deck::ac_points {corner points {frequency 1e6}} {
-    set geometry [::ranfet::devices::finger]
     set omega [expr {2.0 * acos(-1.0) * $frequency}]
     set block {}
     set prints {}
     set template [template ac_point.sp]
     set k 0
     foreach point $points {
-        set device [dict get $point device]
-        set sign [expr {[::ranfet::devices::polarity $device] eq "n" ? 1.0 : -1.0}]
         foreach driven {gate source drain} tag {g s d} {
             set name pt$k$tag
-            append block [string map [list \
-                @NAME@ $name @DEVICE@ $device @L@ [dict get $point l] @DRIVEN@ $driven \
-                @VGS@ [dict get $point vgs] @VDS@ [dict get $point vds] @VSB@ [dict get $point vsb] \
-                @VG@ [expr {$sign * [dict get $point vgs]}] \
-                @VD@ [expr {$sign * [dict get $point vds]}] \
-                @VB@ [expr {-$sign * [dict get $point vsb]}] \
+            append block [string map [concat [point_fields $point $name] [list \
+                @DRIVEN@ $driven \
                 @AC_G@ [expr {$tag eq "g" ? "ac 1" : ""}] \
                 @AC_S@ [expr {$tag eq "s" ? "ac 1" : ""}] \
-                @AC_D@ [expr {$tag eq "d" ? "ac 1" : ""}] \
-                @W@ [dict get $geometry w] @AD@ [dict get $geometry ad] \
-                @AS@ [dict get $geometry as] @PD@ [dict get $geometry pd] \
-                @PS@ [dict get $geometry ps]] $template]
+                @AC_D@ [expr {$tag eq "d" ? "ac 1" : ""}]]] $template]
         }
         # a source's current runs from its + node through it, so the
         # current into the device terminal is -i(v)
