@@ -39,8 +39,11 @@ alone. `make tables` builds the tables alone, with as many ngspice processes
 at once as the machine has cores (`JOBS=N` sets another count), and `make
 bench-tables` prints the build time of the whole set with two jobs, its size
 on disk, the most disk in use, the peak memory of one ngspice process and
-the time of one lookup, against their budgets. `.ci/run` installs what is missing, calls `make check`, and fails if
-the build leaves the work tree changed.
+the time of one lookup, against their budgets. `.ci/run` installs what is
+missing, calls `make check`, and fails if the build leaves the work tree
+changed. tests/all.tcl counts a failing test that signoff/pending lists as
+tests:<name> as a listed miss, which does not fail the run, and fails the
+run when a listed test passes.
 
 ## 3 Device tables
 
