@@ -102,6 +102,10 @@ test runner-jobs-1 {a job count below 1 fails} -body {
     ::ranfet::runner::build [list $corner] $devices -jobs 0 -ngspice $fake
 } -returnCodes error -result {runner: --jobs must be a whole number of 1 or more, not '0'}
 
+test runner-jobs-2 {one job stays one; more jobs than cores are capped at the cores} -body {
+    list [::ranfet::runner::jobs 1] [expr {[::ranfet::runner::jobs 100000] == [::ranfet::runner::cores]}]
+} -result {1 1}
+
 test runner-ngspice-1 {a missing simulator fails} -body {
     ::ranfet::runner::build [list $corner] $devices -ngspice /nonexistent/ngspice \
         -tables [file join $scratch tables] -runs [file join $scratch runs] -quiet 1

@@ -294,19 +294,24 @@ proc ::ranfet::runner::cores {} {
     return $count
 }
 
+# Processes at a time for a requested count: never more than the
+# machine has cores
+proc ::ranfet::runner::jobs {requested} {
+    if {![string is integer -strict $requested] || $requested < 1} {
+        error "runner: --jobs must be a whole number of 1 or more, not '$requested'"
+    }
+    return [expr {min($requested, [cores])}]
+}
+
 # Builds the tables of the devices at every corner, at most jobs ngspice
-# processes at a time and never more than the machine has cores.  Prints a line a corner; fails naming every run
+# processes at a time.  Prints a line a corner; fails naming every run
 # that failed.  Returns a dict by corner of seconds and peak memory.
 proc ::ranfet::runner::build {corners devices args} {
     variable workers
     variable waiting
     variable ngspice
     set options [dict merge {-jobs 1 -tables build/tables -runs build/runs -ngspice ngspice -quiet 0} $args]
-    set jobs [dict get $options -jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "runner: --jobs must be a whole number of 1 or more, not '$jobs'"
-    }
-    set jobs [expr {min($jobs, [cores])}]
+    set jobs [jobs [dict get $options -jobs]]
     set ngspice [dict get $options -ngspice]
     foreach device $devices {::ranfet::devices::check $device}
     ::ranfet::deck::library
