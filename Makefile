@@ -18,7 +18,7 @@ SOURCES  := $(DESIGN)/sizes.tcl $(DESIGN)/rows.tcl $(DESIGN)/ports.tcl
 JOBS     ?= $(shell nproc 2>/dev/null || echo 1)
 TABLES   := build/tables/built
 TABLE_SOURCES := bin/ranfet $(wildcard decks/*) signoff/gilbert_mult.limits.toml \
-            $(addprefix lib/ranfet/,corners.tcl devices.tcl deck.tcl table.tcl runner.tcl worker.tcl)
+            $(addprefix lib/ranfet/,corners.tcl devices.tcl deck.tcl table.tcl extract.tcl fit.tcl runner.tcl worker.tcl)
 
 # every target but clean needs the kit
 ifneq ($(MAKECMDGOALS),clean)
@@ -30,7 +30,7 @@ $(error PDK_ROOT='$(PDK_ROOT)' holds no sky130A model library ($(MODELS)); set P
 endif
 endif
 
-.PHONY: all tables netlist layout views report study test signoff check bench-tables clean
+.PHONY: all tables devices netlist layout views report study test signoff check bench-tables clean
 
 all: tables netlist layout report
 
@@ -44,6 +44,11 @@ $(TABLES): $(TABLE_SOURCES)
 	@rm -f $@
 	PDK_ROOT=$(PDK_ROOT) tclsh bin/ranfet tables --jobs $(JOBS)
 	@touch $@
+
+# doc/devices.md from the tables; figures.test compares it with a fresh
+# report
+devices: tables
+	tclsh bin/ranfet report
 
 # build time, disk and memory of the whole set on 2 cores, and the
 # lookup rate; a benchmark, not a test

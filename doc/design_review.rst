@@ -9,7 +9,9 @@ This table follows each finding of the Design review of the Ranfet plan
 S2), the findings of the review of the first cut (rows C1 to C11), those
 of the review of the changed plan (rows D1 to D5) and those of the review
 of the one-process-per-corner runner (rows E1 to E4) into the project,
-with the findings made while the tables were built (rows T1 to T4). A
+with the findings made while the tables were built (rows T1 to T4) and
+while the specific current and thresholds were extracted (rows T5 and
+T6). A
 row names the failing case, its severity, the fix made here or the reason
 there is none yet, and the test or run that covers it. Where the part it
 concerns is not built, the row names the pending item of signoff/pending
@@ -401,16 +403,18 @@ pinned to two).
      - The summed capacitances are formed with let before wrdata, one raw
        file is written per device and VSB step, and each corner's worker
        reduces and deletes it while its ngspice goes on with the next step.
-       The set takes 151.6 MB, and the most disk in use during a build
-       with --jobs 2 was 168.4 MB.
+       The set takes 151.7 MB, and the most disk in use during a build
+       with --jobs 2 was 179.5 MB (make bench-tables, 2026-12-25 09:06
+       UTC, with the extraction sweeps of row T6).
      - make bench-tables; runner.test runner-good-1.
    * - E3
      - Sections 1 and 7 of the plan spoke of a deck per device and of 2
        minutes for tables.
      - low
      - The runner holds one deck a corner. The budget of 75 s is printed by
-       make bench-tables, which measured 55.9 s for the set with --jobs 2
-       on two cores.
+       make bench-tables, which measured 60.7 s for the set with --jobs 2
+       on two cores, the extraction sweeps of row T6 included (2026-12-25
+       09:06 UTC; 55.9 s before them).
      - make bench-tables.
    * - E4
      - pfet_01v8 gmbs changes sign at L = 0.18 um, ff_cold, VSG = VSD =
@@ -431,7 +435,8 @@ pinned to two).
 -----------------------------
 
 Four findings came from the second simulations while the tables were
-built.
+built, and two from the extraction of the slope factor, the specific
+current and the thresholds.
 
 .. list-table::
    :header-rows: 1
@@ -496,3 +501,38 @@ built.
      - captables.test captables-series-1, captables-long-1 and
        captables-short-tt; pending tests:captables-long-1 and
        tests:captables-short-tt.
+   * - T5
+     - IS is taken where gm/ID has fallen to (sqrt(5) - 1)/2 of its peak,
+       which is IC = 1 only where the curve follows the EKV
+       interpolation. The gm/ID of pfet_01v8 has a shoulder in moderate
+       inversion (at tt and L = 1 um it falls to 17.4 S/A at VSG 0.8 V,
+       stays near 17 S/A to 0.9 V and falls again above 0.95 V), so the
+       IC = 1 point lands on the shoulder. The drain current at the gm/ID
+       of IC = 4 is then 139 to 5004 times IS at tt instead of 4, and IC
+       formed from that IS is not an inversion level (IC of 241 at gm/ID =
+       10 S/A, L = 0.5 um, tt). nfet_01v8 gives 3.2 to 21 and
+       pfet_01v8_lvt 5.2 to 64 over the corners and lengths.
+     - medium
+     - None in the extraction, which follows the plan's definition. Every
+       extraction carries the ratio (ic_4), doc/devices.md prints it
+       beside IS, and the cases stay in as listed misses. IC of
+       pfet_01v8 is not to be used as an inversion level; gm/ID is.
+     - figures.test figures-ekv-nfet_01v8, -pfet_01v8 and
+       -pfet_01v8_lvt; pending tests:figures-ekv-nfet_01v8,
+       tests:figures-ekv-pfet_01v8 and tests:figures-ekv-pfet_01v8_lvt.
+   * - T6
+     - The gm/ID of pfet_01v8_lvt still rises at VSG = 0, the lowest node
+       of the tables (25.31 S/A at tt and L = 0.35 um against a peak of
+       27.46 S/A), so n taken from the table's VGS axis would be 8 % high
+       and IS would follow it. At fs and L = 0.35 um its VT(IS) lies at
+       VSG = -2.8 mV, below the table.
+     - medium
+     - The extraction reads its own VGS sweep from -0.8 to 2.0 V in 5 mV
+       steps at VSB = 0, in the ngspice process of the table sweep after
+       the table steps, and fails where gm/ID at the lowest VGS of that
+       sweep is more than 0.1 % above its value 0.1 V higher. Every
+       device reaches its plateau there at every corner. The fs case
+       cannot be compared with the table and stays in as a listed miss.
+     - extract.test extract-fail-1 and -2; runner.test runner-curves-1
+       to -3; figures.test figures-extraction-fs; pending
+       tests:figures-extraction-fs.

@@ -42,10 +42,20 @@ proc leftovers {} {
 # A clean run
 # ----------------------------------------------------------------------------
 
-test runner-good-1 {a clean run writes one table a device and deletes the raw files} -body {
+test runner-good-1 {a clean run writes a table and an extraction a device and deletes the raw files} -body {
     build ""
     list [leftovers] [lsort [lmap path [glob -directory [file join $scratch runs tt] *] {file tail $path}]]
-} -result {{nfet_01v8.tbl pfet_01v8_lvt.tbl} {corner.sp ngspice.txt}}
+} -result {{nfet_01v8.tbl nfet_01v8.thresholds pfet_01v8_lvt.tbl pfet_01v8_lvt.thresholds} {corner.sp ngspice.txt}}
+
+# The stand-in's curves have gm/ID = 1/(1.3 x 25.9 mV) on their
+# plateau; at 27 C, UT = 25.865 mV, so n = 1.3 x 25.9 / 25.865 = 1.3018.
+test runner-thresholds-1 {every length of the extraction holds n from the curves} -body {
+    build ""
+    set data [::ranfet::extract::read [file join $scratch tables tt pfet_01v8_lvt.thresholds]]
+    list [dict keys [dict get $data lengths]] \
+        {*}[lmap l {0.35 0.5} {format %.4f [dict get $data lengths $l n]}] \
+        [dict get $data device] [dict get $data vds_half]
+} -result {{0.35 0.5} 1.3018 1.3018 pfet_01v8_lvt 0.9}
 
 # The stand-in writes 1000 step + 100 row + column; the raw columns of
 # pfet_01v8_lvt are v(d), then 13 quantities of L = 0.35 and 13 of
@@ -97,6 +107,18 @@ test runner-order-2 {rows out of sweep order fail} -body {
 test runner-steps-1 {a run that stops after one VSB step fails} -body {
     build stop:1
 } -returnCodes error -match glob -result {run */runs/tt, device nfet_01v8: 1 of 2 VSB steps written*}
+
+test runner-curves-1 {an extraction curve one row short fails, naming the device and the file} -body {
+    build curveshort:nfet_01v8
+} -returnCodes error -match glob -result {run */runs/tt, device nfet_01v8, extraction curves: nfet_01v8_curve_half.txt has 560 rows where the curve demands 561*}
+
+test runner-curves-2 {a nan in an extraction curve fails} -body {
+    build curvenan:pfet_01v8_lvt
+} -returnCodes error -match glob -result {*device pfet_01v8_lvt, extraction curves: table *pfet_01v8_lvt_curve_half.txt: line 5: 'nan' is not a finite number*}
+
+test runner-curves-3 {a run without its extraction curves fails and leaves no extraction} -body {
+    list [catch {build nocurves} message] $message [leftovers]
+} -match glob -result {1 {run */runs/tt: the extraction curves were not written*} {}}
 
 test runner-jobs-1 {a job count below 1 fails} -body {
     ::ranfet::runner::build [list $corner] $devices -jobs 0 -ngspice $fake

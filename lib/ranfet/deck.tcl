@@ -181,9 +181,48 @@ proc ::ranfet::deck::sweep {corner devices} {
             @LETS@ [join $lets \n] @WRITES@ [join $writes \n]] $step_template]
     }
 
-    set control [string map [list @SAVES@ [join $saves] @STEPS@ [join $steps \n]] \
-        [template sweep.control]]
+    # extraction curves: ID and gm of every length
+    set curve_lets {}
+    foreach record $records {
+        set instance @[model_instance $record]
+        foreach quantity {id gm} {
+            lappend curve_lets "let [dict get $record name]_$quantity = $instance\[$quantity\]"
+        }
+    }
+    lassign $::ranfet::devices::curve curve_first curve_step
+    set writes [dict create half {} linear {}]
+    foreach device $devices {
+        foreach kind {half linear} {
+            dict lappend writes $kind "wrdata [curve_file $device $kind] [join [curve_columns $records $device]]"
+        }
+    }
+    set curves [string map [list \
+        @VDS_HALF@ [::ranfet::devices::vds_half $corner] \
+        @VDS_LINEAR@ $::ranfet::devices::vds_linear \
+        @VGS_FIRST@ $curve_first @VGS_LAST@ [lindex [::ranfet::devices::curve_nodes] end] \
+        @VGS_STEP@ $curve_step @LETS@ [join $curve_lets \n] \
+        @WRITES_HALF@ [join [dict get $writes half] \n] \
+        @WRITES_LINEAR@ [join [dict get $writes linear] \n]] [template curves.control]]
+
+    set control [string map [list @SAVES@ [join $saves] @STEPS@ [join $steps \n] \
+        @CURVES@ $curves] [template sweep.control]]
     return [circuit $corner $records $control]
+}
+
+# Raw file of one device's extraction curve, at half the supply or at
+# the linear-region VDS
+proc ::ranfet::deck::curve_file {device kind} {
+    return ${device}_curve_$kind.txt
+}
+
+# Columns of a curve file after the VGS scale: ID and gm of each length
+proc ::ranfet::deck::curve_columns {records device} {
+    set columns {}
+    foreach record $records {
+        if {[dict get $record device] ne $device} continue
+        lappend columns [dict get $record name]_id [dict get $record name]_gm
+    }
+    return $columns
 }
 
 # ----------------------------------------------------------------------------

@@ -28,6 +28,15 @@ namespace eval ::ranfet::devices {
         vgs {0.0  0.025 81}
     }
 
+    # Curves for the slope factor, the specific current and both
+    # thresholds, at VSB = 0: VGS first node, step and node count (V).
+    # They start below the table's VGS axis because the gm/ID of
+    # pfet_01v8_lvt still rises at VSG = 0.
+    variable curve {-0.8 0.005 561}
+
+    # VDS of the maximum-gm threshold (V)
+    variable vds_linear 0.05
+
     # reference finger width (um)
     variable finger_width 1.0
 
@@ -73,10 +82,9 @@ proc ::ranfet::devices::lengths {device} {
     return [dict get $devices $device lengths]
 }
 
-# Node values of a voltage axis, rounded to the step's last digit
-proc ::ranfet::devices::nodes {axis} {
-    variable axes
-    lassign [dict get $axes $axis] first step count
+# Values of a first node, step and count, rounded to the step's last
+# digit
+proc ::ranfet::devices::series {first step count} {
     set values {}
     for {set i 0} {$i < $count} {incr i} {
         lappend values [expr {round(($first + $i * $step) * 1e6) / 1e6}]
@@ -84,9 +92,27 @@ proc ::ranfet::devices::nodes {axis} {
     return $values
 }
 
+# Node values of a voltage axis
+proc ::ranfet::devices::nodes {axis} {
+    variable axes
+    return [series {*}[dict get $axes $axis]]
+}
+
 proc ::ranfet::devices::axis {axis} {
     variable axes
     return [dict get $axes $axis]
+}
+
+# VGS nodes of the extraction curves
+proc ::ranfet::devices::curve_nodes {} {
+    variable curve
+    return [series {*}$curve]
+}
+
+# VDS of the specific current and the figures at a corner: half the
+# corner's supply
+proc ::ranfet::devices::vds_half {corner} {
+    return [expr {[dict get $corner vdd] / 2.0}]
 }
 
 # ----------------------------------------------------------------------------

@@ -6,18 +6,26 @@
 #   set point [::ranfet::lookup::point nfet_01v8 tt 0.5 0.7 0.9 0.0]
 #   dict get $point gm              ;# S, one finger of Wf
 #   dict get $point nodes vgs       ;# 0.7 (on a node) or the two nodes around it
+#   dict get [::ranfet::lookup::figures nfet_01v8 tt 0.5 0.7 0.9 0.0] ft
+#   dict get [::ranfet::lookup::at_gm_id nfet_01v8 tt 0.5 10 0.9 0.0] vgs
 
 package provide ranfet::lookup 1.0
 package require ranfet::devices
 package require ranfet::table
+package require ranfet::extract
 
 namespace eval ::ranfet::lookup {
     variable folder [file join [file dirname [file dirname [file dirname \
         [file normalize [info script]]]]] build tables]
 
-    # loaded table handle by corner and device
+    # loaded table handle and extraction by corner and device
     variable handles
     array set handles {}
+    variable extracted
+    array set extracted {}
+
+    # bisection steps of the gm/ID solve, from a 25 mV cell to 1e-9 V
+    variable bisections 30
 
     # positions of the currents among the values of two lengths
     variable logarithmic {}
@@ -43,11 +51,13 @@ namespace eval ::ranfet::lookup {
 proc ::ranfet::lookup::folder {{path {}}} {
     variable folder
     variable handles
+    variable extracted
     if {$path ne ""} {
         foreach key [array names handles] {
             ::ranfet::table::unload $handles($key)
         }
         array unset handles
+        array unset extracted
         set folder [file normalize $path]
     }
     return $folder
@@ -284,5 +294,141 @@ proc ::ranfet::lookup::point {device corner l vgs vds vsb {kit sky130}} {
         }
     }
     dict set result nodes $nodes
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Slope factor, specific current and thresholds
+# ----------------------------------------------------------------------------
+
+# Extraction file of a corner and device, read on first use
+proc ::ranfet::lookup::thresholds {corner device} {
+    variable folder
+    variable extracted
+    set key $corner/$device
+    if {![info exists extracted($key)]} {
+        set path [::ranfet::extract::path $folder $corner $device]
+        set data [::ranfet::extract::read $path]
+        if {[dict get $data corner name] ne $corner || [dict get $data device] ne $device} {
+            error "lookup: $path holds [dict get $data device] at [dict get $data corner name], not $device at $corner"
+        }
+        set extracted($key) $data
+    }
+    return $extracted($key)
+}
+
+# n, IS per square, both thresholds and the peak of gm/ID at a length:
+# IS in its logarithm against log(L), the rest linear in log(L)
+proc ::ranfet::lookup::extraction {device corner l} {
+    set lengths [dict get [thresholds $corner $device] lengths]
+    set nodes [lsort -real [dict keys $lengths]]
+    lassign [place_length $device $l $nodes] i t
+    set low  [dict get $lengths [lindex $nodes $i]]
+    set high [dict get $lengths [lindex $nodes $i+1]]
+    set result {}
+    foreach field $::ranfet::extract::fields {
+        set a [dict get $low $field]
+        set b [dict get $high $field]
+        if {$field eq "is"} {
+            dict set result $field [between_log $a $b $t]
+        } else {
+            dict set result $field [between $a $b $t]
+        }
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Figures formed at lookup
+# ----------------------------------------------------------------------------
+
+# Figures of one finger of width w (um) and length l (um) from its
+# stored quantities and its specific current per square: gm/ID (S/A),
+# ID/W (A/um), Cgg/ID (F/A), gm/gds, fT (Hz) and IC
+proc ::ranfet::lookup::form {values is l w} {
+    foreach quantity {id gm gds cgg} {
+        set $quantity [dict get $values $quantity]
+    }
+    if {$id <= 0 || $gds <= 0 || $cgg <= 0} {
+        error "lookup: figures need ID, gds and Cgg above zero (ID $id A, gds $gds S, Cgg $cgg F)"
+    }
+    return [dict create \
+        gm_id  [expr {$gm / $id}] \
+        id_w   [expr {$id / $w}] \
+        cgg_id [expr {$cgg / $id}] \
+        gm_gds [expr {$gm / $gds}] \
+        ft     [expr {$gm / (2.0 * acos(-1.0) * $cgg)}] \
+        ic     [expr {$id / ($is * $w / $l)}]]
+}
+
+# Every stored quantity and every figure at a point, with the length's
+# extraction under "extraction" and the table nodes under "nodes"
+proc ::ranfet::lookup::figures {device corner l vgs vds vsb {kit sky130}} {
+    set point [point $device $corner $l $vgs $vds $vsb $kit]
+    set extraction [extraction $device $corner $l]
+    set result [dict merge $point [form $point [dict get $extraction is] $l \
+        $::ranfet::devices::finger_width]]
+    dict set result extraction $extraction
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Lookup by gm/ID
+# ----------------------------------------------------------------------------
+
+# VGS at which the point reaches gm/ID, and every figure there.  The
+# solution on the strong-inversion side is taken: the VGS nodes are
+# searched from the top down for the first cell that holds the target,
+# and VGS is bisected in it.  A target outside the values over the VGS
+# nodes is an error that gives the reachable range.
+proc ::ranfet::lookup::at_gm_id {device corner l gm_id vds vsb {kit sky130}} {
+    variable bisections
+    if {![string is double -strict $gm_id] || $gm_id <= 0} {
+        error "lookup: gm/ID must be a number above zero, not '$gm_id'"
+    }
+    set ratio {{device corner l vgs vds vsb kit} {
+        set p [::ranfet::lookup::point $device $corner $l $vgs $vds $vsb $kit]
+        expr {[dict get $p gm] / [dict get $p id]}
+    }}
+    set header [::ranfet::table::header_of [table $corner $device]]
+    set nodes [::ranfet::devices::series {*}[dict get $header axes vgs]]
+    set ratios {}
+    foreach v $nodes {
+        lappend ratios [apply $ratio $device $corner $l $v $vds $vsb $kit]
+    }
+    set top [expr {[llength $nodes] - 1}]
+    set found -1
+    for {set k $top} {$k > 0} {incr k -1} {
+        if {[lindex $ratios $k] <= $gm_id && [lindex $ratios $k-1] >= $gm_id} {
+            set found $k
+            break
+        }
+    }
+    if {$found < 0} {
+        set most [tcl::mathfunc::max {*}$ratios]
+        set least [lindex $ratios end]
+        error [format "lookup: gm/ID %g S/A is out of reach of %s at %s, L %g um, VDS %g V, VSB %g V; the reachable range is %.4g to %.4g S/A (VGS %g to %g V)" \
+            $gm_id $device $corner $l $vds $vsb $least $most [lindex $nodes end] [lindex $nodes 0]]
+    }
+
+    # gm/ID falls with VGS in the cell
+    set low  [lindex $nodes $found-1]
+    set high [lindex $nodes $found]
+    if {[lindex $ratios $found] == $gm_id} {
+        set low $high
+    } elseif {[lindex $ratios $found-1] == $gm_id} {
+        set high $low
+    }
+    for {set i 0} {$i < $bisections && $high - $low > 1e-9} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[apply $ratio $device $corner $l $middle $vds $vsb $kit] > $gm_id} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set vgs [expr {($low + $high) / 2.0}]
+    set result [figures $device $corner $l $vgs $vds $vsb $kit]
+    dict set result vgs $vgs
     return $result
 }

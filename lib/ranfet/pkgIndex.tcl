@@ -8,6 +8,9 @@ foreach {name file} {
     ranfet::deck     deck.tcl
     ranfet::table    table.tcl
     ranfet::lookup   lookup.tcl
+    ranfet::extract  extract.tcl
+    ranfet::export   export.tcl
+    ranfet::report   report.tcl
     ranfet::runner   runner.tcl
     ranfet::direct   direct.tcl
     ranfet::fit      fit.tcl

@@ -10,6 +10,8 @@ package provide ranfet::runner 1.0
 package require ranfet::devices
 package require ranfet::deck
 package require ranfet::table
+package require ranfet::extract
+package require ranfet::fit
 
 namespace eval ::ranfet::runner {
     variable ngspice ngspice
@@ -100,6 +102,54 @@ proc ::ranfet::runner::reduce_step {folder device step records chan} {
     file delete -- $path
 }
 
+# Reads the two extraction curves of one device, checks their columns,
+# rows and VGS, and returns the figures of every length by L.  The files
+# are deleted once they are read.
+proc ::ranfet::runner::reduce_curves {folder device corner records} {
+    set where "run $folder, device $device, extraction curves"
+    set nodes [::ranfet::devices::curve_nodes]
+    set columns [concat v-sweep [::ranfet::deck::curve_columns $records $device]]
+    set curves {}
+    foreach kind {half linear} {
+        set path [file join $folder [::ranfet::deck::curve_file $device $kind]]
+        if {[catch {::ranfet::fit::read_table $path} table]} {
+            error "$where: $table"
+        }
+        if {[dict keys $table] ne $columns} {
+            error "$where: the columns of [file tail $path] are not the ones the deck wrote"
+        }
+        set scale [dict get $table v-sweep]
+        if {[llength $scale] != [llength $nodes]} {
+            error "$where: [file tail $path] has [llength $scale] rows where the curve demands [llength $nodes]"
+        }
+        foreach got $scale due $nodes {
+            if {abs($got - $due) > 1e-6} {
+                error "$where: a row of [file tail $path] is at VGS $got where VGS $due is due"
+            }
+        }
+        dict set curves $kind $table
+    }
+
+    set ut [::ranfet::extract::ut [dict get $corner temp]]
+    set w $::ranfet::devices::finger_width
+    set lengths {}
+    foreach record $records {
+        if {[dict get $record device] ne $device} continue
+        set name [dict get $record name]
+        set l [dict get $record l]
+        foreach kind {half linear} {
+            set table [dict get $curves $kind]
+            set $kind [list $nodes [dict get $table ${name}_id] [dict get $table ${name}_gm]]
+        }
+        dict set lengths $l [::ranfet::extract::length $l $w $ut \
+            $::ranfet::devices::vds_linear $half $linear "$where, L = $l um"]
+    }
+    foreach kind {half linear} {
+        file delete -- [file join $folder [::ranfet::deck::curve_file $device $kind]]
+    }
+    return $lengths
+}
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -132,6 +182,7 @@ proc ::ranfet::runner::start {corner devices tables_folder runs_folder version} 
     foreach device $devices {
         set header [::ranfet::table::header $device $corner $version]
         set path [::ranfet::table::path $tables_folder $name $device]
+        file delete -- [::ranfet::extract::path $tables_folder $name $device]
         dict set outputs $device [dict create path $path header $header \
             chan [::ranfet::table::open_for_writing $path $header]]
     }
@@ -140,8 +191,9 @@ proc ::ranfet::runner::start {corner devices tables_folder runs_folder version} 
     set pipe [open |$command r]
     fconfigure $pipe -blocking 0 -buffering line
     set runs($name) [dict create folder $folder devices $devices records $records \
+        corner $corner version $version tables $tables_folder \
         outputs $outputs pipe $pipe pid [lindex [pid $pipe] 0] step 0 \
-        errors {} log {} start [clock milliseconds] memory ""]
+        extracted {} errors {} log {} start [clock milliseconds] memory ""]
     fileevent $pipe readable [list ::ranfet::runner::readable $name]
 }
 
@@ -160,6 +212,9 @@ proc ::ranfet::runner::readable {name} {
         }
         if {[regexp {^ranfet: step (\d+) written} $line -> step]} {
             step_done $name $step
+        }
+        if {[regexp {^ranfet: curves written} $line]} {
+            curves_done $name
         }
     }
     if {[eof $pipe]} {
@@ -188,6 +243,20 @@ proc ::ranfet::runner::step_done {name step} {
     dict incr runs($name) step
 }
 
+proc ::ranfet::runner::curves_done {name} {
+    variable runs
+    set run $runs($name)
+    if {[llength [dict get $run errors]]} return
+    foreach device [dict get $run devices] {
+        if {[catch {reduce_curves [dict get $run folder] $device [dict get $run corner] \
+                [dict get $run records]} lengths]} {
+            fail $name $lengths
+            return
+        }
+        dict set runs($name) extracted $device $lengths
+    }
+}
+
 proc ::ranfet::runner::finish {name} {
     variable runs
     variable waiting
@@ -204,6 +273,10 @@ proc ::ranfet::runner::finish {name} {
         fail $name "run [dict get $run folder], device $device: [dict get $run step] of $steps VSB steps written"
     }
     set run $runs($name)
+    if {![llength [dict get $run errors]] && [dict size [dict get $run extracted]] != [llength [dict get $run devices]]} {
+        fail $name "run [dict get $run folder]: the extraction curves were not written"
+    }
+    set run $runs($name)
     dict for {device output} [dict get $run outputs] {
         if {[llength [dict get $run errors]]} {
             catch {close [dict get $output chan]}
@@ -211,6 +284,15 @@ proc ::ranfet::runner::finish {name} {
         } elseif {[catch {::ranfet::table::finish [dict get $output chan] \
                 [dict get $output path] [dict get $output header]} message]} {
             fail $name $message
+        }
+    }
+    set run $runs($name)
+    if {![llength [dict get $run errors]]} {
+        dict for {device lengths} [dict get $run extracted] {
+            ::ranfet::extract::write \
+                [::ranfet::extract::path [dict get $run tables] $name $device] \
+                [::ranfet::extract::header $device [dict get $run corner] [dict get $run version]] \
+                $lengths
         }
     }
     set log [open [file join [dict get $run folder] ngspice.txt] w]
@@ -257,7 +339,7 @@ proc ::ranfet::runner::spawn {corner devices tables_folder runs_folder version} 
     set script $worker_script
     set arguments [list $corner $devices [file normalize $tables_folder] \
         [file normalize $runs_folder] $version $ngspice \
-        $::ranfet::devices::axes $::ranfet::devices::devices]
+        $::ranfet::devices::axes $::ranfet::devices::devices $::ranfet::devices::curve]
     set pipe [open |[list [info nameofexecutable] $script $arguments 2>@1] r]
     fconfigure $pipe -blocking 0
     set name [dict get $corner name]

@@ -2,15 +2,16 @@
 # worker.tcl    one corner's table run, started by the runner
 # ----------------------------------------------------------------------------
 
-# Usage: tclsh worker.tcl {corner devices tables runs version ngspice axes table_devices}
+# Usage: tclsh worker.tcl {corner devices tables runs version ngspice axes table_devices curve}
 
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require ranfet::runner
 
-lassign [lindex $argv 0] corner devices tables runs version ngspice axes table_devices
+lassign [lindex $argv 0] corner devices tables runs version ngspice axes table_devices curve
 set ::ranfet::runner::ngspice $ngspice
 set ::ranfet::devices::axes $axes
 set ::ranfet::devices::devices $table_devices
+set ::ranfet::devices::curve $curve
 if {[catch {::ranfet::runner::run_corner $corner $devices $tables $runs $version} result]} {
     puts "ranfet-worker: failed [join [split $result \n] |]"
     exit 1

@@ -4,11 +4,14 @@
 # ----------------------------------------------------------------------------
 
 # Answers -v like ngspice and, for -b corner.sp, writes every wrdata
-# file of the deck with values that encode their place:
+# file of the deck's table steps with values that encode their place:
 #   value = 1000 * step + 100 * row + column   (row and column from 0)
 # The scale column is VGS and the next one VDS, as ngspice writes them.
+# The extraction curves get a smooth ID(VGS) with a gm/ID plateau below
+# 0 V and a largest gm inside the sweep, and gm as its slope.
 # RANFET_FAKE picks a fault: short:<device>, nan:<device>, swap:<device>,
-# exit, error, stop:<step>.
+# exit, error, stop:<step>, curveshort:<device>, curvenan:<device>,
+# nocurves.
 
 if {[lindex $argv 0] eq "-v"} {
     puts "******\n** ngspice-45 : stand-in for tests\n******"
@@ -27,9 +30,54 @@ for {set i 0} {$g0 + $i * $gs <= $g1 + 1e-9} {incr i} {lappend vgs [expr {$g0 + 
 set vds {}
 for {set i 0} {$d0 + $i * $ds <= $d1 + 1e-9} {incr i} {lappend vds [expr {$d0 + $i * $ds}]}
 
+# Drain current of the curves and its slope: a softplus squared,
+# degraded at high VGS.  The softplus takes its series where log(1 + e)
+# would lose digits.
+proc softplus {x} {
+    set e [expr {exp($x)}]
+    if {$e < 1e-4} {
+        return [expr {$e - $e * $e / 2.0 + $e * $e * $e / 3.0}]
+    }
+    return [expr {log(1.0 + $e)}]
+}
+proc current {v} {
+    set s [softplus [expr {($v - 0.4) / (2.0 * 1.3 * 0.0259)}]]
+    return [expr {1e-6 * $s * $s / (1.0 + 0.5 * $s) ** 2}]
+}
+proc slope {v} {
+    set x [expr {($v - 0.4) / (2.0 * 1.3 * 0.0259)}]
+    set s [softplus $x]
+    set sigmoid [expr {1.0 / (1.0 + exp(-$x))}]
+    return [expr {1e-6 * 2.0 * $s / (1.0 + 0.5 * $s) ** 3 * $sigmoid / (2.0 * 1.3 * 0.0259)}]
+}
+
 set step 0
+set curve {}
 foreach line [split $deck \n] {
     if {[regexp {^\* VSB step (\d+)} $line -> step]} continue
+    if {[regexp {^dc vgs (\S+) (\S+) (\S+)$} $line -> c0 c1 cs]} {
+        set curve {}
+        for {set i 0} {$c0 + $i * $cs <= $c1 + 1e-9} {incr i} {lappend curve [expr {$c0 + $i * $cs}]}
+        continue
+    }
+    if {[regexp {^wrdata (\S+_curve_\S+)\.txt (.*)$} $line -> file columns]} {
+        set device [regsub {_curve_\w+$} $file {}]
+        set rows {}
+        foreach v $curve {
+            set row [list $v]
+            foreach {id gm} $columns {
+                lappend row [current $v] [slope $v]
+            }
+            lappend rows " [join $row { }]"
+        }
+        if {$fault eq "curveshort:$device" && [string match *half $file]} {set rows [lrange $rows 0 end-1]}
+        if {$fault eq "curvenan:$device"} {lset rows 3 " [lindex $curve 3] nan [lrange [lindex $rows 3] 2 end]"}
+        set out [open $file.txt w]
+        puts $out " v-sweep [join $columns]"
+        puts $out [join $rows \n]
+        close $out
+        continue
+    }
     if {[regexp {^wrdata (\S+) (.*)$} $line -> file columns]} {
         set device [regsub {_\d+\.txt$} $file {}]
         set out [open $file w]
@@ -56,6 +104,10 @@ foreach line [split $deck \n] {
     }
     if {[regexp {^echo (ranfet: step (\d+) written)} $line -> text written]} {
         if {$fault eq "stop:$written"} exit
+        puts $text
+        flush stdout
+    }
+    if {[regexp {^echo (ranfet: curves written)} $line -> text] && $fault ne "nocurves"} {
         puts $text
         flush stdout
     }

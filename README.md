@@ -18,10 +18,13 @@ check on 2026-12-25) because its Y pair is small.
 
 The device tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt are built at
 the five corners of the locked limits file, one ngspice process a corner
-holding every device and length, and are looked up with `bin/ranfet
-lookup`. The thresholds, the specific current, the figures formed from the
-tables, the sizer and the later blocks are not built yet; signoff/pending
-lists every open item.
+holding every device and length. The same process extracts the slope
+factor, the specific current and both thresholds of every length.
+`bin/ranfet lookup` prints the stored quantities and the figures formed
+from them (gm/ID, ID/W, Cgg/ID, gm/gds, fT and IC) at a point or at a
+chosen gm/ID, and doc/devices.md reports them per device and corner. The
+flicker corner, the fT check from y-parameters, the sizer and the later
+blocks are not built yet; signoff/pending lists every open item.
 
 ## 2 Set-up
 
@@ -56,11 +59,26 @@ Two commands serve them.
 
 | command | what it does |
 |---|---|
-| `bin/ranfet tables ?--device D? ?--corner C? ?--jobs N?` | builds the tables of the devices and corners named (default: all) |
-| `bin/ranfet lookup --device D --corner C --l L --vgs V --vds V --vsb V` | prints every stored quantity at one point, with the table nodes it came from |
+| `bin/ranfet tables ?--device D? ?--corner C? ?--jobs N?` | builds the tables and extractions of the devices and corners named (default: all) |
+| `bin/ranfet lookup --device D --corner C --l L --vgs V --vds V --vsb V` | prints every stored quantity and every figure at one point, the extraction at that L, and the table nodes the values came from |
+| `bin/ranfet lookup --device D --corner C --l L --gmid G --vds V --vsb V` | the same at the VGS where gm/ID equals G (S/A), solved on the strong-inversion side |
+| `bin/ranfet export --device D --corner C ?--l L ...? ?--output FILE?` | writes the table as CSV, one row a node with the axes, the stored quantities and the figures (default build/export/C/D.csv) |
+| `bin/ranfet report` (or `make devices`) | writes doc/devices.md from the tables |
+
+Beside each table a file (<device>.thresholds) holds, for every length,
+the slope factor n, the specific current IS per square, the
+constant-current threshold at IS and the maximum-gm threshold. They are
+taken from a VGS sweep from -0.8 to 2.0 V in 5 mV steps at VSB = 0, at
+VDS of half the corner's supply and at 50 mV, which the table's ngspice
+process runs after the table steps. The figures are formed at lookup and
+never stored, and IC is ID/(IS W/L). Where a curve departs from the EKV
+interpolation, that IC is no inversion level; pfet_01v8 is such a device
+(design review row T5).
 
 The lookup refuses a point outside the measured ranges, an unknown device,
-a kit other than sky130 and pfet_01v8_lvt below L = 0.35 um. Between the
+a kit other than sky130 and pfet_01v8_lvt below L = 0.35 um. A gm/ID that
+the device does not reach at the point is refused with the reachable
+range. Between the
 table lengths below 1 um its values follow no model bin of the kit
 (design review row T2), so sizes keep L on the table lengths.
 
@@ -83,7 +101,7 @@ stands in signoff/pending.
 | bin/ | the ranfet command |
 | decks/ | hand-written SPICE and ngspice control templates of the table and point decks |
 | designs/gilbert_mult/ | sizes file, port list, row plan, netlist writer and its output (schematic, bias file, bench harness), Magic layout script, .mag and LEF, benches, headroom and coupling studies |
-| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, lookup, direct runs, product fit, noise integration |
+| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, lookup, export, device report, direct runs, product fit, noise integration |
 | signoff/ | gilbert_mult.toml, the locked gilbert_mult.limits.toml, pending |
 | tests/ | tcltest files, tests/cases for inputs written here, tests/faults for planted-bug patches, the table benchmark |
-| doc/ | hand-sizing record and the project's design review table |
+| doc/ | hand-sizing record, the generated device report (devices.md) and the project's design review table |
