@@ -18,7 +18,7 @@ SOURCES  := $(DESIGN)/sizes.tcl $(DESIGN)/rows.tcl $(DESIGN)/ports.tcl
 JOBS     ?= $(shell nproc 2>/dev/null || echo 1)
 TABLES   := build/tables/built
 TABLE_SOURCES := bin/ranfet $(wildcard decks/*) signoff/gilbert_mult.limits.toml \
-            $(addprefix lib/ranfet/,corners.tcl devices.tcl deck.tcl table.tcl extract.tcl fit.tcl runner.tcl worker.tcl)
+            $(addprefix lib/ranfet/,corners.tcl devices.tcl deck.tcl table.tcl extract.tcl flicker.tcl fit.tcl runner.tcl worker.tcl)
 
 # every target but clean needs the kit
 ifneq ($(MAKECMDGOALS),clean)

@@ -57,11 +57,15 @@ The rows are listed in the order of the review.
      - onoise_spectrum is an amplitude; read as a density it puts the
        flicker corner at a third of its value.
      - medium
-     - The flicker-corner reader is not built. The noise bench already
-       squares the amplitude before it integrates, and compares its integral
-       with ngspice's onoise_total.
-     - noise.test rms-flat-1, rms-flicker-1 and post-halftotal-1; pending
-       ranfet:flicker_corner holds the resistor and A/f + B tests.
+     - The flicker-corner reader (lib/ranfet/flicker.tcl) squares the
+       amplitude, and so does the noise bench before it integrates and
+       compares its integral with ngspice's onoise_total. On an ngspice
+       noise run of 1 kOhm at 27 C the reader gives 4kT/R = 1.6576e-23
+       A2/Hz within 0.5 % at every point, and on A/f + B its corner lies
+       within 1 % of A/B.
+     - flicker.test flicker-resistor-1, flicker-synthetic-1 to -3 and
+       flicker-fail-1 to -3; noise.test rms-flat-1, rms-flicker-1 and
+       post-halftotal-1.
    * - R4
      - Linear interpolation between table nodes misses the 2 % second
        simulation at high gm/ID, on the VSB step and between long lengths.
@@ -393,9 +397,11 @@ pinned to two).
        drain current noise. The noise deck senses one instance. The
        spectrum of nfet_01v8 at L = 4 um in the full tt deck equals that of
        the device alone at every one of 101 points from 1 Hz to 10 GHz. The
-       flicker-corner reader is not built.
-     - devnoise.test devnoise-match-1; deck.test deck-instances-2 and
-       deck-noise-1; pending ranfet:flicker_corner.
+       flicker corners of the table run are taken the same way, one
+       instance at a time; that of nfet_01v8 at L = 0.5 um, 10 S/A, tt
+       agrees with the device alone within 1 %.
+     - devnoise.test devnoise-match-1; deck.test deck-instances-2,
+       deck-noise-1 and deck-flicker-1; flicker.test flicker-second-1.
    * - E2
      - The tables are 152 MB, and whole raw corners in flight hold 300 to
        750 MB.
@@ -494,12 +500,15 @@ current and the thresholds.
        VSG = VSD = 0.9 V is 2.4 to 5.2 % below at four corners. With
        nrd = nrs = 0 the two agree within 0.1 %.
      - medium
-     - None yet. The figures formed from the tables (fT and the
-       predictions) will be checked against y-parameters of the kit's
-       device, which include the series resistance. Both cases stay in as
-       listed misses.
+     - None in the tables. fT formed from them agrees with fT from h21 of
+       the kit's device, series resistance included, within 3.34 % over
+       the ftcheck grid at every corner (worst nfet_01v8 at L = 0.15 um,
+       5 S/A, ff_cold; doc/devices.md section 5) and within 2.41 % for
+       pfet_01v8 at L = 0.15 um. The predictions of the sizer are still to
+       be checked. Both cases stay in as listed misses.
      - captables.test captables-series-1, captables-long-1 and
-       captables-short-tt; pending tests:captables-long-1 and
+       captables-short-tt; the ftcheck bench (ft_agreement row);
+       ftcheck.test ftcheck-run-1; pending tests:captables-long-1 and
        tests:captables-short-tt.
    * - T5
      - IS is taken where gm/ID has fallen to (sqrt(5) - 1)/2 of its peak,

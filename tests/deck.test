@@ -53,19 +53,32 @@ test deck-pmos-1 {PMOS instances hang on the mirrored masters} -body {
 
 test deck-steps-1 {six VSB steps, each swept and written per device} -body {
     list [lines {^alter vsb dc = \S+}] [llength [lines {^dc vgs 0.0 2.0 0.025 vds 0.05 2.0 0.05$}]] \
-        [llength [lines {^wrdata \S+_\d\.txt .*}]] [llength [lines {^set num_threads=1$}]]
+        [llength [lines {^wrdata (?:nfet_01v8|pfet_01v8|pfet_01v8_lvt)_\d\.txt .*}]] [llength [lines {^set num_threads=1$}]]
 } -result {{{alter vsb dc = 0.0} {alter vsb dc = 0.2} {alter vsb dc = 0.4} {alter vsb dc = 0.6} {alter vsb dc = 0.8} {alter vsb dc = 1.0} {alter vsb dc = 0}} 6 18 1}
 
-# after the table steps: VSB 0, VDS at half of the corner's 1.62 V, then
-# at 50 mV, each a VGS sweep from -0.8 to 2.0 V in 5 mV
+# after the table steps: VSB 0, VDS at 50 mV, then at half of the
+# corner's 1.62 V, each a VGS sweep from -0.8 to 2.0 V in 5 mV
 test deck-curves-1 {two extraction sweeps after the steps, written per device} -body {
-    set after [string range $deck [string first {ranfet: step 5 written} $deck] end]
+    set after [string range $deck [string first {ranfet: step 5 written} $deck] \
+        [string first {ranfet: curves written} $deck]]
     list [regexp -all -line -inline {^alter v\S+ dc = \S+$} $after] \
         [regexp -all -line {^dc vgs -0.8 2.0 0.005$} $after] \
         [regexp -all -line -inline {^wrdata \S+_curve_\S+ n0p15_id n0p15_gm n0p18_id} $after] \
         [regexp -all -line {^let q4_gm = @m.xq4.msky130_fd_pr__pfet_01v8_lvt\[gm\]$} $after] \
         [regexp -line {^echo ranfet: curves written$} $after]
-} -result {{{alter vsb dc = 0} {alter vds dc = 0.81} {alter vds dc = 0.05}} 2 {{wrdata nfet_01v8_curve_half.txt n0p15_id n0p15_gm n0p18_id} {wrdata nfet_01v8_curve_linear.txt n0p15_id n0p15_gm n0p18_id}} 2 1}
+} -result {{{alter vsb dc = 0} {alter vds dc = 0.05} {alter vds dc = 0.81}} 2 {{wrdata nfet_01v8_curve_linear.txt n0p15_id n0p15_gm n0p18_id} {wrdata nfet_01v8_curve_half.txt n0p15_id n0p15_gm n0p18_id}} 2 0}
+
+# after the curves: one noise run a length and gm/ID, on that instance's
+# own output, with the gate at the last falling crossing of the target
+test deck-flicker-1 {a noise run for each of the 30 lengths at 5, 10, 15 and 20 S/A} -body {
+    set after [string range $deck [string first {ranfet: curves written} $deck] end]
+    list [regexp -all -line {^let \w+_r = \w+_gm / \w+_id$} $after] \
+        [regexp -all -line {^noise v\(n\w+\) vgs dec 5 1 1e12$} $after] \
+        [regexp -all -line {^meas dc vg_\w+ when \w+_r=\d+ fall=last$} $after] \
+        [regexp -all -line -inline {^(?:meas|noise|wrdata) .*q0p5_15.*$} $after] \
+        [regexp -line {^delete all$} $after] \
+        [expr {[string first {ranfet: flicker written} $after] > [string last {noise v(} $after]}]
+} -result {30 120 120 {{meas dc vg_q0p5_15 when q0p5_r=15 fall=last} {wrdata noise_q0p5_15.txt onoise_spectrum}} 1 1}
 
 test deck-lets-1 {total gate capacitance adds the three overlaps, at every step} -body {
     set found [lines {^let n0p15_cgg = .*}]

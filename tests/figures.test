@@ -368,7 +368,8 @@ test figures-command-2 {ranfet lookup with both --vgs and --gmid fails} -body {
 # doc/devices.md is generated; all but its line that names the commit
 # must equal a report written now from the tables
 test figures-report-1 {doc/devices.md matches a report from the tables} -body {
-    set fresh [split [::ranfet::report::devices $corners "bin/ranfet report" test] \n]
+    set fresh [split [::ranfet::report::devices $corners "bin/ranfet report" test \
+        [file join $scratch report]] \n]
     set chan [open [file join $root doc devices.md] r]
     set committed [split [read $chan] \n]
     close $chan

@@ -45,7 +45,35 @@ proc leftovers {} {
 test runner-good-1 {a clean run writes a table and an extraction a device and deletes the raw files} -body {
     build ""
     list [leftovers] [lsort [lmap path [glob -directory [file join $scratch runs tt] *] {file tail $path}]]
-} -result {{nfet_01v8.tbl nfet_01v8.thresholds pfet_01v8_lvt.tbl pfet_01v8_lvt.thresholds} {corner.sp ngspice.txt}}
+} -result {{nfet_01v8.flicker nfet_01v8.tbl nfet_01v8.thresholds pfet_01v8_lvt.flicker pfet_01v8_lvt.tbl pfet_01v8_lvt.thresholds} {corner.sp ngspice.txt}}
+
+# The stand-in's spectra are 1e-18/f + 1e-24 A2/Hz: a floor near 1e-24
+# and a corner at 1 MHz
+test runner-flicker-1 {every length and gm/ID holds the corner of its spectrum and its VGS} -body {
+    build ""
+    set data [::ranfet::flicker::read_file [file join $scratch tables tt pfet_01v8_lvt.flicker]]
+    set result {}
+    foreach l {0.35 0.5} {
+        foreach gm_id {5 10 15 20} {
+            set entry [dict get $data lengths $l $gm_id]
+            lappend result [dict get $entry status] [dict get $entry vgs] \
+                [format %.2f [expr {[dict get $entry corner] / 1e6}]]
+        }
+    }
+    lsort -unique $result
+} -result {0.8 1.00 found}
+
+test runner-flicker-2 {a gm/ID the curve does not hold is kept with its reason} -body {
+    build unreached:q0p5_20
+    set data [::ranfet::flicker::read_file [file join $scratch tables tt pfet_01v8_lvt.flicker]]
+    list [dict get $data lengths 0.5 20] [dict get $data lengths 0.5 15 status]
+} -result {{status unreached reason {above the peak of gm/ID on the curve}} found}
+
+test runner-flicker-3 {a spectrum without a flat decade is kept as failed with its reason} -body {
+    build noflat:n1_10
+    set entry [dict get [::ranfet::flicker::read_file [file join $scratch tables tt nfet_01v8.flicker]] lengths 1 10]
+    list [dict get $entry status] [string match {*no flat decade*} [dict get $entry reason]]
+} -result {failed 1}
 
 # The stand-in's curves have gm/ID = 1/(1.3 x 25.9 mV) on their
 # plateau; at 27 C, UT = 25.865 mV, so n = 1.3 x 25.9 / 25.865 = 1.3018.
@@ -119,6 +147,14 @@ test runner-curves-2 {a nan in an extraction curve fails} -body {
 test runner-curves-3 {a run without its extraction curves fails and leaves no extraction} -body {
     list [catch {build nocurves} message] $message [leftovers]
 } -match glob -result {1 {run */runs/tt: the extraction curves were not written*} {}}
+
+test runner-flicker-4 {a noise file missing without a reason fails the run} -body {
+    list [catch {build nonoise:q0p35_10} message] $message [leftovers]
+} -match glob -result {1 {run */runs/tt, device pfet_01v8_lvt, L = 0.35 um, gm/ID 10: noise */noise_q0p35_10.txt: not written, and no reason given*} {}}
+
+test runner-flicker-5 {a run that never finishes its flicker points fails} -body {
+    build noflicker
+} -returnCodes error -match glob -result {run */runs/tt: the flicker corners were not written*}
 
 test runner-jobs-1 {a job count below 1 fails} -body {
     ::ranfet::runner::build [list $corner] $devices -jobs 0 -ngspice $fake

@@ -205,8 +205,34 @@ proc ::ranfet::deck::sweep {corner devices} {
         @WRITES_LINEAR@ [join [dict get $writes linear] \n]] [template curves.control]]
 
     set control [string map [list @SAVES@ [join $saves] @STEPS@ [join $steps \n] \
-        @CURVES@ $curves] [template sweep.control]]
+        @CURVES@ $curves @FLICKER@ [flicker $records]] [template sweep.control]]
     return [circuit $corner $records $control]
+}
+
+# Noise spectrum file of one instance at one gm/ID
+proc ::ranfet::deck::flicker_file {name gm_id} {
+    return noise_${name}_$gm_id.txt
+}
+
+# Flicker block: gm/ID of every length on the curve at half the supply,
+# then a noise run of each instance at each target that the curve holds
+proc ::ranfet::deck::flicker {records} {
+    lassign $::ranfet::devices::flicker_band points start stop
+    set last [expr {[lindex $::ranfet::devices::curve 2] - 1}]
+    set ratios {}
+    set blocks {}
+    set template [template flicker_point.control]
+    foreach record $records {
+        set name [dict get $record name]
+        lappend ratios "let ${name}_r = ${name}_gm / ${name}_id"
+        foreach gm_id $::ranfet::devices::flicker_gm_id {
+            lappend blocks [string map [list @NAME@ $name @GM_ID@ $gm_id @LAST@ $last \
+                @POINTS@ $points @START@ $start @STOP@ $stop \
+                @FILE@ [flicker_file $name $gm_id]] $template]
+        }
+    }
+    return [string map [list @RATIOS@ [join $ratios \n] @POINTS@ [join $blocks {}]] \
+        [template flicker.control]]
 }
 
 # Raw file of one device's extraction curve, at half the supply or at
@@ -332,3 +358,33 @@ proc ::ranfet::deck::ac_points {corner points {frequency 1e6}} {
         @TEMP@ [dict get $corner temp] @POINTS@ $block @FREQUENCY@ $frequency \
         @PRINTS@ [join $prints \n]] [template ac_points.sp]]
 }
+
+# ----------------------------------------------------------------------------
+# h21 of single devices
+# ----------------------------------------------------------------------------
+
+# The gate-driven copy of each point in an ac sweep {per_decade start
+# stop}.  h21 is the drain current over the gate current, both taken
+# through their sources, and is written as hr<k> and hi<k> to h21.txt.
+proc ::ranfet::deck::ftcheck {corner points band} {
+    lassign $band per_decade start stop
+    set block {}
+    set lets {}
+    set columns {}
+    set template [template ac_point.sp]
+    set k 0
+    foreach point $points {
+        set name pt${k}g
+        append block [string map [concat [point_fields $point $name] [list \
+            @DRIVEN@ gate @AC_G@ "ac 1" @AC_S@ "" @AC_D@ ""]] $template]
+        lappend lets "let h$k = i(vd$name) / i(vg$name)" "let hr$k = real(h$k)" "let hi$k = imag(h$k)"
+        lappend columns hr$k hi$k
+        incr k
+    }
+    return [string map [list \
+        @LIBRARY@ [library] @PROCESS@ [dict get $corner process] \
+        @TEMP@ [dict get $corner temp] @POINTS@ $block @PER_DECADE@ $per_decade \
+        @START@ $start @STOP@ $stop @LETS@ [join $lets \n] @COLUMNS@ [join $columns]] \
+        [template ftcheck.sp]]
+}
+

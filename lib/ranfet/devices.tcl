@@ -37,6 +37,13 @@ namespace eval ::ranfet::devices {
     # VDS of the maximum-gm threshold (V)
     variable vds_linear 0.05
 
+    # Flicker corners: gm/ID targets (S/A), and the noise band in points
+    # a decade, first and last frequency (Hz).  The band reaches 1 THz
+    # because nfet_01v8 at L = 0.15 um is still 0.1 decade/decade from
+    # flat at 10 GHz.
+    variable flicker_gm_id {5 10 15 20}
+    variable flicker_band  {5 1 1e12}
+
     # reference finger width (um)
     variable finger_width 1.0
 

@@ -10,6 +10,7 @@ package provide ranfet::direct 1.0
 package require ranfet::devices
 package require ranfet::deck
 package require ranfet::fit
+package require ranfet::flicker
 
 namespace eval ::ranfet::direct {
     variable ngspice ngspice
@@ -158,20 +159,10 @@ proc ::ranfet::direct::parse_points {log folder count quantities} {
 }
 
 # Drain-current noise spectrum of one instance: a list of frequency and
-# density (A2/Hz) pairs.  ngspice writes onoise_spectrum as an amplitude,
-# so it is squared here.
+# density (A2/Hz) pairs, read by the flicker reader, which squares the
+# amplitude that ngspice writes
 proc ::ranfet::direct::noise {corner devices name bias folder {lengths {}} {band {10 1 1e10}}} {
     run [::ranfet::deck::noise $corner $devices $name $bias noise.txt $lengths $band] \
         $folder "ranfet: noise done"
-    set table [::ranfet::fit::read_table [file join $folder noise.txt]]
-    foreach column {frequency onoise_spectrum} {
-        if {![dict exists $table $column]} {
-            error "run $folder: noise.txt has no $column column"
-        }
-    }
-    set spectrum {}
-    foreach f [dict get $table frequency] a [dict get $table onoise_spectrum] {
-        lappend spectrum $f [expr {$a * $a}]
-    }
-    return $spectrum
+    return [::ranfet::flicker::read [file join $folder noise.txt]]
 }

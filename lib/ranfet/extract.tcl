@@ -188,12 +188,13 @@ proc ::ranfet::extract::header {device corner ngspice} {
         ut         [ut [dict get $corner temp]]]
 }
 
-# Written under a temporary name and renamed, like a table
-proc ::ranfet::extract::write {path header lengths} {
-    variable magic
+# A file of figures by length: a first line "<kind> 1", the header's
+# keys, and "lengths" with a dict of figures by L.  Written under a
+# temporary name and renamed, like a table.
+proc ::ranfet::extract::write_file {path kind header lengths} {
     file mkdir [file dirname $path]
     set chan [open $path.part w]
-    puts $chan "$magic 1"
+    puts $chan "$kind 1"
     dict for {key value} $header {
         puts $chan [list $key $value]
     }
@@ -206,36 +207,51 @@ proc ::ranfet::extract::write {path header lengths} {
     file rename -force -- $path.part $path
 }
 
-# The file as a dict; every length must hold every field as a number
-proc ::ranfet::extract::read {path} {
-    variable magic
-    variable fields
+# Such a file as a dict, with the header's keys and at least one length
+# whose figures form a dict
+proc ::ranfet::extract::read_file {path kind what} {
     variable required
     if {![file readable $path]} {
-        error "thresholds $path: file missing or unreadable"
+        error "$what $path: file missing or unreadable"
     }
     set chan [open $path r]
     set first [gets $chan]
     set text [::read $chan]
     close $chan
-    if {$first ne "$magic 1"} {
-        error "thresholds $path: not a Ranfet thresholds file (first line '[string range $first 0 40]')"
+    if {$first ne "$kind 1"} {
+        error "$what $path: not a Ranfet $what file (first line '[string range $first 0 40]')"
     }
     if {[catch {dict size $text}]} {
-        error "thresholds $path: the body is not a Tcl dict"
+        error "$what $path: the body is not a Tcl dict"
     }
     foreach key $required {
         if {![dict exists $text $key]} {
-            error "thresholds $path: no '$key'"
+            error "$what $path: no '$key'"
         }
     }
     if {[catch {dict size [dict get $text lengths]}] || ![dict size [dict get $text lengths]]} {
-        error "thresholds $path: the lengths are garbled or empty"
+        error "$what $path: the lengths are garbled or empty"
     }
     dict for {l values} [dict get $text lengths] {
         if {![::ranfet::fit::is_number $l] || [catch {dict size $values}]} {
-            error "thresholds $path: length '$l' is garbled"
+            error "$what $path: length '$l' is garbled"
         }
+    }
+    return $text
+}
+
+proc ::ranfet::extract::write {path header lengths} {
+    variable magic
+    write_file $path $magic $header $lengths
+}
+
+# The thresholds file as a dict; every length must hold every field as
+# a number
+proc ::ranfet::extract::read {path} {
+    variable magic
+    variable fields
+    set text [read_file $path $magic thresholds]
+    dict for {l values} [dict get $text lengths] {
         foreach field $fields {
             if {![dict exists $values $field] || ![::ranfet::fit::is_number [dict get $values $field]]} {
                 error "thresholds $path: length $l has no number for '$field'"

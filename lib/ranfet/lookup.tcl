@@ -13,6 +13,7 @@ package provide ranfet::lookup 1.0
 package require ranfet::devices
 package require ranfet::table
 package require ranfet::extract
+package require ranfet::flicker
 
 namespace eval ::ranfet::lookup {
     variable folder [file join [file dirname [file dirname [file dirname \
@@ -23,6 +24,8 @@ namespace eval ::ranfet::lookup {
     array set handles {}
     variable extracted
     array set extracted {}
+    variable flickers
+    array set flickers {}
 
     # bisection steps of the gm/ID solve, from a 25 mV cell to 1e-9 V
     variable bisections 30
@@ -52,12 +55,14 @@ proc ::ranfet::lookup::folder {{path {}}} {
     variable folder
     variable handles
     variable extracted
+    variable flickers
     if {$path ne ""} {
         foreach key [array names handles] {
             ::ranfet::table::unload $handles($key)
         }
         array unset handles
         array unset extracted
+        array unset flickers
         set folder [file normalize $path]
     }
     return $folder
@@ -431,4 +436,39 @@ proc ::ranfet::lookup::at_gm_id {device corner l gm_id vds vsb {kit sky130}} {
     set result [figures $device $corner $l $vgs $vds $vsb $kit]
     dict set result vgs $vgs
     return $result
+}
+
+# ----------------------------------------------------------------------------
+# Flicker corners
+# ----------------------------------------------------------------------------
+
+# Flicker entry of a table length and one gm/ID of the run's list (see
+# ::ranfet::flicker::path); other lengths and gm/ID values are refused
+proc ::ranfet::lookup::flicker {device corner l gm_id} {
+    variable folder
+    variable flickers
+    set key $corner/$device
+    if {![info exists flickers($key)]} {
+        set path [::ranfet::flicker::path $folder $corner $device]
+        set data [::ranfet::flicker::read_file $path]
+        if {[dict get $data corner name] ne $corner || [dict get $data device] ne $device} {
+            error "lookup: $path holds [dict get $data device] at [dict get $data corner name], not $device at $corner"
+        }
+        set flickers($key) $data
+    }
+    set data $flickers($key)
+    set found {}
+    dict for {length entries} [dict get $data lengths] {
+        if {[string is double -strict $l] && abs($length - $l) < 1e-9} {
+            set found $entries
+        }
+    }
+    if {$found eq {}} {
+        error "lookup: flicker corners of $device stand at its table lengths only ([join [dict keys [dict get $data lengths]] {, }] um), not at $l um"
+    }
+    set targets [dict get $data gm_id]
+    if {$gm_id ni $targets} {
+        error "lookup: flicker corners stand at gm/ID [join $targets {, }] S/A only, not at $gm_id"
+    }
+    return [dict get $found $gm_id]
 }

@@ -10,6 +10,8 @@ foreach {name file} {
     ranfet::lookup   lookup.tcl
     ranfet::extract  extract.tcl
     ranfet::export   export.tcl
+    ranfet::flicker  flicker.tcl
+    ranfet::ftcheck  ftcheck.tcl
     ranfet::report   report.tcl
     ranfet::runner   runner.tcl
     ranfet::direct   direct.tcl

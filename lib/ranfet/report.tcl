@@ -2,13 +2,15 @@
 # report.tcl    doc/devices.md from the tables
 # ----------------------------------------------------------------------------
 
-#   set text [::ranfet::report::devices $corners "bin/ranfet report" 1bcccfe]
+#   set text [::ranfet::report::devices $corners "bin/ranfet report" 1bcccfe build/runs/report]
 #   ::ranfet::report::write doc/devices.md $text
+#   ::ranfet::report::plots $tt build/report doc/plots
 
 package provide ranfet::report 1.0
 package require ranfet::devices
 package require ranfet::extract
 package require ranfet::lookup
+package require ranfet::ftcheck
 
 namespace eval ::ranfet::report {
     # lengths reported per device (um)
@@ -20,6 +22,9 @@ namespace eval ::ranfet::report {
 
     # gm/ID of the figures table (S/A)
     variable gm_id 10
+
+    # gnuplot script of the plots
+    variable gnuplot_script [file join [file dirname [file normalize [info script]]] devices.gp]
 }
 
 # Provenance of a run: the commit of the work tree, marked where the
@@ -42,7 +47,7 @@ proc ::ranfet::report::number {format value} {
 }
 
 # The text of doc/devices.md
-proc ::ranfet::report::devices {corners command commit} {
+proc ::ranfet::report::devices {corners command commit runs} {
     variable lengths
     variable gm_id
     set devices [::ranfet::devices::names]
@@ -101,7 +106,158 @@ proc ::ranfet::report::devices {corners command commit} {
         }
         lappend text ""
     }
+    lappend text {*}[flicker_section $corners]
+    lappend text {*}[ftcheck_section $corners $runs]
+    lappend text {*}[plots_section $devices [dict get $first name]]
     return "[join $text \n]\n"
+}
+
+# A frequency with its unit
+proc ::ranfet::report::hertz {value} {
+    foreach {scale unit} {1e12 THz 1e9 GHz 1e6 MHz 1e3 kHz 1 Hz} {
+        if {$value >= $scale} {
+            return [format "%.3g %s" [expr {$value / $scale}] $unit]
+        }
+    }
+    return [format "%.3g Hz" $value]
+}
+
+proc ::ranfet::report::flicker_section {corners} {
+    variable lengths
+    set targets $::ranfet::devices::flicker_gm_id
+    lassign $::ranfet::devices::flicker_band per_decade start stop
+    set text {}
+    lappend text "## 4 Flicker corners" ""
+    lappend text "The flicker corner is the frequency at which the drain-current noise density is twice its thermal floor, at VDS = VDD/2 and VSB = 0 with VGS set for the gm/ID of the column. Each instance of the table deck is run alone by the ngspice process of the table sweep, through its own 1 ohm transresistance, from [hertz $start] to [hertz $stop] at $per_decade points a decade. The floor is the median density over the decades whose slope is below [set ::ranfet::flicker::flat_slope] decade/decade. A point marked none holds no corner, for the reason listed below its table." ""
+    set section 0
+    foreach device [::ranfet::devices::names] {
+        incr section
+        lappend text "### 4.$section $device" ""
+        lappend text "The table gives the flicker corners of $device at each corner." ""
+        set header "| corner | L (um) |"
+        set rule "|---|---|"
+        foreach gm_id $targets {
+            append header " $gm_id S/A |"
+            append rule "---|"
+        }
+        lappend text $header $rule
+        set reasons {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            foreach l [dict get $lengths $device] {
+                set row "| $name | $l |"
+                foreach gm_id $targets {
+                    set entry [::ranfet::lookup::flicker $device $name $l $gm_id]
+                    if {[dict get $entry status] eq "found"} {
+                        append row " [hertz [dict get $entry corner]] |"
+                    } else {
+                        append row " none |"
+                        lappend reasons "$name, L $l um, $gm_id S/A: [dict get $entry reason]"
+                    }
+                }
+                lappend text $row
+            }
+        }
+        lappend text ""
+        if {[llength $reasons]} {
+            lappend text "The points marked none hold no corner:" ""
+            foreach reason $reasons {
+                lappend text "- $reason"
+            }
+            lappend text ""
+        }
+    }
+    return $text
+}
+
+# fT from h21 against the tables at the grid of the ftcheck bench, one
+# ngspice run a corner
+proc ::ranfet::report::ftcheck_section {corners runs} {
+    set text {}
+    lappend text "## 5 fT from h21 against the tables" ""
+    lappend text "fT is taken as a device engineer takes it: the gate of one finger is driven by an ac source and its drain is held by a dc source, h21 is the drain over the gate current, and fT is -imag(h21) f0, where f0 is the frequency at which the slope of |h21| lies nearest -20 dB/dec, within $::ranfet::ftcheck::window dB, with |h21| above 1. The grid holds each device at three lengths and gm/ID = [join $::ranfet::ftcheck::gm_ids {, }] S/A, at VDS = VDD/2 and VSB = 0 with VGS from the table. The error is the table's fT over fT from h21, less 1. The figures below come from the run of `bin/ranfet report` named above. The ft_agreement row of the specification is judged by signoff's ftcheck bench on the same grid and on the device classes of gilbert_mult; make check prints its figures." ""
+    set devices [::ranfet::devices::names]
+    set header "| corner | points |"
+    set rule "|---|---|"
+    foreach device $devices {
+        append header " worst $device (%) |"
+        append rule "---|"
+    }
+    append header " worst point |"
+    append rule "---|"
+    lappend text "The table gives the largest error of each device and the worst point at each corner." "" $header $rule
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set results [::ranfet::ftcheck::run $corner [::ranfet::ftcheck::grid $corner] \
+            [file join $runs ftcheck $name]]
+        set row "| $name | [llength $results] |"
+        foreach device $devices {
+            set errors {}
+            foreach result $results {
+                if {[dict get $result device] eq $device} {lappend errors [dict get $result error]}
+            }
+            append row " [format %+.2f [lindex $errors [::ranfet::ftcheck::worst $errors]]] |"
+        }
+        set worst [lindex $results [::ranfet::ftcheck::worst [lmap r $results {dict get $r error}]]]
+        append row " [dict get $worst label], [format %+.2f [dict get $worst error]] % |"
+        lappend text $row
+    }
+    lappend text ""
+    return $text
+}
+
+proc ::ranfet::report::plots_section {devices corner} {
+    set text {}
+    lappend text "## 6 Plots" ""
+    lappend text "The plots show each device at $corner, VDS = VDD/2 and VSB = 0, over the VGS nodes of the table: gm/ID against IC, fT against ID/W, Cgg/ID and intrinsic gain against gm/ID at the three lengths of the tables above, and the flicker corner against L at every table length. They are drawn by gnuplot from lib/ranfet/devices.gp in the same run." ""
+    foreach device $devices {
+        lappend text "### $device" ""
+        foreach {kind about} {gmid_ic "gm/ID against IC" ft_idw "fT against ID/W" \
+                cggid_gain "Cgg/ID and gm/gds against gm/ID" flicker_l "flicker corner against L"} {
+            lappend text "!\[$device, $about\](plots/${device}_$kind.png)"
+        }
+        lappend text ""
+    }
+    return $text
+}
+
+# Data of the plots of every device at one corner in data, and the PNG
+# files in out, drawn by gnuplot
+proc ::ranfet::report::plots {corner data out} {
+    variable lengths
+    variable gnuplot_script
+    if {[catch {exec gnuplot --version} version]} {
+        error "report: gnuplot is missing ($version)"
+    }
+    set name [dict get $corner name]
+    set vds [::ranfet::devices::vds_half $corner]
+    file mkdir $data $out
+    foreach device [::ranfet::devices::names] {
+        set chan [open [file join $data ${device}_lengths.txt] w]
+        puts $chan [dict get $lengths $device]
+        close $chan
+        foreach l [dict get $lengths $device] {
+            set chan [open [file join $data ${device}_L$l.dat] w]
+            foreach vgs [lrange [::ranfet::devices::nodes vgs] 1 end] {
+                set f [::ranfet::lookup::figures $device $name $l $vgs $vds 0.0]
+                puts $chan [join [list $vgs {*}[lmap key {gm_id ic ft id_w cgg_id gm_gds} {
+                    format %.6g [dict get $f $key]
+                }]]]
+            }
+            close $chan
+        }
+        set chan [open [file join $data ${device}_flicker.dat] w]
+        foreach l [::ranfet::devices::lengths $device] {
+            set row [list $l]
+            foreach gm_id $::ranfet::devices::flicker_gm_id {
+                set entry [::ranfet::lookup::flicker $device $name $l $gm_id]
+                lappend row [expr {[dict get $entry status] eq "found" ? [format %.6g [dict get $entry corner]] : "NaN"}]
+            }
+            puts $chan [join $row]
+        }
+        close $chan
+        exec gnuplot -e "device='$device'; corner='$name'; data='$data'; out='$out'" $gnuplot_script 2>@1
+    }
 }
 
 proc ::ranfet::report::write {path text} {

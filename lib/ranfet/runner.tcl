@@ -11,6 +11,7 @@ package require ranfet::devices
 package require ranfet::deck
 package require ranfet::table
 package require ranfet::extract
+package require ranfet::flicker
 package require ranfet::fit
 
 namespace eval ::ranfet::runner {
@@ -150,6 +151,30 @@ proc ::ranfet::runner::reduce_curves {folder device corner records} {
     return $lengths
 }
 
+# Flicker entries of one device by L and gm/ID, from its noise files and
+# the lines the control script printed; the files are deleted once read
+proc ::ranfet::runner::reduce_flicker {folder device records printed} {
+    set lengths {}
+    foreach record $records {
+        if {[dict get $record device] ne $device} continue
+        set name [dict get $record name]
+        set entries {}
+        foreach gm_id $::ranfet::devices::flicker_gm_id {
+            set key ${name}_$gm_id
+            set vgs [expr {[dict exists $printed vgs $key] ? [dict get $printed vgs $key] : ""}]
+            set unreached [expr {[dict exists $printed unreached $key] ? [dict get $printed unreached $key] : ""}]
+            set path [file join $folder [::ranfet::deck::flicker_file $name $gm_id]]
+            if {[catch {::ranfet::flicker::entry $path $vgs $unreached} entry]} {
+                error "run $folder, device $device, L = [dict get $record l] um, gm/ID $gm_id: $entry"
+            }
+            dict set entries $gm_id $entry
+            file delete -- $path
+        }
+        dict set lengths [dict get $record l] $entries
+    }
+    return $lengths
+}
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -182,7 +207,8 @@ proc ::ranfet::runner::start {corner devices tables_folder runs_folder version} 
     foreach device $devices {
         set header [::ranfet::table::header $device $corner $version]
         set path [::ranfet::table::path $tables_folder $name $device]
-        file delete -- [::ranfet::extract::path $tables_folder $name $device]
+        file delete -- [::ranfet::extract::path $tables_folder $name $device] \
+            [::ranfet::flicker::path $tables_folder $name $device]
         dict set outputs $device [dict create path $path header $header \
             chan [::ranfet::table::open_for_writing $path $header]]
     }
@@ -193,7 +219,8 @@ proc ::ranfet::runner::start {corner devices tables_folder runs_folder version} 
     set runs($name) [dict create folder $folder devices $devices records $records \
         corner $corner version $version tables $tables_folder \
         outputs $outputs pipe $pipe pid [lindex [pid $pipe] 0] step 0 \
-        extracted {} errors {} log {} start [clock milliseconds] memory ""]
+        extracted {} printed {vgs {} unreached {}} flicker {} \
+        errors {} log {} start [clock milliseconds] memory ""]
     fileevent $pipe readable [list ::ranfet::runner::readable $name]
 }
 
@@ -215,6 +242,16 @@ proc ::ranfet::runner::readable {name} {
         }
         if {[regexp {^ranfet: curves written} $line]} {
             curves_done $name
+        }
+        if {[regexp {^vg_(\w+_\d+)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            dict set runs($name) printed vgs $key $value
+        }
+        if {[regexp {^ranfet: flicker (\w+) (\d+) unreached (above|below)$} $line -> instance gm_id side]} {
+            dict set runs($name) printed unreached ${instance}_$gm_id \
+                [expr {$side eq "above" ? "above the peak of gm/ID on the curve" : "below the least gm/ID on the curve"}]
+        }
+        if {[regexp {^ranfet: flicker written} $line]} {
+            flicker_done $name
         }
     }
     if {[eof $pipe]} {
@@ -257,6 +294,20 @@ proc ::ranfet::runner::curves_done {name} {
     }
 }
 
+proc ::ranfet::runner::flicker_done {name} {
+    variable runs
+    set run $runs($name)
+    if {[llength [dict get $run errors]]} return
+    foreach device [dict get $run devices] {
+        if {[catch {reduce_flicker [dict get $run folder] $device [dict get $run records] \
+                [dict get $run printed]} lengths]} {
+            fail $name $lengths
+            return
+        }
+        dict set runs($name) flicker $device $lengths
+    }
+}
+
 proc ::ranfet::runner::finish {name} {
     variable runs
     variable waiting
@@ -277,6 +328,10 @@ proc ::ranfet::runner::finish {name} {
         fail $name "run [dict get $run folder]: the extraction curves were not written"
     }
     set run $runs($name)
+    if {![llength [dict get $run errors]] && [dict size [dict get $run flicker]] != [llength [dict get $run devices]]} {
+        fail $name "run [dict get $run folder]: the flicker corners were not written"
+    }
+    set run $runs($name)
     dict for {device output} [dict get $run outputs] {
         if {[llength [dict get $run errors]]} {
             catch {close [dict get $output chan]}
@@ -292,6 +347,12 @@ proc ::ranfet::runner::finish {name} {
             ::ranfet::extract::write \
                 [::ranfet::extract::path [dict get $run tables] $name $device] \
                 [::ranfet::extract::header $device [dict get $run corner] [dict get $run version]] \
+                $lengths
+        }
+        dict for {device lengths} [dict get $run flicker] {
+            ::ranfet::flicker::write \
+                [::ranfet::flicker::path [dict get $run tables] $name $device] \
+                [::ranfet::flicker::header $device [dict get $run corner] [dict get $run version]] \
                 $lengths
         }
     }
@@ -339,7 +400,8 @@ proc ::ranfet::runner::spawn {corner devices tables_folder runs_folder version} 
     set script $worker_script
     set arguments [list $corner $devices [file normalize $tables_folder] \
         [file normalize $runs_folder] $version $ngspice \
-        $::ranfet::devices::axes $::ranfet::devices::devices $::ranfet::devices::curve]
+        $::ranfet::devices::axes $::ranfet::devices::devices $::ranfet::devices::curve \
+        $::ranfet::devices::flicker_gm_id $::ranfet::devices::flicker_band]
     set pipe [open |[list [info nameofexecutable] $script $arguments 2>@1] r]
     fconfigure $pipe -blocking 0
     set name [dict get $corner name]

@@ -9,9 +9,12 @@
 # The scale column is VGS and the next one VDS, as ngspice writes them.
 # The extraction curves get a smooth ID(VGS) with a gm/ID plateau below
 # 0 V and a largest gm inside the sweep, and gm as its slope.
+# Every flicker point prints its VGS and gets a spectrum A/f + B with a
+# corner at 1 MHz; the if blocks of the deck are not read.
 # RANFET_FAKE picks a fault: short:<device>, nan:<device>, swap:<device>,
 # exit, error, stop:<step>, curveshort:<device>, curvenan:<device>,
-# nocurves.
+# nocurves, unreached:<instance>_<gm/ID>, noflat:<instance>_<gm/ID>,
+# nonoise:<instance>_<gm/ID>, noflicker.
 
 if {[lindex $argv 0] eq "-v"} {
     puts "******\n** ngspice-45 : stand-in for tests\n******"
@@ -58,6 +61,43 @@ foreach line [split $deck \n] {
     if {[regexp {^dc vgs (\S+) (\S+) (\S+)$} $line -> c0 c1 cs]} {
         set curve {}
         for {set i 0} {$c0 + $i * $cs <= $c1 + 1e-9} {incr i} {lappend curve [expr {$c0 + $i * $cs}]}
+        continue
+    }
+    if {[regexp {^meas dc vg_(\w+) when} $line -> key]} {
+        if {$fault ni [list unreached:$key nonoise:$key]} {
+            puts "vg_$key          =  8.000000e-01"
+        }
+        continue
+    }
+    if {[regexp {^noise \S+ vgs dec (\S+) (\S+) (\S+)$} $line -> points start stop]} {
+        set band {}
+        set count [expr {round($points * log10(double($stop) / $start))}]
+        for {set i 0} {$i <= $count} {incr i} {
+            lappend band [expr {$start * 10.0 ** (double($i) / $points)}]
+        }
+        continue
+    }
+    if {[regexp {^wrdata noise_(\w+)\.txt onoise_spectrum$} $line -> key]} {
+        if {$fault eq "unreached:$key"} {
+            regexp {^(\w+)_(\d+)$} $key -> instance gm_id
+            puts "ranfet: flicker $instance $gm_id unreached above"
+            continue
+        }
+        if {$fault eq "nonoise:$key"} continue
+        set out [open noise_$key.txt w]
+        puts $out " frequency       onoise_spectrum"
+        foreach f $band {
+            set density [expr {$fault eq "noflat:$key" ? 1e-18 / $f : 1e-18 / $f + 1e-24}]
+            puts $out " $f [expr {sqrt($density)}]"
+        }
+        close $out
+        continue
+    }
+    if {[regexp {^echo ranfet: flicker written} $line]} {
+        if {$fault ne "noflicker"} {
+            puts "ranfet: flicker written"
+            flush stdout
+        }
         continue
     }
     if {[regexp {^wrdata (\S+_curve_\S+)\.txt (.*)$} $line -> file columns]} {

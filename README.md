@@ -19,11 +19,13 @@ check on 2026-12-25) because its Y pair is small.
 The device tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt are built at
 the five corners of the locked limits file, one ngspice process a corner
 holding every device and length. The same process extracts the slope
-factor, the specific current and both thresholds of every length.
-`bin/ranfet lookup` prints the stored quantities and the figures formed
-from them (gm/ID, ID/W, Cgg/ID, gm/gds, fT and IC) at a point or at a
-chosen gm/ID, and doc/devices.md reports them per device and corner. The
-flicker corner, the fT check from y-parameters, the sizer and the later
+factor, the specific current and both thresholds of every length, and the
+flicker corner at gm/ID of 5, 10, 15 and 20 S/A. `bin/ranfet lookup`
+prints the stored quantities and the figures formed from them (gm/ID,
+ID/W, Cgg/ID, gm/gds, fT and IC) at a point or at a chosen gm/ID, and
+doc/devices.md reports them per device and corner with plots. signoff's
+ftcheck bench checks the tables' fT against fT from h21 of the kit's
+devices at every corner (the ft_agreement row). The sizer and the later
 blocks are not built yet; signoff/pending lists every open item.
 
 ## 2 Set-up
@@ -63,15 +65,20 @@ Two commands serve them.
 | `bin/ranfet lookup --device D --corner C --l L --vgs V --vds V --vsb V` | prints every stored quantity and every figure at one point, the extraction at that L, and the table nodes the values came from |
 | `bin/ranfet lookup --device D --corner C --l L --gmid G --vds V --vsb V` | the same at the VGS where gm/ID equals G (S/A), solved on the strong-inversion side |
 | `bin/ranfet export --device D --corner C ?--l L ...? ?--output FILE?` | writes the table as CSV, one row a node with the axes, the stored quantities and the figures (default build/export/C/D.csv) |
-| `bin/ranfet report` (or `make devices`) | writes doc/devices.md from the tables |
+| `bin/ranfet report` (or `make devices`) | writes doc/devices.md and its plots (doc/plots, drawn by gnuplot) from the tables, and runs the fT check of its section 5 |
 
 Beside each table a file (<device>.thresholds) holds, for every length,
 the slope factor n, the specific current IS per square, the
 constant-current threshold at IS and the maximum-gm threshold. They are
 taken from a VGS sweep from -0.8 to 2.0 V in 5 mV steps at VSB = 0, at
 VDS of half the corner's supply and at 50 mV, which the table's ngspice
-process runs after the table steps. The figures are formed at lookup and
-never stored, and IC is ID/(IS W/L). Where a curve departs from the EKV
+process runs after the table steps. A second file (<device>.flicker) holds the flicker
+corner of every length at gm/ID of 5, 10, 15 and 20 S/A, VDS of half the
+supply and VSB = 0: the same process sets the gate for each target from
+the sweep at half the supply and runs a noise analysis of one instance
+at a time, from 1 Hz to 1 THz. The corner is where the drain-current
+noise density is twice its thermal floor. The figures are formed at
+lookup and never stored, and IC is ID/(IS W/L). Where a curve departs from the EKV
 interpolation, that IC is no inversion level; pfet_01v8 is such a device
 (design review row T5).
 
@@ -86,7 +93,7 @@ table lengths below 1 um its values follow no model bin of the kit
 
 The project needs ngspice 45, Magic, Netgen, KLayout, tclsh with tcltest
 and tcllib (json), Python 3.11 or later (tomllib reads the corner list),
-GNU make, patch, git, the sky130A PDK under PDK_ROOT (default /opt/pdk), and
+GNU make, patch, git, gnuplot (the plots of doc/devices.md), the sky130A PDK under PDK_ROOT (default /opt/pdk), and
 `signoff`, the sign-off command of this machine. The Makefile stops with a
 message naming PDK_ROOT when the kit is not there. signoff checks DRC, LVS, extraction,
 the LEF and every specification row on the extracted netlist at the five
@@ -101,7 +108,7 @@ stands in signoff/pending.
 | bin/ | the ranfet command |
 | decks/ | hand-written SPICE and ngspice control templates of the table and point decks |
 | designs/gilbert_mult/ | sizes file, port list, row plan, netlist writer and its output (schematic, bias file, bench harness), Magic layout script, .mag and LEF, benches, headroom and coupling studies |
-| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, lookup, export, device report, direct runs, product fit, noise integration |
+| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, flicker corners, fT check, lookup, export, device report and its gnuplot script, direct runs, product fit, noise integration |
 | signoff/ | gilbert_mult.toml, the locked gilbert_mult.limits.toml, pending |
 | tests/ | tcltest files, tests/cases for inputs written here, tests/faults for planted-bug patches, the table benchmark |
-| doc/ | hand-sizing record, the generated device report (devices.md) and the project's design review table |
+| doc/ | hand-sizing record, the generated device report (devices.md) with its plots (doc/plots), and the project's design review table |
