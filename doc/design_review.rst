@@ -410,17 +410,18 @@ pinned to two).
        file is written per device and VSB step, and each corner's worker
        reduces and deletes it while its ngspice goes on with the next step.
        The set takes 151.7 MB, and the most disk in use during a build
-       with --jobs 2 was 179.5 MB (make bench-tables, 2026-12-25 09:06
-       UTC, with the extraction sweeps of row T6).
+       with --jobs 2 was 169.4 MB (make bench-tables, 2026-12-25 09:27
+       UTC, with the extraction sweeps of row T6 and the flicker runs).
      - make bench-tables; runner.test runner-good-1.
    * - E3
      - Sections 1 and 7 of the plan spoke of a deck per device and of 2
        minutes for tables.
      - low
      - The runner holds one deck a corner. The budget of 75 s is printed by
-       make bench-tables, which measured 60.7 s for the set with --jobs 2
-       on two cores, the extraction sweeps of row T6 included (2026-12-25
-       09:06 UTC; 55.9 s before them).
+       make bench-tables, which measured 65.0 s for the set with --jobs 2
+       on two cores, the extraction sweeps of row T6 and the 120 flicker
+       noise runs a corner included (2026-12-25 09:27 UTC; 55.9 s before
+       both, 60.7 s with the sweeps alone).
      - make bench-tables.
    * - E4
      - pfet_01v8 gmbs changes sign at L = 0.18 um, ff_cold, VSG = VSD =
