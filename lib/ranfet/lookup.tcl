@@ -19,13 +19,12 @@ namespace eval ::ranfet::lookup {
     variable folder [file join [file dirname [file dirname [file dirname \
         [file normalize [info script]]]]] build tables]
 
-    # loaded table handle and extraction by corner and device
+    # loaded table handles by corner and device, and the files beside
+    # them by kind, corner and device
     variable handles
     array set handles {}
-    variable extracted
-    array set extracted {}
-    variable flickers
-    array set flickers {}
+    variable besides
+    array set besides {}
 
     # bisection steps of the gm/ID solve, from a 25 mV cell to 1e-9 V
     variable bisections 30
@@ -54,15 +53,13 @@ namespace eval ::ranfet::lookup {
 proc ::ranfet::lookup::folder {{path {}}} {
     variable folder
     variable handles
-    variable extracted
-    variable flickers
+    variable besides
     if {$path ne ""} {
         foreach key [array names handles] {
             ::ranfet::table::unload $handles($key)
         }
         array unset handles
-        array unset extracted
-        array unset flickers
+        array unset besides
         set folder [file normalize $path]
     }
     return $folder
@@ -306,20 +303,29 @@ proc ::ranfet::lookup::point {device corner l vgs vds vsb {kit sky130}} {
 # Slope factor, specific current and thresholds
 # ----------------------------------------------------------------------------
 
-# Extraction file of a corner and device, read on first use
-proc ::ranfet::lookup::thresholds {corner device} {
+# File of figures beside the table of a corner and device, read on
+# first use: kind is thresholds or flicker
+proc ::ranfet::lookup::beside {kind corner device} {
     variable folder
-    variable extracted
-    set key $corner/$device
-    if {![info exists extracted($key)]} {
-        set path [::ranfet::extract::path $folder $corner $device]
-        set data [::ranfet::extract::read $path]
+    variable besides
+    set key $kind/$corner/$device
+    if {![info exists besides($key)]} {
+        switch -- $kind {
+            thresholds {set data [::ranfet::extract::read [set path [::ranfet::extract::path $folder $corner $device]]]}
+            flicker    {set data [::ranfet::flicker::read_file [set path [::ranfet::flicker::path $folder $corner $device]]]}
+            default    {error "lookup: no file of kind '$kind' stands beside a table"}
+        }
         if {[dict get $data corner name] ne $corner || [dict get $data device] ne $device} {
             error "lookup: $path holds [dict get $data device] at [dict get $data corner name], not $device at $corner"
         }
-        set extracted($key) $data
+        set besides($key) $data
     }
-    return $extracted($key)
+    return $besides($key)
+}
+
+# Extraction file of a corner and device
+proc ::ranfet::lookup::thresholds {corner device} {
+    return [beside thresholds $corner $device]
 }
 
 # n, IS per square, both thresholds and the peak of gm/ID at a length:
@@ -445,18 +451,7 @@ proc ::ranfet::lookup::at_gm_id {device corner l gm_id vds vsb {kit sky130}} {
 # Flicker entry of a table length and one gm/ID of the run's list (see
 # ::ranfet::flicker::path); other lengths and gm/ID values are refused
 proc ::ranfet::lookup::flicker {device corner l gm_id} {
-    variable folder
-    variable flickers
-    set key $corner/$device
-    if {![info exists flickers($key)]} {
-        set path [::ranfet::flicker::path $folder $corner $device]
-        set data [::ranfet::flicker::read_file $path]
-        if {[dict get $data corner name] ne $corner || [dict get $data device] ne $device} {
-            error "lookup: $path holds [dict get $data device] at [dict get $data corner name], not $device at $corner"
-        }
-        set flickers($key) $data
-    }
-    set data $flickers($key)
+    set data [beside flicker $corner $device]
     set found {}
     dict for {length entries} [dict get $data lengths] {
         if {[string is double -strict $l] && abs($length - $l) < 1e-9} {

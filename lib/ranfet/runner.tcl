@@ -103,10 +103,11 @@ proc ::ranfet::runner::reduce_step {folder device step records chan} {
     file delete -- $path
 }
 
-# Reads the two extraction curves of one device, checks their columns,
-# rows and VGS, and returns the figures of every length by L.  The files
-# are deleted once they are read.
-proc ::ranfet::runner::reduce_curves {folder device corner records} {
+# Reads the two extraction curves of one device of a run, checks their
+# columns, rows and VGS, and returns the figures of every length by L.
+# The files are deleted once they are read.
+proc ::ranfet::runner::reduce_curves {run device} {
+    foreach key {folder corner records} {set $key [dict get $run $key]}
     set where "run $folder, device $device, extraction curves"
     set nodes [::ranfet::devices::curve_nodes]
     set columns [concat v-sweep [::ranfet::deck::curve_columns $records $device]]
@@ -151,9 +152,11 @@ proc ::ranfet::runner::reduce_curves {folder device corner records} {
     return $lengths
 }
 
-# Flicker entries of one device by L and gm/ID, from its noise files and
-# the lines the control script printed; the files are deleted once read
-proc ::ranfet::runner::reduce_flicker {folder device records printed} {
+# Flicker entries of one device of a run by L and gm/ID, from its noise
+# files and the lines the control script printed; the files are deleted
+# once read
+proc ::ranfet::runner::reduce_flicker {run device} {
+    foreach key {folder records printed} {set $key [dict get $run $key]}
     set lengths {}
     foreach record $records {
         if {[dict get $record device] ne $device} continue
@@ -241,7 +244,7 @@ proc ::ranfet::runner::readable {name} {
             step_done $name $step
         }
         if {[regexp {^ranfet: curves written} $line]} {
-            curves_done $name
+            reduce_devices $name extracted ::ranfet::runner::reduce_curves
         }
         if {[regexp {^vg_(\w+_\d+)\s*=\s*(\S+)\s*$} $line -> key value]} {
             dict set runs($name) printed vgs $key $value
@@ -251,7 +254,7 @@ proc ::ranfet::runner::readable {name} {
                 [expr {$side eq "above" ? "above the peak of gm/ID on the curve" : "below the least gm/ID on the curve"}]
         }
         if {[regexp {^ranfet: flicker written} $line]} {
-            flicker_done $name
+            reduce_devices $name flicker ::ranfet::runner::reduce_flicker
         }
     }
     if {[eof $pipe]} {
@@ -280,31 +283,18 @@ proc ::ranfet::runner::step_done {name step} {
     dict incr runs($name) step
 }
 
-proc ::ranfet::runner::curves_done {name} {
+# Runs a reducer on every device of a run and keeps what it returns
+# under key, by device; the first failure fails the run
+proc ::ranfet::runner::reduce_devices {name key reducer} {
     variable runs
     set run $runs($name)
     if {[llength [dict get $run errors]]} return
     foreach device [dict get $run devices] {
-        if {[catch {reduce_curves [dict get $run folder] $device [dict get $run corner] \
-                [dict get $run records]} lengths]} {
-            fail $name $lengths
+        if {[catch {$reducer $run $device} result]} {
+            fail $name $result
             return
         }
-        dict set runs($name) extracted $device $lengths
-    }
-}
-
-proc ::ranfet::runner::flicker_done {name} {
-    variable runs
-    set run $runs($name)
-    if {[llength [dict get $run errors]]} return
-    foreach device [dict get $run devices] {
-        if {[catch {reduce_flicker [dict get $run folder] $device [dict get $run records] \
-                [dict get $run printed]} lengths]} {
-            fail $name $lengths
-            return
-        }
-        dict set runs($name) flicker $device $lengths
+        dict set runs($name) $key $device $result
     }
 }
 
