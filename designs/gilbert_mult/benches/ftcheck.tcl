@@ -33,7 +33,7 @@ set classes {
 proc class_points {folder} {
     global root design classes env
     source [file join $design sizes.tcl]
-    set chan [open [file join $design benches ftcheck_op.sp] r]
+    set chan [open [file join $design benches ftcheck op.sp] r]
     set template [read $chan]
     close $chan
     set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \

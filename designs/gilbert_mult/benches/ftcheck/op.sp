@@ -1,4 +1,4 @@
-* ftcheck_op.sp    node voltages of the extracted gilbert_mult at X = Y = 0
+* op.sp    node voltages of the extracted gilbert_mult at X = Y = 0
 * ftcheck.tcl fills in signoff's header and netlist and the design files
 .include "@HEADER@"
 .include "@NETLIST@"
