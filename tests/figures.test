@@ -212,12 +212,13 @@ test figures-gmid-6 {of several solutions the one at the highest VGS is taken} -
     list [expr {[llength $lower] > 0}] [format %.6f [dict get $result gm_id]]
 } -result {1 14.500000}
 
-test figures-gmid-7 {the gm/ID solve refuses a length the device lacks and the kit nokit} -body {
+test figures-gmid-7 {the gm/ID solve refuses a length the device lacks, the kit nokit and an unknown device} -body {
     list [catch {::ranfet::lookup::at_gm_id pfet_01v8_lvt tt 0.15 10 0.9 0.0} one] \
         [string match {*no model bin below L = 0.35 um*} $one] \
         [catch {::ranfet::lookup::at_gm_id nfet_01v8 tt 0.5 10 0.9 0.0 nokit} two] \
-        [string match {*kit 'nokit' has no tables*} $two]
-} -result {1 1 1 1}
+        [string match {*kit 'nokit' has no tables*} $two] \
+        [catch {::ranfet::lookup::at_gm_id nfet_x tt 0.5 10 0.9 0.0} three] $three
+} -result {1 1 1 1 1 {device 'nfet_x' is not characterised; the devices are nfet_01v8, pfet_01v8, pfet_01v8_lvt}}
 
 # ----------------------------------------------------------------------------
 # Extraction against the tables

@@ -231,14 +231,19 @@ proc ::ranfet::lookup::across_lengths {low high l_low l_high t} {
 # Point
 # ----------------------------------------------------------------------------
 
-# Every stored quantity of one finger of Wf at (L, VGS, VDS, VSB), for a
-# PMOS (VSG, VSD, VBS), with the table nodes it came from.
-proc ::ranfet::lookup::point {device corner l vgs vds vsb {kit sky130}} {
-    variable lvt_least
+# The kit must be the tables' kit, and the device one they hold
+proc ::ranfet::lookup::check {kit device} {
     if {$kit ne $::ranfet::devices::kit} {
         error "lookup: kit '$kit' has no tables; the kit is $::ranfet::devices::kit"
     }
     ::ranfet::devices::check $device
+}
+
+# Every stored quantity of one finger of Wf at (L, VGS, VDS, VSB), for a
+# PMOS (VSG, VSD, VBS), with the table nodes it came from.
+proc ::ranfet::lookup::point {device corner l vgs vds vsb {kit sky130}} {
+    variable lvt_least
+    check $kit $device
     if {$device eq "pfet_01v8_lvt" && [string is double -strict $l] && $l < $lvt_least * (1 - 1e-9)} {
         error "lookup: pfet_01v8_lvt has no model bin below L = $lvt_least um (asked $l um); its lengths are $lvt_least to 4 um"
     }
@@ -394,6 +399,7 @@ proc ::ranfet::lookup::figures {device corner l vgs vds vsb {kit sky130}} {
 # nodes is an error that gives the reachable range.
 proc ::ranfet::lookup::at_gm_id {device corner l gm_id vds vsb {kit sky130}} {
     variable bisections
+    check $kit $device
     if {![string is double -strict $gm_id] || $gm_id <= 0} {
         error "lookup: gm/ID must be a number above zero, not '$gm_id'"
     }
