@@ -42,6 +42,11 @@ proc ::ranfet::report::commit {root} {
     return $hash
 }
 
+# Header and rule lines of a markdown table with these column titles
+proc ::ranfet::report::head {titles} {
+    return [list "| [join $titles { | }] |" "|[string repeat ---| [llength $titles]]"]
+}
+
 proc ::ranfet::report::number {format value} {
     return [format $format $value]
 }
@@ -64,7 +69,7 @@ proc ::ranfet::report::devices {corners command commit runs} {
 
     lappend text "## 1 Conditions" ""
     lappend text "Every figure belongs to one finger of W = [dict get $finger w] um with the drain and source areas and perimeters of an inner finger (AD = AS = [dict get $finger ad] um2, PD = PS = [dict get $finger ps] um). For a PMOS, VGS, VDS and VSB stand for VSG, VSD and VBS. The corners below are read from the locked limits file." ""
-    lappend text "| corner | process | VDD (V) | temperature (C) | VDS = VDD/2 (V) |" "|---|---|---|---|---|"
+    lappend text {*}[head {corner process {VDD (V)} {temperature (C)} {VDS = VDD/2 (V)}}]
     foreach corner $corners {
         lappend text "| [dict get $corner name] | [dict get $corner process] | [dict get $corner vdd] | [dict get $corner temp] | [::ranfet::devices::vds_half $corner] |"
     }
@@ -77,7 +82,7 @@ proc ::ranfet::report::devices {corners command commit runs} {
         incr section
         lappend text "### 2.$section $device" ""
         lappend text "The table gives the extraction of $device at each corner." ""
-        lappend text "| corner | L (um) | n | IS per square (nA) | VT(IS) (V) | VT(gm) (V) | ID at IC = 4 over IS |" "|---|---|---|---|---|---|---|"
+        lappend text {*}[head {corner {L (um)} n {IS per square (nA)} {VT(IS) (V)} {VT(gm) (V)} {ID at IC = 4 over IS}}]
         foreach corner $corners {
             set name [dict get $corner name]
             foreach l [dict get $lengths $device] {
@@ -95,7 +100,7 @@ proc ::ranfet::report::devices {corners command commit runs} {
         incr section
         lappend text "### 3.$section $device" ""
         lappend text "The table gives the figures of $device at each corner." ""
-        lappend text "| corner | L (um) | VGS (V) | ID/W (uA/um) | fT (GHz) | Cgg/ID (fF/uA) | gm/gds | IC |" "|---|---|---|---|---|---|---|---|"
+        lappend text {*}[head {corner {L (um)} {VGS (V)} {ID/W (uA/um)} {fT (GHz)} {Cgg/ID (fF/uA)} gm/gds IC}]
         foreach corner $corners {
             set name [dict get $corner name]
             set vds [::ranfet::devices::vds_half $corner]
@@ -134,13 +139,7 @@ proc ::ranfet::report::flicker_section {corners} {
         incr section
         lappend text "### 4.$section $device" ""
         lappend text "The table gives the flicker corners of $device at each corner." ""
-        set header "| corner | L (um) |"
-        set rule "|---|---|"
-        foreach gm_id $targets {
-            append header " $gm_id S/A |"
-            append rule "---|"
-        }
-        lappend text $header $rule
+        lappend text {*}[head [concat corner {{L (um)}} [lmap gm_id $targets {set gm_id "$gm_id S/A"}]]]
         set reasons {}
         foreach corner $corners {
             set name [dict get $corner name]
@@ -177,15 +176,8 @@ proc ::ranfet::report::ftcheck_section {corners runs} {
     lappend text "## 5 fT from h21 against the tables" ""
     lappend text "fT is taken as a device engineer takes it: the gate of one finger is driven by an ac source and its drain is held by a dc source, h21 is the drain over the gate current, and fT is -imag(h21) f0, where f0 is the frequency at which the slope of |h21| lies nearest -20 dB/dec, within $::ranfet::ftcheck::window dB, with |h21| above 1. The grid holds each device at three lengths and gm/ID = [join $::ranfet::ftcheck::gm_ids {, }] S/A, at VDS = VDD/2 and VSB = 0 with VGS from the table. The error is the table's fT over fT from h21, less 1. The figures below come from the run of `bin/ranfet report` named above. The ft_agreement row of the specification is judged by signoff's ftcheck bench on the same grid and on the device classes of gilbert_mult; make check prints its figures." ""
     set devices [::ranfet::devices::names]
-    set header "| corner | points |"
-    set rule "|---|---|"
-    foreach device $devices {
-        append header " worst $device (%) |"
-        append rule "---|"
-    }
-    append header " worst point |"
-    append rule "---|"
-    lappend text "The table gives the largest error of each device and the worst point at each corner." "" $header $rule
+    lappend text "The table gives the largest error of each device and the worst point at each corner." "" \
+        {*}[head [concat corner points [lmap device $devices {set device "worst $device (%)"}] {{worst point}}]]
     foreach corner $corners {
         set name [dict get $corner name]
         set results [::ranfet::ftcheck::run $corner [::ranfet::ftcheck::grid $corner] \
