@@ -109,6 +109,6 @@ stands in signoff/pending.
 | decks/ | hand-written SPICE and ngspice control templates of the table and point decks |
 | designs/gilbert_mult/ | sizes file, port list, row plan, netlist writer and its output (schematic, bias file, bench harness), Magic layout script, .mag and LEF, benches, headroom and coupling studies |
 | lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, flicker corners, fT check, lookup, export, device report and its gnuplot script, direct runs, product fit, noise integration |
-| signoff/ | gilbert_mult.toml, the locked gilbert_mult.limits.toml, pending |
+| signoff/ | gilbert_mult.toml, the locked limits files (gilbert_mult.limits.toml, lif_neuron.limits.toml), pending |
 | tests/ | tcltest files, tests/cases for inputs written here, tests/faults for planted-bug patches, the table benchmark |
 | doc/ | hand-sizing record, the generated device report (devices.md) with its plots (doc/plots), and the project's design review table |
