@@ -102,24 +102,203 @@ set curve_nodes [grid -0.1 0.005 321]
 # By hand: n UT = 1.35 x 25.8649 mV = 34.9176 mV; IC = 1 at
 # q = (sqrt(5) - 1)/2 = 0.618034, where 2 q + ln q = 1.236068 - 0.481212
 # = 0.754856, so VT(IS) = 0.4 + 34.9176 mV x 0.754856 = 0.426358 V.
-# IC = 4 is at gm/ID = 2/(1 + sqrt(17)) of the peak, where ID = 4 IS.
-test extract-ekv-1 {an EKV curve gives its chosen n, IS and VT(IS)} -body {
+# IC = 4 is at gm/ID = 2/(1 + sqrt(17))/(n UT), where ID = 4 IS.  The
+# fit's last grid step is 0.00005 decade (0.012 % of IS).
+test extract-ekv-1 {an EKV curve gives its chosen n, IS and VT(IS) with no fit error} -body {
     set weak [::ranfet::extract::specific {*}[ekv $curve_nodes 1.35 $ut 400e-9 0.4] $ut]
-    list [dict get $weak n] [dict get $weak is] [dict get $weak vt_cc] [dict get $weak ic_4]
-} -match near -result {{1.35 1e-5} {400e-9 0.4e-9} {0.426358 1e-4} {4.0 0.02}}
+    list [dict get $weak n] [dict get $weak is] [dict get $weak vt_cc] [dict get $weak ic_4] \
+        [dict get $weak fit_rms] [dict get $weak fit_worst]
+} -match near -result {{1.35 1e-4} {400e-9 0.1e-9} {0.426358 2e-5} {4.0 0.002} {0 0.01} {0 0.01}}
 
 test extract-ekv-2 {IS per square of a length: IS L / W} -body {
     set half [ekv $curve_nodes 1.35 $ut 400e-9 0.4]
     set linear [square_law $curve_nodes 0.45 0.05 2e-4 0.5]
     set result [::ranfet::extract::length 0.5 1.0 $ut 0.05 $half $linear test]
     list [dict get $result is] [dict get $result n]
-} -match near -result {{200e-9 0.2e-9} {1.35 1e-5}}
+} -match near -result {{200e-9 0.2e-9} {1.35 1e-4}}
 
 test extract-ekv-3 {a steeper curve gives a smaller n: 1.1 and 1.6 both ways} -body {
     set small [::ranfet::extract::specific {*}[ekv $curve_nodes 1.1 $ut 400e-9 0.4] $ut]
     set large [::ranfet::extract::specific {*}[ekv $curve_nodes 1.6 $ut 400e-9 0.4] $ut]
     list [dict get $small n] [dict get $large n]
 } -match near -result {{1.1 1e-5} {1.6 1e-4}}
+
+# gm/ID held flat for 0.1 V in moderate inversion, the shoulder of the
+# kit's pfet_01v8 (at tt and L = 1 um it stays near 17 S/A, about 0.65
+# of its weak-inversion value, from VSG 0.8 to 0.9 V).  On the planted
+# curve the flat part starts at IC = 0.828, where the EKV gm/ID is 0.65
+# of its weak-inversion value, and the drain current grows by
+# exp(0.1 V x 18.6 S/A) = 6.4 over it; above, the curve goes on as the
+# EKV curve from that current.
+proc shoulder {vgs n ut current v0 ic span} {
+    set q1 [expr {(sqrt(1.0 + 4.0 * $ic) - 1.0) / 2.0}]
+    set v1 [expr {$v0 + $n * $ut * (2.0 * $q1 + log($q1))}]
+    set r1 [expr {1.0 / ($n * $ut * (1.0 + $q1))}]
+    set ic_end [expr {$ic * exp($r1 * $span)}]
+    set q2 [expr {(sqrt(1.0 + 4.0 * $ic_end) - 1.0) / 2.0}]
+    set v2 [expr {$v0 + $n * $ut * (2.0 * $q2 + log($q2))}]
+    set id {}
+    set gm {}
+    foreach v $vgs {
+        if {$v < $v1} {
+            lassign [ekv [list $v] $n $ut $current $v0] -> i g
+        } elseif {$v < $v1 + $span} {
+            set i [expr {$current * $ic * exp($r1 * ($v - $v1))}]
+            set g [expr {$r1 * $i}]
+        } else {
+            lassign [ekv [list [expr {$v - $v1 - $span + $v2}]] $n $ut $current $v0] -> i g
+        }
+        lappend id [lindex $i 0]
+        lappend gm [lindex $g 0]
+    }
+    return [list $vgs $id $gm]
+}
+
+test extract-shoulder-1 {a planted shoulder moves IS by less than a factor 1.5 and raises the rms} -body {
+    set plain [::ranfet::extract::specific {*}[ekv $curve_nodes 1.35 $ut 400e-9 0.4] $ut]
+    set bent [::ranfet::extract::specific {*}[shoulder $curve_nodes 1.35 $ut 400e-9 0.4 0.828 0.1] $ut]
+    set ratio [expr {[dict get $bent is] / [dict get $plain is]}]
+    set off {}
+    if {$ratio >= 1.5 || $ratio <= 1.0 / 1.5} {
+        lappend off [format "IS moved by %.3f" $ratio]
+    }
+    if {[dict get $bent fit_rms] <= [dict get $plain fit_rms] + 1.0} {
+        lappend off [format "rms %.3f %% with the shoulder, %.3f %% without" \
+            [dict get $bent fit_rms] [dict get $plain fit_rms]]
+    }
+    set off
+} -result {}
+
+# gm of the EKV curve times exp(+0.05) and exp(-0.05) on alternate nodes
+# of the window: the fit stays near the planted n and IS, and every log
+# residual is about 0.05, so the rms and the worst error are both near
+# 5 %.  With v0 = 0.402 V the window holds 132 nodes, an even count, so
+# the residuals cancel in the mean that sets n.  The fitted IS moves a
+# little, which puts the worst error up to 0.1 % above 5 %.
+test extract-error-1 {alternate log errors of 0.05 give an rms and a worst error of 5 %} -body {
+    lassign [ekv $curve_nodes 1.35 $ut 400e-9 0.402] vgs id gm
+    set sign 1
+    set bent {}
+    set inside 0
+    foreach i $id g $gm {
+        if {$i >= 100e-12 && $i <= 10e-6} {
+            lappend bent [expr {$g * exp(0.05 * $sign)}]
+            set sign [expr {-$sign}]
+            incr inside
+        } else {
+            lappend bent $g
+        }
+    }
+    set weak [::ranfet::extract::specific $vgs $id $bent $ut]
+    list [expr {$inside % 2}] [dict get $weak fit_rms] [dict get $weak fit_worst] \
+        [dict get $weak n] [dict get $weak is]
+} -match near -result {{0 0} {5.0 0.01} {5.0 0.1} {1.35 1e-3} {400e-9 2e-9}}
+
+# The window holds drain currents per square of 100 pA to 10 uA.  The
+# EKV curve is scaled so that one node sits a part in 1e9 inside or
+# outside a bound; the node count of the fit changes by that node.
+proc scaled {curve factor} {
+    lassign $curve vgs id gm
+    return [list $vgs [lmap i $id {expr {$i * $factor}}] [lmap g $gm {expr {$g * $factor}}]]
+}
+
+proc nodes_at {curve bound side} {
+    global ut
+    lassign $curve vgs id
+    set k 0
+    while {[lindex $id $k] < $bound} {incr k}
+    if {$side eq "upper"} {incr k -1}
+    set result {}
+    foreach shift {1e-9 -1e-9} {
+        set factor [expr {$bound * (1.0 + $shift) / [lindex $id $k]}]
+        lappend result [dict get [::ranfet::extract::specific {*}[scaled $curve $factor] $ut] fit_nodes]
+    }
+    return $result
+}
+
+test extract-window-1 {a node just above 100 pA a square is fitted, one just below is not} -body {
+    lassign [nodes_at [ekv $curve_nodes 1.35 $ut 400e-9 0.4] 100e-12 lower] inside outside
+    expr {$inside - $outside}
+} -result 1
+
+test extract-window-2 {a node just below 10 uA a square is fitted, one just above is not} -body {
+    lassign [nodes_at [ekv $curve_nodes 1.35 $ut 400e-9 0.4] 10e-6 upper] outside inside
+    expr {$inside - $outside}
+} -result 1
+
+# every node outside the window and the first count inside it
+proc thinned {curve count} {
+    lassign $curve vgs id gm
+    set kept {{} {} {}}
+    set inside 0
+    foreach v $vgs i $id g $gm {
+        if {$i >= 100e-12 && $i <= 10e-6} {
+            if {[incr inside] > $count} continue
+        }
+        lset kept 0 end+1 $v
+        lset kept 1 end+1 $i
+        lset kept 2 end+1 $g
+    }
+    return $kept
+}
+
+test extract-window-3 {20 nodes in the window are fitted, 19 fail} -body {
+    set curve [ekv $curve_nodes 1.35 $ut 400e-9 0.4]
+    set enough [dict get [::ranfet::extract::specific {*}[thinned $curve 20] $ut] fit_nodes]
+    list $enough [catch {::ranfet::extract::specific {*}[thinned $curve 19] $ut} message] $message
+} -result {20 1 {curve: 19 nodes between 1e-10 and 1e-05 A per square, where the fit needs 20}}
+
+# The curve from the node before the first inside the window, scaled
+# so that that node sits a part in 1e6 below or above 100 pA, and the
+# curve cut at the first node above 10 uA or the one before it
+test extract-window-4 {a curve must start below the window and end above it} -body {
+    lassign [ekv $curve_nodes 1.35 $ut 400e-9 0.4] vgs id gm
+    set k [lsearch -bisect -real $id 100e-12]
+    set curve [lmap list [list $vgs $id $gm] {lrange $list $k end}]
+    set starts {}
+    foreach shift {-1e-6 1e-6} {
+        set factor [expr {100e-12 * (1.0 + $shift) / [lindex $id $k]}]
+        lappend starts [catch {::ranfet::extract::specific {*}[scaled $curve $factor] $ut} message]
+    }
+    set m [lsearch -bisect -real $id 10e-6]
+    set ends {}
+    foreach last [list [expr {$m + 1}] $m] {
+        lappend ends [catch {::ranfet::extract::specific {*}[lmap list [list $vgs $id $gm] {lrange $list 0 $last}] $ut} end]
+    }
+    list $starts $ends [string match {curve: the curve spans 1e-10 to * A per square, which does not cover the fit window 1e-10 to 1e-05 A} $message] \
+        [string match {curve: the curve spans * to 9.* A per square, which does not cover the fit window*} $end]
+} -result {{0 1} {0 1} 1 1}
+
+# IS is searched from 1e-8 to 1e-4 A a square, at 0.02 decade on the
+# coarse grid; 0.05 decade inside the top passes, 0.02 decade outside
+# either end fails
+set wide_nodes [grid -1.0 0.005 701]
+
+test extract-search-1 {IS just inside the search range is found, just outside either end fails} -body {
+    set inside [expr {1e-4 * 10 ** -0.05}]
+    set found [dict get [::ranfet::extract::specific {*}[ekv $wide_nodes 1.35 $ut $inside 0.0] $ut] is]
+    set high [catch {::ranfet::extract::specific {*}[ekv $wide_nodes 1.35 $ut [expr {1e-4 * 10 ** 0.02}] 0.0] $ut} above]
+    set low [catch {::ranfet::extract::specific {*}[ekv $wide_nodes 1.35 $ut [expr {1e-8 * 10 ** -0.02}] 0.0] $ut} below]
+    list [format %.4f [expr {$found / $inside}]] $high $low [string equal $above $below] $above
+} -result {1.0000 1 1 1 {curve: the best IS lies at the edge of the search, 1e-08 to 0.0001 A per square}}
+
+test extract-n-1 {n just inside 1.0 to 3.0 is fitted, just outside either end fails} -body {
+    set result {}
+    foreach n {1.01 2.99 0.99 3.01} {
+        if {[catch {::ranfet::extract::specific {*}[ekv $wide_nodes $n $ut 400e-9 0.0] $ut} weak]} {
+            lappend result $weak
+        } else {
+            lappend result [format %.4f [dict get $weak n]]
+        }
+    }
+    set result
+} -result {1.0100 2.9900 {curve: the fitted n, 0.99, lies outside 1 to 3} {curve: the fitted n, 3.01, lies outside 1 to 3}}
+
+test extract-fit-1 {gm at or below zero inside the window fails} -body {
+    lassign [ekv $curve_nodes 1.35 $ut 400e-9 0.4] vgs id gm
+    set k [lsearch -bisect -real $id 1e-6]
+    ::ranfet::extract::specific $vgs $id [lreplace $gm $k $k 0.0] $ut
+} -returnCodes error -match glob -result {curve: gm is 0 S at VGS * V, inside the fit window}
 
 # ----------------------------------------------------------------------------
 # Maximum-gm threshold
@@ -175,54 +354,41 @@ proc two_peaks {first second} {
     return [list $vgs $id $gm]
 }
 
-test extract-peak-1 {the higher of two gm/ID peaks is taken, first or second} -body {
-    set one [::ranfet::extract::specific {*}[two_peaks 30 20] $ut]
-    set two [::ranfet::extract::specific {*}[two_peaks 20 30] $ut]
-    list [dict get $one vgs_peak] [dict get $two vgs_peak] \
-        [format %.4f [dict get $one gm_id_peak]] [format %.4f [dict get $two gm_id_peak]]
-} -result {0.3 0.8 32.0000 32.0000}
+test extract-peak-1 {the higher of two gm/ID peaks in the window is taken, first or second} -body {
+    lassign [two_peaks 30 20] vgs id gm
+    set one [lindex $vgs [::ranfet::extract::window_peak $id $gm 1.0]]
+    lassign [two_peaks 20 30] vgs id gm
+    set two [lindex $vgs [::ranfet::extract::window_peak $id $gm 1.0]]
+    list $one $two
+} -result {0.3 0.8}
+
+test extract-peak-2 {a higher gm/ID outside the window is passed over} -body {
+    lassign [two_peaks 20 30] vgs id gm
+    # the second peak's nodes at 20 uA a square, above the window
+    set id [lmap v $vgs i $id {expr {$v > 0.6 ? 20e-6 : $i}}]
+    set gm [lmap v $vgs g $gm {expr {$v > 0.6 ? $g * 20.0 : $g}}]
+    lindex $vgs [::ranfet::extract::window_peak $id $gm 1.0]
+} -result 0.3
 
 # ----------------------------------------------------------------------------
 # Curves that must fail
 # ----------------------------------------------------------------------------
 
-test extract-fail-1 {gm/ID that still rises at the lowest VGS fails} -body {
-    # v0 = -0.2 V puts the lowest node 3 n UT above v0, far from the plateau
-    ::ranfet::extract::specific {*}[ekv $curve_nodes 1.35 $ut 400e-9 -0.2] $ut
-} -returnCodes error -match glob -result {curve: gm/ID still rises at the lowest VGS, -0.1 V*the weak-inversion peak lies below the curve}
-
-# The plateau test at its limit: gm/ID 0.1 V above the lowest node
-# 0.09 % and 0.11 % below the peak there
-proc plateau {drop} {
-    set vgs [grid 0.0 0.005 201]
-    set id {}
-    set gm {}
-    foreach v $vgs {
-        set ratio [expr {$v <= 0.1 ? 30.0 * (1.0 - $drop * $v / 0.1) : 30.0 * (1.0 - $drop) * exp(-($v - 0.1) / 0.2)}]
-        lappend id 1e-6
-        lappend gm [expr {1e-6 * $ratio}]
-    }
-    return [list $vgs $id $gm]
-}
-
-test extract-fail-2 {a drop just inside the plateau limit passes, just outside fails} -body {
-    set inside [catch {::ranfet::extract::specific {*}[plateau 0.0009] $ut}]
-    set outside [catch {::ranfet::extract::specific {*}[plateau 0.0011] $ut} message]
-    list $inside $outside [string match {*still rises at the lowest VGS*} $message]
-} -result {0 1 1}
-
-test extract-fail-3 {gm/ID that never falls to IC = 1 fails} -body {
-    ::ranfet::extract::specific {*}[ekv [grid -0.1 0.005 80] 1.35 $ut 400e-9 0.4] $ut
-} -returnCodes error -match glob -result {curve: gm/ID never falls to * S/A (IC = 1) up to VGS 0.295 V}
+# Above IC = 2 the planted curve keeps the gm/ID it has there, which
+# lies above the gm/ID of IC = 4
+test extract-fail-3 {gm/ID that never falls to IC = 4 fails} -body {
+    lassign [ekv $wide_nodes 1.35 $ut 400e-9 0.0] vgs id gm
+    set k [lsearch -bisect -real $id 800e-9]
+    set ratio [expr {[lindex $gm $k] / [lindex $id $k]}]
+    set tail [lmap v [lrange $vgs $k+1 end] {expr {[lindex $id $k] * exp($ratio * ($v - [lindex $vgs $k]))}}]
+    set id [concat [lrange $id 0 $k] $tail]
+    set gm [concat [lrange $gm 0 $k] [lmap i $tail {expr {$ratio * $i}}]]
+    ::ranfet::extract::specific $vgs $id $gm $ut
+} -returnCodes error -match glob -result {curve: gm/ID never falls to * S/A (IC = 4) up to VGS 2.5 V}
 
 test extract-fail-4 {gm that is largest at the top of the curve fails} -body {
     ::ranfet::extract::max_gm {*}[square_law [grid 0.0 0.005 101] 0.45 0.05 2e-4 0.5] 0.05
 } -returnCodes error -match glob -result {curve: gm is largest at the end of the curve, VGS 0.5 V*}
-
-test extract-fail-5 {gm/ID that rises to the top of the curve fails} -body {
-    set vgs [grid 0.0 0.01 50]
-    ::ranfet::extract::specific $vgs [lrepeat 50 1e-6] [lmap v $vgs {expr {1e-6 * (1.0 + $v)}}] $ut
-} -returnCodes error -match glob -result {curve: gm/ID still rises at the highest VGS*}
 
 test extract-fail-6 {a value that is not a number fails} -body {
     lassign [ekv $curve_nodes 1.35 $ut 400e-9 0.4] vgs id gm
@@ -253,7 +419,7 @@ test extract-fail-10 {an empty curve fails} -body {
 # ----------------------------------------------------------------------------
 
 set corner {name tt process tt vdd 1.8 temp 27}
-set values {n 1.3 is 2e-7 vt_cc 0.42 vt_gm 0.45 gm_id_peak 29.7 vgs_peak -0.8 vgs_gm_max 0.9 ic_4 4.1}
+set values {n 1.3 is 2e-7 fit_rms 5.1 fit_worst 12.3 fit_nodes 120 vt_cc 0.42 vt_gm 0.45 gm_id_peak 29.7 vgs_peak -0.8 vgs_gm_max 0.9 ic_4 4.1}
 
 proc write_file {name text} {
     global scratch
@@ -290,6 +456,18 @@ test extract-file-5 {a length with a garbled figure fails} -body {
     set text "ranfet-thresholds 1\n$header\nlengths {0.5 {[dict replace $values vt_gm x0.45]}}\n"
     ::ranfet::extract::read [write_file garbled.thresholds $text]
 } -returnCodes error -match glob -result {*length 0.5 has no number for 'vt_gm'}
+
+test extract-file-7 {a length without the fit errors, as an earlier build wrote it, fails} -body {
+    set header [::ranfet::extract::header nfet_01v8 $corner ngspice-45]
+    set text "ranfet-thresholds 1\n$header\nlengths {0.5 {[dict remove $values fit_rms fit_worst fit_nodes]}}\n"
+    ::ranfet::extract::read [write_file old.thresholds $text]
+} -returnCodes error -match glob -result {*length 0.5 has no number for 'fit_rms'}
+
+test extract-file-8 {a header without the fit window fails} -body {
+    set header [dict remove [::ranfet::extract::header nfet_01v8 $corner ngspice-45] fit_window]
+    set text "ranfet-thresholds 1\n$header\nlengths {0.5 {$values}}\n"
+    ::ranfet::extract::read [write_file nowindow.thresholds $text]
+} -returnCodes error -match glob -result {*: no 'fit_window'}
 
 test extract-file-6 {a body that is not a dict fails} -body {
     ::ranfet::extract::read [write_file cut.thresholds "ranfet-thresholds 1\nkit sky130 device \{nfet\n"]

@@ -423,4 +423,14 @@ test fit-flat-1 {an output that does not follow the product fails} -body {
     ::ranfet::fit::surface_figures $xs $ys $vs
 } -returnCodes error -match glob -result {full scale is zero*}
 
+# ----------------------------------------------------------------------------
+# Number test
+# ----------------------------------------------------------------------------
+
+test fit-number-1 {finite decimals pass, a leading zero is decimal, the rest fail} -body {
+    lmap value {08 -0.5 1e-3 .5 1e308 1e309 nan inf 0x10 1e 0.5V {} { 1}} {
+        ::ranfet::fit::is_number $value
+    }
+} -result {1 1 1 1 1 0 0 0 0 0 0 0 0}
+
 cleanupTests

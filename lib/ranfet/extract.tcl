@@ -2,8 +2,9 @@
 # extract.tcl    slope factor, specific current and thresholds
 # ----------------------------------------------------------------------------
 
-#   set weak [::ranfet::extract::specific $vgs $id $gm [::ranfet::extract::ut 27]]
+#   set weak [::ranfet::extract::specific $vgs $id $gm [::ranfet::extract::ut 27] 2.0]
 #   dict get $weak n                ;# 1.31
+#   dict get $weak fit_rms          ;# % of gm/ID, EKV fit over the window
 #   set strong [::ranfet::extract::max_gm $vgs $id $gm 0.05]
 #   dict get $strong vt_gm          ;# V
 
@@ -17,21 +18,25 @@ namespace eval ::ranfet::extract {
     # Boltzmann constant over the elementary charge (V/K)
     variable k_over_q 8.617333262e-5
 
-    # gm/ID at IC = 1 over its weak-inversion peak, (sqrt(5) - 1)/2
-    variable ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-
-    # the same at IC = 4, 2 / (1 + sqrt(17))
+    # gm n UT / ID of the EKV interpolation at IC = 4, 2 / (1 + sqrt(17))
     variable ratio_4 [expr {2.0 / (1.0 + sqrt(17.0))}]
 
-    # A peak at the lowest VGS of a curve is taken only where gm/ID has
-    # fallen by less than this fraction 0.1 V higher; otherwise the true
-    # peak lies below the curve.
-    variable plateau_span 0.1
-    variable plateau_drop 0.001
+    # EKV fit: window of drain current per square (A), least node count,
+    # range of n, search range of IS per square (A, four decades), the
+    # steps of its coarse grid, and the count and steps of the finer
+    # grids across the two cells beside the best node before (0.02,
+    # 0.001 and 0.00005 decade)
+    variable window       {100e-12 10e-6}
+    variable least_nodes  20
+    variable search_n     {1.0 3.0}
+    variable search_is    {1e-8 1e-4}
+    variable coarse_steps 200
+    variable refinements  2
+    variable fine_steps   40
 
     # values of one length in the file
-    variable fields {n is vt_cc vt_gm gm_id_peak vgs_peak vgs_gm_max ic_4}
-    variable required {kit device corner library ngspice finger curve vds_half vds_linear ut lengths}
+    variable fields {n is fit_rms fit_worst fit_nodes vt_cc vt_gm gm_id_peak vgs_peak vgs_gm_max ic_4}
+    variable required {kit device corner library ngspice finger curve vds_half vds_linear ut fit_window lengths}
 }
 
 # Thermal voltage at a temperature in C
@@ -67,51 +72,171 @@ proc ::ranfet::extract::check_curve {vgs id gm what} {
     }
 }
 
-# Slope factor, specific current and constant-current threshold of one
-# curve at VDS = VDD/2: n from the peak of gm/ID, IS where gm/ID has
-# fallen to (sqrt(5) - 1)/2 of it (IC = 1), with VGS and ln(ID) linear
-# between nodes.  IS is the drain current of the curve's own W/L.
-proc ::ranfet::extract::specific {vgs id gm ut {what curve}} {
-    variable ratio
-    variable ratio_4
-    variable plateau_span
-    variable plateau_drop
-    check_curve $vgs $id $gm $what
-    set ratios [lmap i $id g $gm {expr {double($g) / $i}}]
+# Log error of gm/ID against the EKV interpolation, gm n UT / ID =
+# (sqrt(1 + 4 IC) - 1) / (2 IC), taken as 2 / (1 + sqrt(1 + 4 IC)) to
+# keep its digits at small IC, at one specific current per square: the nodes' currents per square and their
+# ln(gm/ID UT) in, {sum of squares, ln n, worst} out.  For a given IS
+# the best ln n is the mean log residual with its sign turned, which is
+# exact, so only IS is searched.
+proc ::ranfet::extract::ekv_cost {currents logs is} {
+    set sum 0.0
+    set residuals {}
+    foreach j $currents g $logs {
+        set a [expr {$g - log(2.0 / (1.0 + sqrt(1.0 + 4.0 * $j / $is)))}]
+        lappend residuals $a
+        set sum [expr {$sum + $a}]
+    }
+    set ln_n [expr {-$sum / [llength $residuals]}]
+    set cost 0.0
+    set worst 0.0
+    foreach a $residuals {
+        set r [expr {$a + $ln_n}]
+        set cost [expr {$cost + $r * $r}]
+        if {abs($r) > $worst} {set worst [expr {abs($r)}]}
+    }
+    return [list $cost $ln_n $worst]
+}
 
-    # peak of gm/ID
-    set peak_index 0
-    set k 0
-    foreach r $ratios {
-        if {$r > [lindex $ratios $peak_index]} {set peak_index $k}
-        incr k
+# Slope factor and specific current of one curve at VDS = VDD/2, fitted
+# together to the EKV interpolation on every node whose drain current
+# per square (ID / squares, squares = W/L) lies in the window.  The fit
+# minimises the rms of ln(measured / modelled gm/ID) over a coarse grid
+# of log(IS), then finer grids around its best point; n is solved
+# exactly at each IS.  Returns n, IS per square, the rms and worst log
+# error in percent and the node count.
+proc ::ranfet::extract::fit {vgs id gm ut squares what} {
+    variable window
+    variable least_nodes
+    variable search_n
+    variable search_is
+    variable coarse_steps
+    variable fine_steps
+    variable refinements
+    lassign $window low high
+    set first_current [expr {[lindex $id 0] / $squares}]
+    set last_current [expr {[lindex $id end] / $squares}]
+    if {$first_current >= $low || $last_current <= $high} {
+        error [format "%s: the curve spans %.3g to %.3g A per square, which does not cover the fit window %g to %g A" \
+            $what $first_current $last_current $low $high]
     }
-    set peak [lindex $ratios $peak_index]
-    if {$peak <= 0} {
-        error "$what: gm/ID is nowhere above zero"
-    }
-    if {$peak_index == [llength $ratios] - 1} {
-        error "$what: gm/ID still rises at the highest VGS, [lindex $vgs end] V; no peak in the curve"
-    }
-    if {$peak_index == 0} {
-        set above [expr {[lindex $vgs 0] + $plateau_span}]
-        set j 0
-        while {$j < [llength $vgs] - 1 && [lindex $vgs $j] < $above - 1e-9} {incr j}
-        set drop [expr {1.0 - [lindex $ratios $j] / $peak}]
-        if {$drop >= $plateau_drop} {
-            error [format "%s: gm/ID still rises at the lowest VGS, %g V (%.3g %% higher than at %g V); the weak-inversion peak lies below the curve" \
-                $what [lindex $vgs 0] [expr {100.0 * $drop}] [lindex $vgs $j]]
+    set currents {}
+    set logs {}
+    foreach v $vgs i $id g $gm {
+        set j [expr {$i / $squares}]
+        if {$j < $low || $j > $high} continue
+        if {$g <= 0} {
+            error [format "%s: gm is %g S at VGS %g V, inside the fit window" $what $g $v]
         }
+        lappend currents $j
+        lappend logs [expr {log($g / $i * $ut)}]
+    }
+    set count [llength $currents]
+    if {$count < $least_nodes} {
+        error [format "%s: %d nodes between %g and %g A per square, where the fit needs %d" \
+            $what $count $low $high $least_nodes]
     }
 
-    # IS at IC = 1, and the drain current at the gm/ID of IC = 4, which
-    # is 4 IS on an EKV curve
-    set one [crossing $vgs $id $ratios $peak_index [expr {$ratio * $peak}] $what "IC = 1"]
-    set four [crossing $vgs $id $ratios $peak_index [expr {$ratio_4 * $peak}] $what "IC = 4"]
-    set is [lindex $one 1]
-    return [dict create n [expr {1.0 / ($ut * $peak)}] is $is vt_cc [lindex $one 0] \
+    # A coarse grid over the search range, then finer grids, each across
+    # the two cells beside the best node of the grid before
+    lassign $search_is is_low is_high
+    set first [expr {log($is_low)}]
+    set step [expr {(log($is_high) - $first) / $coarse_steps}]
+    set steps $coarse_steps
+    for {set pass 0} {$pass <= $refinements} {incr pass} {
+        set best {}
+        for {set k 0} {$k <= $steps} {incr k} {
+            set x [expr {$first + $step * $k}]
+            lassign [ekv_cost $currents $logs [expr {exp($x)}]] cost ln_n worst
+            if {$best eq {} || $cost < [lindex $best 0]} {
+                set best [list $cost $x $ln_n $worst $k]
+            }
+        }
+        set k [lindex $best 4]
+        if {$pass == 0 && ($k == 0 || $k == $steps)} {
+            error [format "%s: the best IS lies at the edge of the search, %g to %g A per square" \
+                $what $is_low $is_high]
+        }
+        set first [expr {[lindex $best 1] - $step}]
+        set step [expr {2.0 * $step / $fine_steps}]
+        set steps $fine_steps
+    }
+    lassign $best cost x ln_n worst
+    set n [expr {exp($ln_n)}]
+    lassign $search_n n_low n_high
+    if {$n < $n_low || $n > $n_high} {
+        error [format "%s: the fitted n, %.4g, lies outside %g to %g" $what $n $n_low $n_high]
+    }
+    return [dict create n $n is [expr {exp($x)}] rms [expr {100.0 * sqrt($cost / $count)}] \
+        worst [expr {100.0 * $worst}] nodes $count]
+}
+
+# Slope factor, specific current and constant-current threshold of one
+# curve at VDS = VDD/2 with squares = W/L: n and IS from the fit, VT(IS)
+# where ID = IS W/L, with VGS and ln(ID) linear between nodes, and the
+# peak of gm/ID inside the fit window.  IS is the drain current of the
+# curve's own W/L.
+proc ::ranfet::extract::specific {vgs id gm ut {squares 1.0} {what curve}} {
+    variable ratio_4
+    check_curve $vgs $id $gm $what
+    set fitted [fit $vgs $id $gm $ut $squares $what]
+    set is [expr {[dict get $fitted is] * $squares}]
+    set n [dict get $fitted n]
+
+    set peak_index [window_peak $id $gm $squares]
+    set peak [expr {[lindex $gm $peak_index] / [lindex $id $peak_index]}]
+
+    # VT(IS), and the current at the gm/ID of IC = 4 of the fitted curve,
+    # which is 4 IS on an EKV curve
+    set vt_cc [at_current $vgs $id $is $what]
+    set ratios [lmap i $id g $gm {expr {double($g) / $i}}]
+    set target [expr {$ratio_4 / ($n * $ut)}]
+    set four [crossing $vgs $id $ratios $peak_index $target $what "IC = 4"]
+    return [dict create n $n is $is vt_cc $vt_cc \
+        fit_rms [dict get $fitted rms] fit_worst [dict get $fitted worst] \
+        fit_nodes [dict get $fitted nodes] \
         gm_id_peak $peak vgs_peak [lindex $vgs $peak_index] \
         ic_4 [expr {[lindex $four 1] / $is}]]
+}
+
+# Index of the largest gm/ID among the nodes inside the fit window; the
+# first of equal values is taken
+proc ::ranfet::extract::window_peak {id gm squares} {
+    variable window
+    lassign $window low high
+    set best -1
+    set k 0
+    foreach i $id g $gm {
+        set j [expr {$i / $squares}]
+        if {$j >= $low && $j <= $high} {
+            set ratio [expr {double($g) / $i}]
+            if {$best < 0 || $ratio > $most} {
+                set best $k
+                set most $ratio
+            }
+        }
+        incr k
+    }
+    if {$best < 0} {
+        error "the curve has no node inside the fit window"
+    }
+    return $best
+}
+
+# VGS at which ID first reaches current, with VGS and ln(ID) linear
+# between nodes
+proc ::ranfet::extract::at_current {vgs id current what} {
+    set count [llength $id]
+    for {set k 0} {$k < $count} {incr k} {
+        if {[lindex $id $k] >= $current} break
+    }
+    if {$k == 0 || $k == $count} {
+        error [format "%s: ID does not cross %g A between VGS %g and %g V" \
+            $what $current [lindex $vgs 0] [lindex $vgs end]]
+    }
+    set a [expr {log([lindex $id $k-1])}]
+    set b [expr {log([lindex $id $k])}]
+    set t [expr {(log($current) - $a) / ($b - $a)}]
+    return [expr {[lindex $vgs $k-1] + $t * ([lindex $vgs $k] - [lindex $vgs $k-1])}]
 }
 
 # VGS and ID where gm/ID first falls to target above the peak, with
@@ -155,10 +280,12 @@ proc ::ranfet::extract::max_gm {vgs id gm vds {what curve}} {
 # Every figure of one length: IS per square (IS L / W) with the
 # finger width w and the length l in um
 proc ::ranfet::extract::length {l w ut vds_linear half linear what} {
-    set weak [specific {*}$half $ut "$what, VDS = VDD/2"]
+    set weak [specific {*}$half $ut [expr {double($w) / $l}] "$what, VDS = VDD/2"]
     set strong [max_gm {*}$linear $vds_linear "$what, VDS = $vds_linear V"]
     set result [dict create n [dict get $weak n] \
         is [expr {[dict get $weak is] * $l / $w}] \
+        fit_rms [dict get $weak fit_rms] fit_worst [dict get $weak fit_worst] \
+        fit_nodes [dict get $weak fit_nodes] \
         vt_cc [dict get $weak vt_cc] vt_gm [dict get $strong vt_gm] \
         gm_id_peak [dict get $weak gm_id_peak] vgs_peak [dict get $weak vgs_peak] \
         vgs_gm_max [dict get $strong vgs_gm_max] ic_4 [dict get $weak ic_4]]
@@ -185,7 +312,8 @@ proc ::ranfet::extract::header {device corner ngspice} {
         curve      $::ranfet::devices::curve \
         vds_half   [::ranfet::devices::vds_half $corner] \
         vds_linear $::ranfet::devices::vds_linear \
-        ut         [ut [dict get $corner temp]]]
+        ut         [ut [dict get $corner temp]] \
+        fit_window $::ranfet::extract::window]
 }
 
 # A file of figures by length: a first line "<kind> 1", the header's

@@ -41,7 +41,11 @@ proc ::ranfet::fit::is_number {value} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         return 0
     }
-    return [expr {abs(double($value)) <= 1.7976931348623157e308}]
+
+    # scan reads a leading zero as decimal, where double() takes 08 for
+    # a bad octal number
+    scan $value %g number
+    return [expr {abs($number) <= 1.7976931348623157e308}]
 }
 
 # Reads a table written with wr_singlescale and wr_vecnames.  Returns a
