@@ -14,9 +14,12 @@ NETLIST  := $(DESIGN)/gilbert_mult.spice $(DESIGN)/bias.spice $(DESIGN)/harness.
 LAYOUT   := $(BUILD)/gilbert_mult.mag $(BUILD)/gilbert_mult.gds $(BUILD)/gilbert_mult.lef
 SOURCES  := $(DESIGN)/sizes.tcl $(DESIGN)/rows.tcl $(DESIGN)/ports.tcl
 
-# device tables: one ngspice process a corner, as many at once as cores
-JOBS     ?= $(shell nproc 2>/dev/null || echo 1)
-TABLES   := build/tables/built
+# device tables: one ngspice process a corner, as many at once as cores;
+# the marker is written by ranfet once every corner is in place
+JOBS       ?= $(shell nproc 2>/dev/null || echo 1)
+TABLES_DIR ?= build/tables
+RUNS_DIR   ?= build/runs
+TABLES     := $(TABLES_DIR)/built
 TABLE_SOURCES := bin/ranfet $(wildcard decks/*) signoff/gilbert_mult.limits.toml \
             $(addprefix lib/ranfet/,corners.tcl devices.tcl deck.tcl table.tcl extract.tcl flicker.tcl fit.tcl runner.tcl worker.tcl)
 
@@ -42,8 +45,7 @@ tables: $(TABLES)
 
 $(TABLES): $(TABLE_SOURCES)
 	@rm -f $@
-	PDK_ROOT=$(PDK_ROOT) tclsh bin/ranfet tables --jobs $(JOBS)
-	@touch $@
+	PDK_ROOT=$(PDK_ROOT) tclsh bin/ranfet tables --jobs $(JOBS) --tables $(TABLES_DIR) --runs $(RUNS_DIR) --marker $@
 
 # doc/devices.md from the tables; figures.test compares it with a fresh
 # report

@@ -20,9 +20,15 @@ set tables [file join $bench tables]
 set runs   [file join $bench runs]
 set budget {build 75.0 disk 300.0 memory 200.0 lookup 0.5}
 
+# du exits non-zero when a file it lists is deleted before it reads it,
+# which the runner does to every raw file; its total still counts
 proc bytes_in {folder} {
     if {![file exists $folder]} {return 0}
-    return [lindex [exec du -sb $folder] 0]
+    catch {exec du -sb $folder 2>/dev/null} text
+    if {![regexp -line {^(\d+)\s+\S+$} [lindex [split [string trim $text] \n] end] -> bytes]} {
+        error "du -sb $folder printed no total: [string range $text 0 200]"
+    }
+    return $bytes
 }
 
 proc verdict {value limit} {

@@ -37,8 +37,14 @@ customMatch near match_near
 # Synthetic tables
 # ----------------------------------------------------------------------------
 
-# small grid: vsb 0 to 1, vds 0.05 to 0.4, vgs 0 to 0.275 V
+# Small grid: vsb 0 to 1, vds 0.05 to 0.4, vgs 0 to 0.275 V.  A table
+# loads only on the deck's grid, so the deck's grid is made this one.
 set small_axes {vsb {0.0 0.2 6} vds {0.05 0.05 8} vgs {0.0 0.025 12} l {0.5 1 2 4}}
+proc use_grid {axes} {
+    set ::ranfet::devices::axes [dict remove $axes l]
+    dict set ::ranfet::devices::devices nfet_01v8 lengths [dict get $axes l]
+}
+use_grid $small_axes
 
 proc corner {name} {
     return [dict create name $name process tt vdd 1.8 temp 27]
@@ -95,6 +101,7 @@ proc write_table {path header values_of} {
         }
     }
     ::ranfet::table::finish $chan $path $header
+    ::ranfet::table::commit $path
 }
 
 set tables [file join $scratch tables]
@@ -260,12 +267,13 @@ test lookup-refuse-5 {a table of another corner in the folder} -body {
 # Table files that do not load
 # ----------------------------------------------------------------------------
 
-# Small table bytes: 6 * 8 * 12 * 4 nodes * 13 quantities * 4 = 119808
+# Small table bytes: 6 * 8 * 12 * 4 nodes * 13 quantities * 4 = 119808,
+# then a trailer of 22
 set good [file join $tables tt nfet_01v8.tbl]
 set chan [open $good rb]
 set good_bytes [read $chan]
 close $chan
-set good_values [string range $good_bytes end-119807 end]
+set good_values [string range $good_bytes end-119829 end-22]
 
 proc bad_table {name bytes} {
     set path [file join $::scratch bad lookup_$name.tbl]
@@ -281,13 +289,19 @@ proc preamble {text} {
     return "ranfet-table [string length "$text\n"]\n$text\n"
 }
 
+# a table of any header text and values with a true trailer
+proc sealed {text values} {
+    set bytes "[preamble $text]$values"
+    return "$bytes[format "ranfet-crc32 %08x\n" [zlib crc32 $bytes]]"
+}
+
 set bad_header [small_header tt]
 dict unset bad_header library
 set bad_axes [small_header tt {vsb {0.0 0.2 x} vds {0.05 0.05 8} vgs {0.0 0.025 12} l {0.5 1 2 4}}]
 
 foreach {name bytes message} [list \
-    cut     [string range $good_bytes 0 end-4] {119804 bytes of values where the header demands 119808} \
-    extra   "$good_bytes\0\0\0\0"              {119812 bytes of values where the header demands 119808} \
+    cut     [string range $good_bytes 0 end-4] {119826 bytes after the header where its axes demand 119808 of values and 22 of trailer} \
+    extra   "$good_bytes\0\0\0\0"              {119834 bytes after the header where its axes demand 119808 of values and 22 of trailer} \
     garbled "[preamble "format 1 kit \{sky130"]$good_values" {the header is not a Tcl dict} \
     nokey   "[preamble $bad_header]$good_values" {the header has no 'library'} \
     magic   "ranfet-tabel [string range $good_bytes 13 end]" {not a Ranfet table*} \
@@ -310,8 +324,210 @@ test lookup-write-1 {too few values fail in finish and leave no file} -body {
     puts -nonewline $chan [string range $good_values 0 end-4]
     set code [catch {::ranfet::table::finish $chan $path $header} message]
     list $code [string match "table $path: * bytes written where * were due" $message] \
-        [file exists $path] [file exists $path.part]
+        [file exists $path] [file exists $path.new]
 } -result {1 1 0 0}
+
+test lookup-write-2 {a table is written under its temporary name until it is committed} -body {
+    set path [file join $scratch written nfet_01v8.tbl]
+    set header [small_header tt]
+    set chan [::ranfet::table::open_for_writing $path $header]
+    puts -nonewline $chan $good_values
+    ::ranfet::table::finish $chan $path $header
+    set before [list [file exists $path] [file size $path.new]]
+    ::ranfet::table::commit $path
+    list {*}$before [file exists $path.new] [file size $path] [expr {[file size $path] == [string length $good_bytes]}]
+} -result [list 0 [string length $good_bytes] 0 [string length $good_bytes] 1]
+
+# ----------------------------------------------------------------------------
+# Damaged tables and tables of another grid
+# ----------------------------------------------------------------------------
+
+# CRC-32 check value of "123456789" is cbf43926
+test lookup-crc-1 {zlib crc32 gives tcllib's crc::crc32} -setup {
+    package require crc32
+} -body {
+    set bytes ""
+    for {set i 0} {$i < 256} {incr i} {
+        append bytes [binary format c $i]
+    }
+    list [format %08x [zlib crc32 123456789]] [format %08x [crc::crc32 123456789]] \
+        [expr {[zlib crc32 $bytes] == [crc::crc32 $bytes]}] \
+        [expr {[zlib crc32 $bytes [zlib crc32 123456789]] == [crc::crc32 "123456789$bytes"]}]
+} -result {cbf43926 cbf43926 1 1}
+
+test lookup-crc-2 {the trailer holds tcllib's CRC-32 of every byte in front of it} -setup {
+    package require crc32
+} -body {
+    set header [small_header tt {vsb {0.0 0.2 2} vds {0.05 0.05 2} vgs {0.0 0.025 2} l {0.5 1}}]
+    set path [file join $scratch crc tt nfet_01v8.tbl]
+    write_table $path $header [list apply {{l vgs vds vsb} {lrepeat 13 [expr {$l + $vgs + $vds + $vsb}]}}]
+    set chan [open $path rb]
+    set bytes [read $chan]
+    close $chan
+    set front [string range $bytes 0 end-22]
+    list [expr {[string length $front] == [string length [preamble $header]] + 2 * 2 * 2 * 2 * 13 * 4}] \
+        [expr {[string range $bytes end-21 end] eq [format "ranfet-crc32 %08x\n" [crc::crc32 $front]]}]
+} -result {1 1}
+
+# The good table's header text with one change, of the same length
+# where the change keeps it
+proc changed {from to} {
+    set text [string range [preamble [small_header tt]] 0 end-1]
+    set text [string range $text [string first \n $text]+1 end]
+    if {[string first $from $text] < 0} {
+        error "'$from' is not in the header"
+    }
+    return [string map [list $from $to] $text]
+}
+
+set flipped $good_bytes
+set offset [expr {[string length $good_bytes] - 22 - 119808 + 4 * 1000 + 3}]
+set flipped [string replace $flipped $offset $offset \
+    [binary format c [expr {[scan [string index $flipped $offset] %c] ^ 0x40}]]]
+set header_text [changed ngspice-test ngspice-tesT]
+
+foreach {name bytes message} [list \
+    vgs-step   "[preamble [changed {vgs {0.0 0.025 12}} {vgs {0.0 0.035 12}}]]$good_values[string range $good_bytes end-21 end]" \
+        {the header's VGS axis (first, step, count) {0.0 0.035 12} is not the deck's {0.0 0.025 12}} \
+    vds-step   "[preamble [changed {vds {0.05 0.05 8}} {vds {0.05 1.05 8}}]]$good_values[string range $good_bytes end-21 end]" \
+        {the header's VDS axis (first, step, count) {0.05 1.05 8} is not the deck's {0.05 0.05 8}} \
+    resealed   [sealed [changed {vgs {0.0 0.025 12}} {vgs {0.0 0.035 12}}] $good_values] \
+        {the header's VGS axis (first, step, count) {0.0 0.035 12} is not the deck's {0.0 0.025 12}} \
+    step-past  [sealed [changed {vgs {0.0 0.025 12}} {vgs {0.0 0.025000002 12}}] $good_values] \
+        {the header's VGS axis (first, step, count) {0.0 0.025000002 12} is not the deck's {0.0 0.025 12}} \
+    vsb-first  [sealed [changed {vsb {0.0 0.2 6}} {vsb {0.1 0.2 6}}] $good_values] \
+        {the header's VSB axis (first, step, count) {0.1 0.2 6} is not the deck's {0.0 0.2 6}} \
+    lengths    [sealed [changed {l {0.5 1 2 4}} {l {0.5 1 2 5}}] $good_values] \
+        {the header's lengths of nfet_01v8, {0.5 1 2 5} um, are not the deck's, {0.5 1 2 4} um} \
+    length-past [sealed [changed {l {0.5 1 2 4}} {l {0.5 1.000000002 2 4}}] $good_values] \
+        {the header's lengths of nfet_01v8, {0.5 1.000000002 2 4} um, are not the deck's, {0.5 1 2 4} um} \
+    device     [sealed [changed {device nfet_01v8} {device nfet_99v9}] $good_values] \
+        {device 'nfet_99v9' is not characterised*} \
+    quantities [sealed [changed "quantities \{id gm" "quantities \{gm id"] $good_values] \
+        {the header's quantities {gm id gds*} are not {id gm gds*}} \
+    byte       $flipped \
+        {the header and values give CRC-32 * where the trailer holds *; the file is damaged} \
+    header     "[preamble $header_text]$good_values[string range $good_bytes end-21 end]" \
+        {the header and values give CRC-32 * where the trailer holds *; the file is damaged} \
+    trailer    "[string range $good_bytes 0 end-9]zzzzzzzz\n" \
+        {the trailer is not a CRC-32 line (last line 'ranfet-crc32 zzzzzzzz')} \
+    format-1   "[preamble [changed {format 2} {format 1}]]$good_values" \
+        {format 1 is not format 2; rebuild the tables (make tables)} \
+] {
+    set path [bad_table $name $bytes]
+    test lookup-damaged-$name "a damaged table or one of another grid is refused: $name" -body {
+        ::ranfet::table::load $path
+    } -returnCodes error -match glob -result "table $path: $message"
+}
+
+# the same numbers written otherwise, and a step just inside 1e-9
+foreach {name text} [list \
+    written  [changed {l {0.5 1 2 4}} {l {0.50 1.0 2 4e0}}] \
+    inside   [changed {vgs {0.0 0.025 12}} {vgs {0 0.0250000005 12}}] \
+] {
+    set path [bad_table $name [sealed $text $good_values]]
+    test lookup-damaged-$name "a grid equal in numbers loads: $name" -body {
+        set handle [::ranfet::table::load $path]
+        set values [::ranfet::table::node $handle 2 3 4 1]
+        ::ranfet::table::unload $handle
+        expr {$values eq [lmap value [surface 1 0.1 0.2 0.4] {binary scan [binary format r $value] r back; set back}]}
+    } -result 1
+}
+
+# the values of node (vsb 0.4, vds 0.2, vgs 0.1, l 1) in the good table
+test lookup-damaged-good {the good table loads with its values} -body {
+    set handle [::ranfet::table::load $good]
+    set values [::ranfet::table::node $handle 2 3 4 1]
+    ::ranfet::table::unload $handle
+    expr {$values eq [lmap value [surface 1 0.1 0.2 0.4] {binary scan [binary format r $value] r back; set back}]}
+} -result 1
+
+test lookup-damaged-lookup {a lookup of a damaged table fails, naming the file} -body {
+    set copy [file join $scratch flipped]
+    file mkdir [file join $copy tt]
+    set chan [open [file join $copy tt nfet_01v8.tbl] wb]
+    puts -nonewline $chan $flipped
+    close $chan
+    ::ranfet::lookup::folder $copy
+    ::ranfet::lookup::point nfet_01v8 tt 1 0.1 0.2 0.4
+} -cleanup {
+    ::ranfet::lookup::folder $tables
+} -returnCodes error -match glob -result "table [file join $scratch flipped tt nfet_01v8.tbl]: the header and values give CRC-32 *; the file is damaged"
+
+# ----------------------------------------------------------------------------
+# Files beside a table
+# ----------------------------------------------------------------------------
+
+# Thresholds of lengths, every field 1.5
+proc thresholds_of {lengths} {
+    set result {}
+    foreach l $lengths {
+        dict set result $l [dict create {*}[concat {*}[lmap field $::ranfet::extract::fields {list $field 1.5}]]]
+    }
+    return $result
+}
+
+# Flicker entries of lengths, each gm/ID found at 1 MHz
+proc flicker_of {lengths} {
+    set result {}
+    foreach l $lengths {
+        foreach gm_id $::ranfet::devices::flicker_gm_id {
+            dict set result $l $gm_id {status found vgs 0.5 corner 1e6 floor 1e-24 flat {1e8 1e12}}
+        }
+    }
+    return $result
+}
+
+# A folder with the good table of tt and files of the lengths given
+# beside it; the lookup is pointed at it
+proc beside_folder {name threshold_lengths flicker_lengths} {
+    set folder [file join $::scratch beside $name]
+    file mkdir [file join $folder tt]
+    file copy -force $::good [file join $folder tt]
+    ::ranfet::extract::write [::ranfet::extract::path $folder tt nfet_01v8] \
+        [::ranfet::extract::header nfet_01v8 [corner tt] ngspice-test] [thresholds_of $threshold_lengths]
+    ::ranfet::flicker::write [::ranfet::flicker::path $folder tt nfet_01v8] \
+        [::ranfet::flicker::header nfet_01v8 [corner tt] ngspice-test] [flicker_of $flicker_lengths]
+    ::ranfet::lookup::folder $folder
+    return $folder
+}
+
+test lookup-beside-good {files of the table's lengths are read} -body {
+    beside_folder good {0.5 1 2 4} {0.5 1 2 4}
+    list [dict keys [dict get [::ranfet::lookup::thresholds tt nfet_01v8] lengths]] \
+        [dict get [::ranfet::lookup::flicker nfet_01v8 tt 2 10] corner]
+} -cleanup {
+    ::ranfet::lookup::folder $tables
+} -result {{0.5 1 2 4} 1e6}
+
+test lookup-beside-written {lengths written otherwise but equal in number are read} -body {
+    beside_folder written {4.0 2 1.0000000005 0.50} {0.5 1.0 2 4}
+    list [dict get [::ranfet::lookup::extraction nfet_01v8 tt 4] n] \
+        [dict get [::ranfet::lookup::flicker nfet_01v8 tt 2 10] status]
+} -cleanup {
+    ::ranfet::lookup::folder $tables
+} -result {1.5 found}
+
+foreach {name kind threshold_lengths flicker_lengths message} {
+    thresholds-missing thresholds {0.5 1 4}        {0.5 1 2 4}   {lacks L = 2 um, where its table holds L = 0.5, 1, 2, 4 um}
+    flicker-missing    flicker    {0.5 1 2 4}      {0.5 2 4}     {lacks L = 1 um, where its table holds L = 0.5, 1, 2, 4 um}
+    thresholds-extra   thresholds {0.5 1 2 3 4}    {0.5 1 2 4}   {holds L = 3 um, where its table holds L = 0.5, 1, 2, 4 um}
+    flicker-extra      flicker    {0.5 1 2 4}      {0.5 1 2 4 8} {holds L = 8 um, where its table holds L = 0.5, 1, 2, 4 um}
+    thresholds-past    thresholds {0.5 1.000000002 2 4} {0.5 1 2 4} {lacks L = 1 um and holds L = 1.000000002 um, where its table holds L = 0.5, 1, 2, 4 um}
+    thresholds-twice   thresholds {0.5 1 1.0 2 4}  {0.5 1 2 4}   {holds a length twice, where its table holds L = 0.5, 1, 2, 4 um}
+} {
+    test lookup-beside-$name "a $kind file without exactly the table's lengths is refused, naming it" -body {
+        set folder [beside_folder $name $threshold_lengths $flicker_lengths]
+        if {$kind eq "thresholds"} {
+            ::ranfet::lookup::extraction nfet_01v8 tt 1
+        } else {
+            ::ranfet::lookup::flicker nfet_01v8 tt 4 10
+        }
+    } -cleanup {
+        ::ranfet::lookup::folder $tables
+    } -returnCodes error -match glob \
+        -result "lookup: [file join $scratch beside $name tt nfet_01v8.$kind] $message"
+}
 
 # ----------------------------------------------------------------------------
 # Round trip
@@ -329,16 +545,46 @@ proc indexed {l vgs vds vsb} {
 set tiny [small_header tt {vsb {0.0 0.2 2} vds {0.05 0.05 2} vgs {0.0 0.025 2} l {0.5 1}}]
 write_table [file join $scratch tiny tt nfet_01v8.tbl] $tiny indexed
 
-test lookup-round-1 {node values come back in quantity order, L nodes side by side} -body {
+test lookup-round-1 {node values come back in quantity order, L nodes side by side} -setup {
+    use_grid [dict get $tiny axes]
+} -body {
     set handle [::ranfet::table::load [file join $scratch tiny tt nfet_01v8.tbl]]
     set result [list [dict get [::ranfet::table::header_of $handle] quantities] \
         [::ranfet::table::node $handle 1 0 1 0 2] [::ranfet::table::node $handle 0 1 0 1]]
     ::ranfet::table::unload $handle
     set result
+} -cleanup {
+    use_grid $small_axes
 } -result [list $quantities [concat \
     {10100.0 10101.0 10102.0 10103.0 10104.0 10105.0 10106.0 10107.0 10108.0 10109.0 10110.0 10111.0 10112.0} \
     {10110.0 10111.0 10112.0 10113.0 10114.0 10115.0 10116.0 10117.0 10118.0 10119.0 10120.0 10121.0 10122.0}] \
     {1010.0 1011.0 1012.0 1013.0 1014.0 1015.0 1016.0 1017.0 1018.0 1019.0 1020.0 1021.0 1022.0}]
+
+# ----------------------------------------------------------------------------
+# Commit of the tables
+# ----------------------------------------------------------------------------
+
+# Three corners of nfet_01v8 alone, two built from one commit and one
+# from another
+package require ranfet::report
+set commits [file join $scratch commits]
+foreach {name commit} {a abc1234 b def5678 c abc1234} {
+    set header [::ranfet::table::header nfet_01v8 [corner $name] ngspice-test $commit]
+    dict set header axes $small_axes
+    write_table [::ranfet::table::path $commits $name nfet_01v8] $header surface
+}
+
+test lookup-commit-1 {the report names one commit, or each commit with its corners} -setup {
+    set saved $::ranfet::devices::devices
+    set ::ranfet::devices::devices [dict filter $saved key nfet_01v8]
+    ::ranfet::lookup::folder $commits
+} -body {
+    list [::ranfet::report::built_from [list [corner a] [corner c]]] \
+        [::ranfet::report::built_from [list [corner a] [corner b] [corner c]]]
+} -cleanup {
+    set ::ranfet::devices::devices $saved
+    ::ranfet::lookup::folder $tables
+} -result {abc1234 {abc1234 (a, c); def5678 (b)}}
 
 file delete -force -- $scratch
 cleanupTests

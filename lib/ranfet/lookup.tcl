@@ -78,9 +78,12 @@ proc ::ranfet::lookup::table {corner device} {
         }
         set handle [::ranfet::table::load $path]
         set header [::ranfet::table::header_of $handle]
-        if {[dict get $header corner name] ne $corner || [dict get $header device] ne $device} {
+        if {[catch {dict get $header corner name} name]} {
+            set name "a corner without a name"
+        }
+        if {$name ne $corner || [dict get $header device] ne $device} {
             ::ranfet::table::unload $handle
-            error "lookup: $path holds [dict get $header device] at [dict get $header corner name], not $device at $corner"
+            error "lookup: $path holds [dict get $header device] at $name, not $device at $corner"
         }
         set handles($key) $handle
     }
@@ -256,9 +259,10 @@ proc ::ranfet::lookup::point {device corner l vgs vds vsb {kit sky130}} {
     # Four nodes in VDS and VSB: with two, the lookup missed the 2 %
     # second simulation near the saturation knee and at VSB = 0.1 V.
     lassign [place_length $device $l $lengths] i_l t_l
-    set vgs_stencil [stencil_2 VGS $vgs [dict get $axes vgs]]
-    set vds_stencil [stencil_4 VDS $vds [dict get $axes vds]]
-    set vsb_stencil [stencil_4 VSB $vsb [dict get $axes vsb]]
+    lassign [lmap name [::ranfet::devices::axis_names $device] {string toupper $name}] gate drain bulk
+    set vgs_stencil [stencil_2 $gate $vgs [dict get $axes vgs]]
+    set vds_stencil [stencil_4 $drain $vds [dict get $axes vds]]
+    set vsb_stencil [stencil_4 $bulk $vsb [dict get $axes vsb]]
 
     # both lengths of every stencil node
     set width [llength $quantities]
@@ -309,7 +313,8 @@ proc ::ranfet::lookup::point {device corner l vgs vds vsb {kit sky130}} {
 # ----------------------------------------------------------------------------
 
 # File of figures beside the table of a corner and device, read on
-# first use: kind is thresholds or flicker
+# first use: kind is thresholds or flicker.  It must name the table's
+# device and corner and hold exactly the table's lengths.
 proc ::ranfet::lookup::beside {kind corner device} {
     variable folder
     variable besides
@@ -320,12 +325,46 @@ proc ::ranfet::lookup::beside {kind corner device} {
             flicker    {set data [::ranfet::flicker::read_file [set path [::ranfet::flicker::path $folder $corner $device]]]}
             default    {error "lookup: no file of kind '$kind' stands beside a table"}
         }
-        if {[dict get $data corner name] ne $corner || [dict get $data device] ne $device} {
-            error "lookup: $path holds [dict get $data device] at [dict get $data corner name], not $device at $corner"
+        if {[catch {dict get $data corner name} name]} {
+            set name "a corner without a name"
         }
+        if {$name ne $corner || [dict get $data device] ne $device} {
+            error "lookup: $path holds [dict get $data device] at $name, not $device at $corner"
+        }
+        set header [::ranfet::table::header_of [table $corner $device]]
+        same_lengths $path [dict keys [dict get $data lengths]] [dict get $header axes l]
         set besides($key) $data
     }
     return $besides($key)
+}
+
+# The lengths of a file beside a table against the table's, as numbers
+# within 1e-9 relative and in any order
+proc ::ranfet::lookup::same_lengths {path lengths due} {
+    set missing {}
+    foreach l $due {
+        if {![has_length $lengths $l]} {lappend missing $l}
+    }
+    set extra {}
+    foreach l $lengths {
+        if {![has_length $due $l]} {lappend extra $l}
+    }
+    if {[llength $missing] || [llength $extra] || [llength $lengths] != [llength $due]} {
+        set parts {}
+        if {[llength $missing]} {lappend parts "lacks L = [join $missing {, }] um"}
+        if {[llength $extra]} {lappend parts "holds L = [join $extra {, }] um"}
+        if {![llength $parts]} {lappend parts "holds a length twice"}
+        error "lookup: $path [join $parts { and }], where its table holds L = [join $due {, }] um"
+    }
+}
+
+proc ::ranfet::lookup::has_length {lengths l} {
+    foreach length $lengths {
+        if {abs($length - $l) <= 1e-9 * max(abs($length), abs($l))} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Extraction file of a corner and device
@@ -334,21 +373,29 @@ proc ::ranfet::lookup::thresholds {corner device} {
 }
 
 # n, IS per square, both thresholds and the peak of gm/ID at a length:
-# IS in its logarithm against log(L), the rest linear in log(L)
+# IS in its logarithm against log(L), the rest linear in log(L).  The
+# fit's errors between two lengths are the greater of theirs, and its
+# node count the lesser, so that no error is made smaller than measured.
 proc ::ranfet::lookup::extraction {device corner l} {
     set lengths [dict get [thresholds $corner $device] lengths]
     set nodes [lsort -real [dict keys $lengths]]
     lassign [place_length $device $l $nodes] i t
     set low  [dict get $lengths [lindex $nodes $i]]
     set high [dict get $lengths [lindex $nodes $i+1]]
+    if {$t < 1e-9} {
+        set high $low
+    } elseif {$t > 1 - 1e-9} {
+        set low $high
+    }
     set result {}
     foreach field $::ranfet::extract::fields {
         set a [dict get $low $field]
         set b [dict get $high $field]
-        if {$field eq "is"} {
-            dict set result $field [between_log $a $b $t]
-        } else {
-            dict set result $field [between $a $b $t]
+        switch -- $field {
+            is                 {dict set result $field [between_log $a $b $t]}
+            fit_rms - fit_worst {dict set result $field [expr {max($a, $b)}]}
+            fit_nodes          {dict set result $field [expr {min($a, $b)}]}
+            default            {dict set result $field [between $a $b $t]}
         }
     }
     return $result
@@ -424,8 +471,27 @@ proc ::ranfet::lookup::at_gm_id {device corner l gm_id vds vsb {kit sky130}} {
     if {$found < 0} {
         set most [tcl::mathfunc::max {*}$ratios]
         set least [lindex $ratios end]
-        error [format "lookup: gm/ID %g S/A is out of reach of %s at %s, L %g um, VDS %g V, VSB %g V; the reachable range is %.4g to %.4g S/A (VGS %g to %g V)" \
-            $gm_id $device $corner $l $vds $vsb $least $most [lindex $nodes end] [lindex $nodes 0]]
+
+        # Every gm/ID from the last node's to the greatest is met in a
+        # cell.  The ends are rounded inwards at the printed digits, so
+        # that each printed end is solved when it is asked.
+        set inward {{value digits up} {
+            set text [format %.${digits}g $value]
+            while {$up ? $text < $value : $text > $value} {
+                set unit [expr {10.0 ** (floor(log10(abs($value))) - $digits + 1)}]
+                set text [format %.${digits}g [expr {$up ? $text + $unit : $text - $unit}]]
+            }
+            return $text
+        }}
+        for {set digits 4} {$digits < 15} {incr digits} {
+            set from [apply $inward $least $digits 1]
+            set to   [apply $inward $most $digits 0]
+            if {$from <= $to} break
+        }
+        set names [expr {[::ranfet::devices::polarity $device] eq "p" ? {VSG VSD VBS} : {VGS VDS VSB}}]
+        lassign $names gate drain bulk
+        error [format "lookup: gm/ID %g S/A is out of reach of %s at %s, L %g um, %s %g V, %s %g V; the reachable range is %s to %s S/A (%s %g to %g V)" \
+            $gm_id $device $corner $l $drain $vds $bulk $vsb $from $to $gate [lindex $nodes end] [lindex $nodes 0]]
     }
 
     # gm/ID falls with VGS in the cell

@@ -10,12 +10,18 @@ package provide ranfet::table 1.0
 package require ranfet::devices
 
 # A table file is one line "ranfet-table N", a Tcl dict header of N
-# bytes, and then the values as little-endian 4-byte floats in the order
-# vsb, vds, vgs, l, quantity (the last varies fastest).
+# bytes, the values as little-endian 4-byte floats in the order vsb,
+# vds, vgs, l, quantity (the last varies fastest), and a trailer line
+# "ranfet-crc32 XXXXXXXX" with the CRC-32 of every byte in front of it
+# in 8 lower-case hex digits.
 namespace eval ::ranfet::table {
     variable magic    ranfet-table
+    variable format   2
     variable order    {vsb vds vgs l}
-    variable required {format kit device corner library ngspice finger axes order quantities}
+    variable required {format kit device corner library ngspice commit finger axes order quantities}
+
+    # trailer bytes, newline included
+    variable trailer_length 22
 
     # loaded tables: header, values and strides by handle
     variable headers
@@ -33,15 +39,24 @@ proc ::ranfet::table::path {folder corner device} {
     return [file join $folder $corner $device.tbl]
 }
 
-proc ::ranfet::table::header {device corner ngspice} {
+# Name a new file is written under until every file of its corner is
+# complete; the runner uses it for the files beside a table too
+proc ::ranfet::table::temporary {path} {
+    return $path.new
+}
+
+# Header of a table; commit names the source the build ran from
+proc ::ranfet::table::header {device corner ngspice {commit unknown}} {
+    variable format
     variable order
     return [dict create \
-        format      1 \
+        format      $format \
         kit         $::ranfet::devices::kit \
         device      $device \
         corner      $corner \
         library     $::ranfet::devices::library \
         ngspice     $ngspice \
+        commit      $commit \
         finger      [::ranfet::devices::finger] \
         axes        [dict create \
                         vsb [::ranfet::devices::axis vsb] \
@@ -78,40 +93,98 @@ proc ::ranfet::table::preamble {header} {
     return "[set ::ranfet::table::magic] [string length $text]\n$text"
 }
 
+proc ::ranfet::table::trailer {crc} {
+    return [format "ranfet-crc32 %08x\n" $crc]
+}
+
 # ----------------------------------------------------------------------------
 # Writing
 # ----------------------------------------------------------------------------
 
-# A table is written under a temporary name and renamed when complete,
-# so a failed build never leaves a table that loads.
+# A table is written under its temporary name.  finish checks its
+# length and appends the trailer; commit renames it over the old table
+# once the runner has every file of the corner complete.
 proc ::ranfet::table::open_for_writing {path header} {
     file mkdir [file dirname $path]
-    file delete -- $path
-    set chan [open $path.part wb]
+    set chan [open [temporary $path] wb]
     puts -nonewline $chan [preamble $header]
     return $chan
 }
 
 proc ::ranfet::table::finish {chan path header} {
     close $chan
+    set temporary [temporary $path]
     set expected [expr {[string length [preamble $header]] + 4 * [value_count $header]}]
-    set actual [file size $path.part]
+    set actual [file size $temporary]
     if {$actual != $expected} {
-        file delete -- $path.part
+        file delete -- $temporary
         error "table $path: $actual bytes written where $expected were due"
     }
-    file rename -force -- $path.part $path
+    set chan [open $temporary rb]
+    set bytes [read $chan]
+    close $chan
+    set chan [open $temporary ab]
+    puts -nonewline $chan [trailer [zlib crc32 $bytes]]
+    close $chan
+}
+
+proc ::ranfet::table::commit {path} {
+    file rename -force -- [temporary $path] $path
 }
 
 # ----------------------------------------------------------------------------
 # Loading
 # ----------------------------------------------------------------------------
 
-# Returns a handle.  The file length must equal the preamble and the
-# values that the header's axes demand.
+# Equal lists of numbers, each within 1e-9 relative (1e-9 near zero)
+proc ::ranfet::table::same_numbers {got due} {
+    if {[llength $got] != [llength $due]} {
+        return 0
+    }
+    foreach a $got b $due {
+        if {![string is double -strict $a] || ![string is double -strict $b]
+                || abs($a - $b) > 1e-9 * max(1.0, abs($b))} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The header's grid must be the one the deck sweeps for its device:
+# the stored order, the quantities, the lengths and the voltage axes
+proc ::ranfet::table::check_grid {path header} {
+    variable order
+    if {[dict get $header order] ne $order} {
+        error "table $path: the header's order {[dict get $header order]} is not {$order}"
+    }
+    if {[dict get $header quantities] ne $::ranfet::devices::quantities} {
+        error "table $path: the header's quantities {[dict get $header quantities]} are not {$::ranfet::devices::quantities}"
+    }
+    set device [dict get $header device]
+    if {[catch {::ranfet::devices::lengths $device} lengths]} {
+        error "table $path: $lengths"
+    }
+    set got [dict get $header axes l]
+    if {![same_numbers $got $lengths]} {
+        error "table $path: the header's lengths of $device, {$got} um, are not the deck's, {$lengths} um"
+    }
+    foreach axis {vgs vds vsb} {
+        set got [dict get $header axes $axis]
+        set due [::ranfet::devices::axis $axis]
+        if {![same_numbers $got $due]} {
+            error "table $path: the header's [string toupper $axis] axis (first, step, count) {$got} is not the deck's {$due}"
+        }
+    }
+}
+
+# Returns a handle.  The file length must equal the preamble, the
+# values that the header's axes demand and the trailer; the grid must
+# be the deck's, and the checksum must hold.
 proc ::ranfet::table::load {path} {
     variable magic
+    variable format
     variable required
+    variable trailer_length
     variable headers
     variable values
     variable strides
@@ -121,36 +194,51 @@ proc ::ranfet::table::load {path} {
         error "table $path: file missing or unreadable"
     }
     set chan [open $path rb]
-    set first [gets $chan]
-    if {![regexp "^$magic (\\d+)\$" $first -> length] || $length > 100000} {
-        close $chan
-        error "table $path: not a Ranfet table (first line '[string range $first 0 40]')"
-    }
-    set text [read $chan $length]
-    set data [read $chan]
-    close $chan
-    if {[string length $text] != $length} {
-        error "table $path: the header is cut short"
-    }
-    if {[catch {dict size $text}]} {
-        error "table $path: the header is not a Tcl dict"
-    }
-    foreach key $required {
-        if {![dict exists $text $key]} {
-            error "table $path: the header has no '$key'"
+    try {
+        set first [gets $chan]
+        if {![regexp "^$magic (\\d+)\$" $first -> length] || $length > 100000} {
+            error "table $path: not a Ranfet table (first line '[string range $first 0 40]')"
         }
+        set text [read $chan $length]
+        if {[string length $text] != $length} {
+            error "table $path: the header is cut short"
+        }
+        if {[catch {dict size $text}]} {
+            error "table $path: the header is not a Tcl dict"
+        }
+        foreach key $required {
+            if {![dict exists $text $key]} {
+                error "table $path: the header has no '$key'"
+            }
+        }
+        set header $text
+        if {[dict get $header format] ne $format} {
+            error "table $path: format [dict get $header format] is not format $format; rebuild the tables (make tables)"
+        }
+        if {[catch {value_count $header} count] || ![string is integer -strict $count]} {
+            error "table $path: the header's axes are garbled"
+        }
+
+        # values and trailer
+        set expected [expr {4 * $count}]
+        set data [read $chan $expected]
+        set tail [read $chan]
+    } finally {
+        close $chan
     }
-    set header $text
-    if {[dict get $header format] != 1} {
-        error "table $path: format [dict get $header format] is not format 1"
+    set actual [expr {[string length $data] + [string length $tail]}]
+    if {$actual != $expected + $trailer_length} {
+        error "table $path: $actual bytes after the header where its axes demand $expected of values and $trailer_length of trailer"
     }
-    if {[catch {value_count $header} count] || ![string is integer -strict $count]} {
-        error "table $path: the header's axes are garbled"
+    if {![regexp {^ranfet-crc32 ([0-9a-f]{8})\n$} $tail -> written]} {
+        error "table $path: the trailer is not a CRC-32 line (last line '[string trim [string range $tail 0 40]]')"
     }
-    set expected [expr {4 * $count}]
-    if {[string length $data] != $expected} {
-        error "table $path: [string length $data] bytes of values where the header demands $expected"
+    check_grid $path $header
+    set crc [format %08x [zlib crc32 $data [zlib crc32 "$first\n$text"]]]
+    if {$crc ne $written} {
+        error "table $path: the header and values give CRC-32 $crc where the trailer holds $written; the file is damaged"
     }
+
     set handle table[incr next]
     set headers($handle) $header
     set values($handle)  $data

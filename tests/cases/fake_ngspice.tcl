@@ -7,20 +7,43 @@
 # file of the deck's table steps with values that encode their place:
 #   value = 1000 * step + 100 * row + column   (row and column from 0)
 # The scale column is VGS and the next one VDS, as ngspice writes them.
-# The extraction curves get a smooth ID(VGS) with a gm/ID plateau below
-# 0 V and a largest gm inside the sweep, and gm as its slope.
+# The extraction curve at half the supply is a charge-based EKV curve,
+# and the one at 50 mV a smooth ID(VGS) with a largest gm inside the
+# sweep; gm is the slope of each.
 # Every flicker point prints its VGS and gets a spectrum A/f + B with a
 # corner at 1 MHz; the if blocks of the deck are not read.
 # RANFET_FAKE picks a fault: short:<device>, nan:<device>, swap:<device>,
 # exit, error, stop:<step>, curveshort:<device>, curvenan:<device>,
 # nocurves, unreached:<instance>_<gm/ID>, noflat:<instance>_<gm/ID>,
-# nonoise:<instance>_<gm/ID>, noflicker.
+# nonoise:<instance>_<gm/ID>, noflicker, hang:<step> (writes the raw
+# files of the step and its process id to stand-in.pid, then waits for
+# ever), mkdir:<path> (makes the directory path first),
+# exitafter:<path> (exits with an error once path exists).  A list
+# <corner>=<fault>,... gives each corner's run folder its own fault.
 
 if {[lindex $argv 0] eq "-v"} {
     puts "******\n** ngspice-45 : stand-in for tests\n******"
     exit 0
 }
 set fault [expr {[info exists env(RANFET_FAKE)] ? $env(RANFET_FAKE) : ""}]
+if {[regexp {^\w+=} $fault]} {
+    set faults [split $fault ,]
+    set fault ""
+    foreach item $faults {
+        if {[regexp {^(\w+)=(.*)$} $item -> name text] && $name eq [file tail [pwd]]} {
+            set fault $text
+        }
+    }
+}
+if {[regexp {^mkdir:(.+)$} $fault -> planted]} {
+    file mkdir $planted
+}
+if {[regexp {^exitafter:(.+)$} $fault -> awaited]} {
+    for {set i 0} {$i < 1200 && ![file exists $awaited]} {incr i} {
+        after 50
+    }
+    exit 1
+}
 
 set chan [open [lindex $argv end] r]
 set deck [read $chan]
@@ -33,9 +56,10 @@ for {set i 0} {$g0 + $i * $gs <= $g1 + 1e-9} {incr i} {lappend vgs [expr {$g0 + 
 set vds {}
 for {set i 0} {$d0 + $i * $ds <= $d1 + 1e-9} {incr i} {lappend vds [expr {$d0 + $i * $ds}]}
 
-# Drain current of the curves and its slope: a softplus squared,
-# degraded at high VGS.  The softplus takes its series where log(1 + e)
-# would lose digits.
+# Drain current of the curve at VDS = 50 mV and its slope: a softplus
+# squared, degraded at high VGS, so that gm has a maximum inside the
+# sweep.  The softplus takes its series where log(1 + e) would lose
+# digits.
 proc softplus {x} {
     set e [expr {exp($x)}]
     if {$e < 1e-4} {
@@ -52,6 +76,27 @@ proc slope {v} {
     set s [softplus $x]
     set sigmoid [expr {1.0 / (1.0 + exp(-$x))}]
     return [expr {1e-6 * 2.0 * $s / (1.0 + 0.5 * $s) ** 3 * $sigmoid / (2.0 * 1.3 * 0.0259)}]
+}
+
+# The curve at half the supply is the charge-based EKV curve with
+# n UT = 1.3 x 25.9 mV, IS = 1 uA and VG = 0.4 V at q = 1:
+# VG = 0.4 + n UT (2 (q - 1) + ln q), ID = IS (q^2 + q), gm = IS q / (n UT)
+proc charge {v} {
+    set x [expr {($v - 0.4) / (1.3 * 0.0259) + 2.0}]
+    set u [expr {$x < 0 ? $x : log($x / 2.0 + 1e-3)}]
+    for {set i 0} {$i < 100} {incr i} {
+        set f [expr {2.0 * exp($u) + $u - $x}]
+        set u [expr {$u - $f / (2.0 * exp($u) + 1.0)}]
+        if {abs($f) < 1e-14} break
+    }
+    return [expr {exp($u)}]
+}
+proc ekv_current {v} {
+    set q [charge $v]
+    return [expr {1e-6 * ($q * $q + $q)}]
+}
+proc ekv_slope {v} {
+    return [expr {1e-6 * [charge $v] / (1.3 * 0.0259)}]
 }
 
 set step 0
@@ -106,7 +151,11 @@ foreach line [split $deck \n] {
         foreach v $curve {
             set row [list $v]
             foreach {id gm} $columns {
-                lappend row [current $v] [slope $v]
+                if {[string match *half $file]} {
+                    lappend row [ekv_current $v] [ekv_slope $v]
+                } else {
+                    lappend row [current $v] [slope $v]
+                }
             }
             lappend rows " [join $row { }]"
         }
@@ -144,6 +193,12 @@ foreach line [split $deck \n] {
     }
     if {[regexp {^echo (ranfet: step (\d+) written)} $line -> text written]} {
         if {$fault eq "stop:$written"} exit
+        if {$fault eq "hang:$written"} {
+            set out [open stand-in.pid w]
+            puts $out [pid]
+            close $out
+            vwait forever
+        }
         puts $text
         flush stdout
     }
