@@ -317,10 +317,25 @@ test figures-files-2 {a table without its extraction file fails at the figures} 
 
 set export_path [file join $scratch nfet_01v8_tt.csv]
 
+# Lines of a CSV export after its header comment lines, each split at
+# the commas
+proc export_lines {path} {
+    set chan [open $path r]
+    set lines {}
+    while {[gets $chan line] >= 0} {
+        if {[string index $line 0] ne "#"} {
+            lappend lines [split $line ,]
+        }
+    }
+    close $chan
+    return $lines
+}
+
 test figures-export-1 {the export of one length reads back equal to the lookup at three nodes} -body {
     set rows [::ranfet::export::csv nfet_01v8 tt $export_path 0.5]
     set chan [open $export_path r]
-    set header [split [gets $chan] ,]
+    while {[gets $chan line] >= 0 && [string index $line 0] eq "#"} {}
+    set header [split $line ,]
     set found {}
     while {[gets $chan line] >= 0} {
         set fields [split $line ,]
@@ -349,6 +364,98 @@ test figures-export-2 {an export of a length the table lacks fails} -body {
     ::ranfet::export::csv nfet_01v8 tt [file join $scratch bad.csv] 0.6
 } -returnCodes error -match glob -result {export: nfet_01v8 has no table length 0.6 um*}
 
+# Nine significant digits give a 4-byte float back exactly: every
+# stored value of the export, packed again as a 4-byte float, must
+# equal the bytes of the table node it came from.
+test figures-export-3 {every stored value of an export reads back to the bytes of the table} -body {
+    set path [file join $scratch exact.csv]
+    ::ranfet::export::csv pfet_01v8 tt $path {0.15 4}
+    set handle [::ranfet::lookup::table tt pfet_01v8]
+    set axes [dict get [::ranfet::table::header_of $handle] axes]
+    set lines [lrange [export_lines $path] 1 end]
+    set width [llength $::ranfet::devices::quantities]
+    set rows 0
+    set off {}
+    foreach fields $lines {
+        lassign $fields l vsb vds vgs
+        set indices {}
+        foreach {axis value} [list vsb $vsb vds $vds vgs $vgs] {
+            lassign [dict get $axes $axis] first step
+            lappend indices [expr {round(($value - $first) / $step)}]
+        }
+        set stored [::ranfet::table::node $handle {*}$indices [lsearch -exact [dict get $axes l] $l]]
+        set exported [lrange $fields 4 [expr {3 + $width}]]
+        if {[binary format r* $exported] ne [binary format r* $stored]} {
+            lappend off "$l $vsb $vds $vgs"
+            if {[llength $off] >= 5} break
+        }
+        incr rows
+    }
+    list $rows $off
+} -result {38880 {}}
+
+# The comment lines give the corner from the table's header and n, IS,
+# fit_rms and fit_worst of each length from the extraction file.
+test figures-export-4 {the comment lines of an export name the corner and each length's extraction} -body {
+    set path [file join $scratch comments.csv]
+    ::ranfet::export::csv nfet_01v8 ss_hot $path {0.5 2}
+    set chan [open $path r]
+    set comments {}
+    while {[gets $chan line] >= 0 && [string index $line 0] eq "#"} {
+        lappend comments $line
+    }
+    close $chan
+    set extracted [dict get [::ranfet::lookup::thresholds ss_hot nfet_01v8] lengths]
+    set off {}
+    foreach l {0.5 2} line [lrange $comments 2 end] {
+        if {![regexp {^# L (\S+) um: n (\S+), IS (\S+) A per square, fit_rms (\S+) %, fit_worst (\S+) %$} \
+                $line -> length n is rms worst]} {
+            lappend off "garbled: $line"
+            continue
+        }
+        foreach field {n is fit_rms fit_worst} value [list $n $is $rms $worst] \
+                tolerance {1e-8 1e-8 1e-3 1e-3} {
+            set want [dict get $extracted $l $field]
+            if {abs($value - $want) > $tolerance * abs($want)} {
+                lappend off "L $l $field: export $value file $want"
+            }
+        }
+    }
+    list [lrange $comments 0 1] [llength $comments] $off
+} -result {{{# device nfet_01v8, corner ss_hot, supply 1.62 V, temperature 125 C, one finger of W = 1 um} {# extraction at VDS 0.81 V, VSB 0 V}} 4 {}}
+
+# The figures of the 1000th row are made to fail here, in this test's
+# own interpreter; the files of the folder are listed at that moment.
+test figures-export-5 {an export that fails while writing keeps the old file and leaves no temporary file} -body {
+    set folder [file join $scratch failing]
+    set path [file join $folder kept.csv]
+    file mkdir $folder
+    set chan [open $path w]
+    puts $chan old
+    close $chan
+    set ::calls 0
+    set ::during {}
+    rename ::ranfet::lookup::form ::ranfet::lookup::form_kept
+    proc ::ranfet::lookup::form {args} {
+        if {[incr ::calls] == 1000} {
+            set ::during [lsort [glob -nocomplain -directory [file join $::scratch failing] -tails *]]
+            error "planted failure"
+        }
+        ::ranfet::lookup::form_kept {*}$args
+    }
+    try {
+        set code [catch {::ranfet::export::csv nfet_01v8 tt $path 0.5} message]
+    } finally {
+        rename ::ranfet::lookup::form {}
+        rename ::ranfet::lookup::form_kept ::ranfet::lookup::form
+    }
+    set chan [open $path r]
+    set text [read -nonewline $chan]
+    close $chan
+    list $code $message $text [llength $::during] [string match kept.csv.*.part [lindex $::during 1]] \
+        [glob -nocomplain -directory $folder -tails *]
+} -result {1 {planted failure} old 2 1 kept.csv}
+
 # ----------------------------------------------------------------------------
 # Command and report
 # ----------------------------------------------------------------------------
@@ -356,10 +463,10 @@ test figures-export-2 {an export of a length the table lacks fails} -body {
 test figures-command-1 {ranfet lookup at a gm/ID prints every figure and the extraction} -body {
     set text [exec [info nameofexecutable] [file join $root bin ranfet] lookup --device nfet_01v8 \
         --corner tt --l 0.5 --gmid 10 --vds 0.9 --vsb 0 --tables $tables]
-    lmap name {gm_id id_w cgg_id gm_gds ft ic n is vt_cc vt_gm} {
+    lmap name {gm_id id_w cgg_id gm_gds ft ic n is vt_cc vt_gm fit_rms fit_worst} {
         regexp -line "^  $name +\\S+" $text
     }
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test figures-command-2 {ranfet lookup with both --vgs and --gmid fails} -body {
     exec [info nameofexecutable] [file join $root bin ranfet] lookup --device nfet_01v8 \

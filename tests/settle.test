@@ -20,48 +20,81 @@ proc step_trace {a tau {t0 1e-9} {dt 1e-12}} {
     return [list $times $values]
 }
 
-proc near {a b tol} {expr {abs($a - $b) <= $tol}}
+# -match near: expected is a list of {value tolerance} pairs, one for each
+# number of the result; a failure prints each number that is off
+proc match_near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        puts "near: [llength $expected] numbers expected, [llength $actual] found"
+        return 0
+    }
+    set ok 1
+    foreach pair $expected value $actual {
+        lassign $pair want tol
+        if {![string is double -strict $value] || abs($value - $want) > $tol} {
+            puts "near: expected $want within $tol, actual $value"
+            set ok 0
+        }
+    }
+    return $ok
+}
+customMatch near match_near
 
 # |v - a| = 2a exp(-(t - t0)/tau) falls to 1 % of the 2a step at
 # t - t0 = tau ln(100); from the input midpoint at t0 + 10 ps this is
 # 0.5 ns * 4.6051702 - 10 ps = 2.2925851 ns
 test settle-exp-1 {first-order step: tau ln(100) less the 10 ps to the midpoint} -body {
     lassign [step_trace 0.05 0.5e-9] t v
-    set s [::ranfet::settle::time $t $v 1e-9 1.01e-9 50e-9 0.01]
-    near $s 2.2925851e-9 2e-12
-} -result 1
+    ::ranfet::settle::time $t $v 1e-9 1.01e-9 50e-9 0.01
+} -match near -result {{2.2925851e-9 2e-12}}
 
 test settle-exp-2 {a falling step gives the same time} -body {
     lassign [step_trace -0.05 0.5e-9] t v
-    set s [::ranfet::settle::time $t $v 1e-9 1.01e-9 50e-9 0.01]
-    near $s 2.2925851e-9 2e-12
-} -result 1
+    ::ranfet::settle::time $t $v 1e-9 1.01e-9 50e-9 0.01
+} -match near -result {{2.2925851e-9 2e-12}}
 
 # tau = 10.011 ns / ln(100) = 2.1739100 ns gives 10.001 ns
 test settle-limit-1 {a step planted to settle in 10.001 ns reads past the 10 ns row} -body {
     lassign [step_trace 0.05 2.1739100e-9] t v
     set s [::ranfet::settle::time $t $v 1e-9 1.01e-9 50e-9 0.01]
-    list [expr {$s > 10e-9}] [near $s 10.001e-9 3e-12]
-} -result {1 1}
+    list [expr {$s > 10e-9}] $s
+} -match near -result {{1 0} {10.001e-9 3e-12}}
 
 test settle-late-1 {a late excursion out of the band sets the time, not the first entry} -body {
     lassign [step_trace 0.05 0.5e-9] t v
     # one sample at 8 ns lies 2 mV out, against a 1 mV band
     set i [expr {round(8e-9 / 1e-12)}]
     lset v $i [expr {[lindex $v $i] + 0.002}]
-    set s [::ranfet::settle::time $t $v 1e-9 1.01e-9 50e-9 0.01]
-    # exit between 8 ns and 8.001 ns, at half the sample step
-    near $s [expr {8.0005e-9 - 1.01e-9}] 2e-13
-} -result 1
+    # exit between 8 ns and 8.001 ns, at half the sample step: 8.0005 -
+    # 1.01 = 6.9905 ns
+    ::ranfet::settle::time $t $v 1e-9 1.01e-9 50e-9 0.01
+} -match near -result {{6.9905e-9 2e-13}}
 
 # the last sample out of the band is the one before the end: at 49 ns the
 # output is 20 mV from its final 1 V, against a 10 mV band, so the exit
 # lies half way to 50 ns, at 49.5 ns, and 49.5 - 1.01 = 48.49 ns
 test settle-penult-1 {the last exit between the last two samples is interpolated} -body {
-    set s [::ranfet::settle::time {0 0.5e-9 2e-9 49e-9 50e-9} {0 0 1 1.02 1.0} \
-               1e-9 1.01e-9 50e-9 0.01]
-    near $s 48.49e-9 1e-15
-} -result 1
+    ::ranfet::settle::time {0 0.5e-9 2e-9 49e-9 50e-9} {0 0 1 1.02 1.0} \
+        1e-9 1.01e-9 50e-9 0.01
+} -match near -result {{48.49e-9 1e-15}}
+
+# Initial 0 V (the sample at 0.5 ns), final 1 V, band 0.25 V.  The
+# sample at 49 ns lies 0.25 V off, on the band edge, and counts as
+# inside; the last sample outside is 2 V at 2 ns (1 V off), and the
+# next, at 3 ns, is 0 V off.  The exit is 2 ns + 1 ns x (1 - 0.25)/1 =
+# 2.75 ns, and 2.75 - 1.01 = 1.74 ns.  Counting the edge as outside
+# would give 49 - 1.01 = 47.99 ns.
+test settle-edge-1 {a sample exactly on the band edge counts as inside the band} -body {
+    ::ranfet::settle::time {0 0.5e-9 2e-9 3e-9 49e-9 50e-9} {0 0 2 1.0 1.25 1.0} \
+        1e-9 1.01e-9 50e-9 0.25
+} -match near -result {{1.74e-9 1e-15}}
+
+# The same trace with the sample at 49 ns 1 nV past the band edge: it is
+# the last one outside, and the exit lies 1e-9 / 0.25 of the step after
+# it, 4 as, so 49 - 1.01 = 47.99 ns.
+test settle-edge-2 {a sample just past the band edge counts as outside the band} -body {
+    ::ranfet::settle::time {0 0.5e-9 2e-9 3e-9 49e-9 50e-9} {0 0 2 1.0 1.250000001 1.0} \
+        1e-9 1.01e-9 50e-9 0.25
+} -match near -result {{47.99e-9 1e-15}}
 
 test settle-flat-1 {an output that does not step fails} -body {
     ::ranfet::settle::time {0 1e-9 2e-9 50e-9} {0.1 0.1 0.1 0.1} 1e-9 1.01e-9 50e-9 0.01

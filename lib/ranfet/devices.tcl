@@ -83,6 +83,15 @@ proc ::ranfet::devices::polarity {device} {
     return [dict get $devices $device polarity]
 }
 
+# Names of the gate, drain and bulk voltage axes: VSG, VSD and VBS for a
+# PMOS
+proc ::ranfet::devices::axis_names {device} {
+    if {[polarity $device] eq "p"} {
+        return {vsg vsd vbs}
+    }
+    return {vgs vds vsb}
+}
+
 proc ::ranfet::devices::lengths {device} {
     variable devices
     check $device

@@ -25,6 +25,16 @@ namespace eval ::ranfet::report {
 
     # gnuplot script of the plots
     variable gnuplot_script [file join [file dirname [file normalize [info script]]] devices.gp]
+
+    # start of the report run, for the progress lines (ms)
+    variable start [clock milliseconds]
+}
+
+# One progress line with the seconds since the report run began
+proc ::ranfet::report::progress {message} {
+    variable start
+    puts [format "report: %-40s %6.1f s" $message [expr {([clock milliseconds] - $start) / 1000.0}]]
+    flush stdout
 }
 
 # Provenance of a run: the commit of the work tree, marked where the
@@ -42,6 +52,30 @@ proc ::ranfet::report::commit {root} {
     return $hash
 }
 
+# Commits the tables of the corners were built from: one, or each with
+# the corners built from it
+proc ::ranfet::report::built_from {corners} {
+    set found {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach device [::ranfet::devices::names] {
+            set header [::ranfet::table::header_of [::ranfet::lookup::table $name $device]]
+            set commit [dict get $header commit]
+            if {![dict exists $found $commit] || $name ni [dict get $found $commit]} {
+                dict lappend found $commit $name
+            }
+        }
+    }
+    if {[dict size $found] == 1} {
+        return [lindex [dict keys $found] 0]
+    }
+    set parts {}
+    dict for {commit names} $found {
+        lappend parts "$commit ([join $names {, }])"
+    }
+    return [join $parts {; }]
+}
+
 # Header and rule lines of a markdown table with these column titles
 proc ::ranfet::report::head {titles} {
     return [list "| [join $titles { | }] |" "|[string repeat ---| [llength $titles]]"]
@@ -55,6 +89,7 @@ proc ::ranfet::report::number {format value} {
 proc ::ranfet::report::devices {corners command commit runs} {
     variable lengths
     variable gm_id
+    variable start [clock milliseconds]
     set devices [::ranfet::devices::names]
     set first [lindex $corners 0]
     set ngspice [dict get [::ranfet::lookup::thresholds [dict get $first name] \
@@ -74,7 +109,8 @@ proc ::ranfet::report::devices {corners command commit runs} {
         lappend text "| [dict get $corner name] | [dict get $corner process] | [dict get $corner vdd] | [dict get $corner temp] | [::ranfet::devices::vds_half $corner] |"
     }
     lappend text ""
-    lappend text "The slope factor, the specific current and the constant-current threshold come from a VGS sweep from $curve_first to $curve_last V in [expr {$curve_step * 1000}] mV steps at VDS = VDD/2 and VSB = 0, and the maximum-gm threshold from the same sweep at VDS = $::ranfet::devices::vds_linear V. Both sweeps run in the ngspice process of the table sweep, after it. The slope factor is n = 1/(UT max(gm/ID)). IS is the drain current at which gm/ID has fallen to (sqrt(5) - 1)/2 of its peak (IC = 1 of the EKV interpolation), given per square (IS L/W). The constant-current threshold VT(IS) is the VGS at that current. The maximum-gm threshold VT(gm) is the VGS intercept of the tangent to ID(VGS) at the point of largest gm, less VDS/2. The last column gives the drain current at the gm/ID of IC = 4 over IS, which is 4 on an EKV curve; a value far from 4 means that the curve between IC = 1 and IC = 4 does not follow the EKV interpolation, and IC formed with that IS is not an inversion level." ""
+    lassign $::ranfet::extract::window window_low window_high
+    lappend text "The slope factor, the specific current and the constant-current threshold come from a VGS sweep from $curve_first to $curve_last V in [expr {$curve_step * 1000}] mV steps at VDS = VDD/2 and VSB = 0, and the maximum-gm threshold from the same sweep at VDS = $::ranfet::devices::vds_linear V. Both sweeps run in the ngspice process of the table sweep, after it. The slope factor n and the specific current IS are fitted together to the EKV interpolation gm n UT/ID = (sqrt(1 + 4 IC) - 1)/(2 IC), IC = ID/IS, on every node of the VDD/2 sweep whose drain current per square (ID L/W) lies between [current $window_low] and [current $window_high]. The fit minimises the rms of the logarithm of measured over modelled gm/ID, and its rms and worst error are given in percent. IS is given per square (IS L/W). The constant-current threshold VT(IS) is the VGS at which ID equals the fitted IS W/L. The maximum-gm threshold VT(gm) is the VGS intercept of the tangent to ID(VGS) at the point of largest gm, less VDS/2. The last column gives the drain current at the gm/ID of IC = 4 of the fitted curve over IS, which is 4 on an EKV curve. Where the worst error is large, IC formed with IS is an approximate inversion level." ""
 
     lappend text "## 2 Slope factor, specific current and thresholds" ""
     set section 0
@@ -82,19 +118,19 @@ proc ::ranfet::report::devices {corners command commit runs} {
         incr section
         lappend text "### 2.$section $device" ""
         lappend text "The table gives the extraction of $device at each corner." ""
-        lappend text {*}[head {corner {L (um)} n {IS per square (nA)} {VT(IS) (V)} {VT(gm) (V)} {ID at IC = 4 over IS}}]
+        lappend text {*}[head {corner {L (um)} n {IS per square (nA)} {fit rms (%)} {fit worst (%)} {VT(IS) (V)} {VT(gm) (V)} {ID at IC = 4 over IS}}]
         foreach corner $corners {
             set name [dict get $corner name]
             foreach l [dict get $lengths $device] {
                 set e [::ranfet::lookup::extraction $device $name $l]
-                lappend text "| $name | $l | [number %.3f [dict get $e n]] | [number %.4g [expr {[dict get $e is] * 1e9}]] | [number %.3f [dict get $e vt_cc]] | [number %.3f [dict get $e vt_gm]] | [number %.3g [dict get $e ic_4]] |"
+                lappend text "| $name | $l | [number %.3f [dict get $e n]] | [number %.4g [expr {[dict get $e is] * 1e9}]] | [number %.1f [dict get $e fit_rms]] | [number %.1f [dict get $e fit_worst]] | [number %.3f [dict get $e vt_cc]] | [number %.3f [dict get $e vt_gm]] | [number %.3g [dict get $e ic_4]] |"
             }
         }
         lappend text ""
     }
 
     lappend text "## 3 Figures at gm/ID = $gm_id S/A" ""
-    lappend text "VGS is solved from the table at gm/ID = $gm_id S/A, VDS = VDD/2 and VSB = 0, on the strong-inversion side of the gm/ID peak, and the figures are formed there from the interpolated quantities. Intrinsic gain is gm/gds and fT is gm/(2 pi Cgg), with Cgg including the overlap capacitances. IC is ID/(IS W/L) with the IS of section 2, and is an inversion level only where the last column of section 2 is near 4." ""
+    lappend text "VGS is solved from the table at gm/ID = $gm_id S/A, VDS = VDD/2 and VSB = 0, on the strong-inversion side of the gm/ID peak, and the figures are formed there from the interpolated quantities. Intrinsic gain is gm/gds and fT is gm/(2 pi Cgg), with Cgg including the overlap capacitances. IC is ID/(IS W/L) with the IS of section 2, and is approximate where the fit's worst error in section 2 is large." ""
     set section 0
     foreach device $devices {
         incr section
@@ -108,6 +144,7 @@ proc ::ranfet::report::devices {corners command commit runs} {
                 set f [::ranfet::lookup::at_gm_id $device $name $l $gm_id $vds 0.0]
                 lappend text "| $name | $l | [number %.3f [dict get $f vgs]] | [number %.4g [expr {[dict get $f id_w] * 1e6}]] | [number %.3g [expr {[dict get $f ft] / 1e9}]] | [number %.4g [expr {[dict get $f cgg_id] * 1e9}]] | [number %.3g [dict get $f gm_gds]] | [number %.3g [dict get $f ic]] |"
             }
+            progress "$name $device extraction and figures"
         }
         lappend text ""
     }
@@ -115,6 +152,16 @@ proc ::ranfet::report::devices {corners command commit runs} {
     lappend text {*}[ftcheck_section $corners $runs]
     lappend text {*}[plots_section $devices [dict get $first name]]
     return "[join $text \n]\n"
+}
+
+# A current with its unit
+proc ::ranfet::report::current {value} {
+    foreach {scale unit} {1e-3 mA 1e-6 uA 1e-9 nA 1e-12 pA} {
+        if {$value >= $scale} {
+            return [format "%g %s" [expr {$value / $scale}] $unit]
+        }
+    }
+    return [format "%g A" $value]
 }
 
 # A frequency with its unit
@@ -182,6 +229,7 @@ proc ::ranfet::report::ftcheck_section {corners runs} {
         set name [dict get $corner name]
         set results [::ranfet::ftcheck::run $corner [::ranfet::ftcheck::grid $corner] \
             [file join $runs ftcheck $name]]
+        progress "$name fT from h21 at [llength $results] points"
         set row "| $name | [llength $results] |"
         foreach device $devices {
             set errors {}
@@ -249,6 +297,7 @@ proc ::ranfet::report::plots {corner data out} {
         }
         close $chan
         exec gnuplot -e "device='$device'; corner='$name'; data='$data'; out='$out'" $gnuplot_script 2>@1
+        progress "$device plots"
     }
 }
 
