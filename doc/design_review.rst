@@ -9,10 +9,10 @@ This table follows each finding of the Design review of the Ranfet plan
 S2), the findings of the review of the first cut (rows C1 to C11), those
 of the review of the changed plan (rows D1 to D5) and those of the review
 of the one-process-per-corner runner (rows E1 to E4) into the project,
-with the findings made while the tables were built (rows T1 to T4) and
+with the findings made while the tables were built (rows T1 to T4),
 while the specific current and thresholds were extracted (rows T5 and
-T6). A
-row names the failing case, its severity, the fix made here or the reason
+T6), and those of the review of the device tables and figures (rows F1
+to F6). A row names the failing case, its severity, the fix made here or the reason
 there is none yet, and the test or run that covers it. Where the part it
 concerns is not built, the row names the pending item of signoff/pending
 that holds it. Figures are from make check on 2026-12-25 (signoff 1.6c,
@@ -512,37 +512,150 @@ current and the thresholds.
        ftcheck.test ftcheck-run-1; pending tests:captables-long-1 and
        tests:captables-short-tt.
    * - T5
-     - IS is taken where gm/ID has fallen to (sqrt(5) - 1)/2 of its peak,
-       which is IC = 1 only where the curve follows the EKV
+     - IS was taken where gm/ID has fallen to (sqrt(5) - 1)/2 of its
+       peak, which is IC = 1 only where the curve follows the EKV
        interpolation. The gm/ID of pfet_01v8 has a shoulder in moderate
        inversion (at tt and L = 1 um it falls to 17.4 S/A at VSG 0.8 V,
        stays near 17 S/A to 0.9 V and falls again above 0.95 V), so the
-       IC = 1 point lands on the shoulder. The drain current at the gm/ID
-       of IC = 4 is then 139 to 5004 times IS at tt instead of 4, and IC
-       formed from that IS is not an inversion level (IC of 241 at gm/ID =
-       10 S/A, L = 0.5 um, tt). nfet_01v8 gives 3.2 to 21 and
-       pfet_01v8_lvt 5.2 to 64 over the corners and lengths.
+       IC = 1 point landed on the shoulder. The drain current at the
+       gm/ID of IC = 4 was then 139 to 5004 times IS at tt instead of 4.
      - medium
-     - None in the extraction, which follows the plan's definition. Every
-       extraction carries the ratio (ic_4), doc/devices.md prints it
-       beside IS, and the cases stay in as listed misses. IC of
-       pfet_01v8 is not to be used as an inversion level; gm/ID is.
+     - Replaced by the joint fit of row F1. The drain current at the
+       gm/ID of IC = 4 of the fitted curve is now 3.92 to 4.91 times IS
+       for nfet_01v8, 4.33 to 5.14 for pfet_01v8 and 3.38 to 4.21 for
+       pfet_01v8_lvt over every corner and length, and the three cases
+       pass. The shoulder remains in the kit's model: the fit's worst
+       error on pfet_01v8 is over 20 % at 32 of its 55 corner and length
+       points, and the lookup calls IC approximate there.
      - figures.test figures-ekv-nfet_01v8, -pfet_01v8 and
-       -pfet_01v8_lvt; pending tests:figures-ekv-nfet_01v8,
-       tests:figures-ekv-pfet_01v8 and tests:figures-ekv-pfet_01v8_lvt.
+       -pfet_01v8_lvt; extract.test extract-shoulder-1; command.test
+       command-fit-2 to -4.
    * - T6
      - The gm/ID of pfet_01v8_lvt still rises at VSG = 0, the lowest node
        of the tables (25.31 S/A at tt and L = 0.35 um against a peak of
        27.46 S/A), so n taken from the table's VGS axis would be 8 % high
-       and IS would follow it. At fs and L = 0.35 um its VT(IS) lies at
+       and IS would follow it. At fs and L = 0.35 um its VT(IS) lay at
        VSG = -2.8 mV, below the table.
      - medium
      - The extraction reads its own VGS sweep from -0.8 to 2.0 V in 5 mV
        steps at VSB = 0, in the ngspice process of the table sweep after
-       the table steps, and fails where gm/ID at the lowest VGS of that
-       sweep is more than 0.1 % above its value 0.1 V higher. Every
-       device reaches its plateau there at every corner. The fs case
-       cannot be compared with the table and stays in as a listed miss.
-     - extract.test extract-fail-1 and -2; runner.test runner-curves-1
-       to -3; figures.test figures-extraction-fs; pending
+       the table steps. The fit of row F1 fails where that sweep does not
+       start below the fit window (100 pA a square) and end above it
+       (10 uA a square); every device covers it at every corner. With
+       the fitted IS the fs case lies at VSG 0.112 V, inside the table,
+       and the case is read; it fails now for the reason of row F1.
+     - extract.test extract-window-4; runner.test runner-curves-1 to -3;
+       figures.test figures-extraction-fs; pending
        tests:figures-extraction-fs.
+
+8 Review of the device tables and figures
+-----------------------------------------
+
+The findings of the review of the device tables and figures were each
+repaired as below. Figures are from the tables of make check on
+2026-12-25 unless a row names another run. The review's mutation draw
+left four survivors that change a result; each now has a test, and each
+mutant applied to a copy of the code fails the suite there (the build's
+returned report keyed by its result: runner-report-1; a sample on the
+settling band's edge: settle-edge-1; the extraction between table
+lengths: command-extraction-1 and -2; the flicker header with device and
+corner swapped: 22 cases of runner.test, which no longer hangs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - F1
+     - IS taken where gm/ID falls to (sqrt(5) - 1)/2 of its peak landed
+       on the shoulder of pfet_01v8: IS from 0.004 to 83 nA per square,
+       VT(IS) 0.157 V against VT(gm) 0.761 V, IC up to 10^5 on the plots.
+     - high
+     - n and IS are fitted together to the EKV interpolation on every node
+       of the half-supply sweep whose drain current per square lies
+       between 100 pA and 10 uA, by least squares on the logarithm of
+       gm/ID. IS is searched from 10 nA to 100 uA per square on a grid of
+       0.02 decade and then on two finer grids across the best node
+       (0.001 and 0.00005 decade). For each IS the best n is solved in
+       closed form (the mean log residual), and a fit whose n lies
+       outside 1.0 to 3.0, whose IS lies at the edge of the search, or
+       that has fewer than 20 nodes fails. VT(IS) is taken at the fitted
+       IS. The rms and worst log error are stored in percent and printed
+       by the lookup, the CSV and doc/devices.md; between table lengths
+       the lookup gives the greater error of the two. IS per square is
+       553 to 1318 nA for nfet_01v8, 316 to 513 nA for pfet_01v8 and 174
+       to 296 nA for pfet_01v8_lvt, with an rms error of 3.6 to 10.5 %,
+       6.7 to 11.9 % and 3.5 to 9.5 %. pfet_01v8 over nfet_01v8 is 0.26
+       to 0.58 at the report's lengths; at L = 0.18 um it is 0.79 to
+       0.85 at four corners, where the kit's nfet_01v8 bin has an IS of
+       553 to 719 nA per square. The gm/ID at VT(IS) is no longer
+       (sqrt(5) - 1)/2 of the peak, which figures-extraction-* ask.
+     - extract.test extract-ekv-1 to -3, extract-shoulder-1,
+       extract-error-1, extract-window-1 to -4, extract-search-1,
+       extract-n-1, extract-fit-1, extract-fail-3; runner.test
+       runner-thresholds-1; ekvfit.test ekvfit-ratio-1, ekvfit-table-*;
+       command.test command-fit-1 to -6; figures.test figures-export-4
+       and figures-report-1; pending tests:ekvfit-ratio-2 and
+       tests:figures-extraction-*.
+   * - F2
+     - ranfet tables deleted a corner's files when it started, so an
+       interrupt, a broken kit or a repeated --device left no table and a
+       stale build marker.
+     - high
+     - Every new file of a corner is written under a temporary name
+       (.new) and all are renamed over the old ones only when every one
+       is complete; stale temporaries are cleared at the next start. The
+       marker is deleted at the start and written by ranfet last, after
+       every corner is in place. A repeated device or corner is refused
+       before anything starts.
+     - store.test (a build killed with its process group, a killed
+       parent, make tables with a garbage model library, a failing
+       stand-in, repeated --device and --corner); runner.test
+       runner-keep-*, runner-stale-1 and -2, runner-marker-1 and -2,
+       runner-repeat-1 and -2; command.test command-repeat-3.
+   * - F3
+     - A table whose header step was changed, or whose data had one
+       flipped exponent byte, was read without complaint.
+     - medium
+     - The header's device, lengths and VGS, VDS and VSB first node, step
+       and count must equal the deck's grid, and a trailer line holds the
+       CRC-32 of the header and values (Tcl's zlib crc32, which equals
+       tcllib's crc32; tcllib's Tcl code takes about 4 s a table). Both
+       are checked at every load.
+     - lookup.test lookup-crc-1 and -2, lookup-damaged-* (a step changed
+       with and without a new checksum, a flipped exponent byte, a
+       flipped header byte, a garbled trailer, format 1).
+   * - F4
+     - A thresholds file with one length deleted was read, and the lookup
+       interpolated across the gap.
+     - medium
+     - The thresholds and flicker files beside a table must hold exactly
+       the table's lengths, compared as numbers; the error names the file
+       and the missing or extra lengths.
+     - lookup.test lookup-beside-*.
+   * - F5
+     - --l was matched as a glob pattern, export reported success for a
+       directory and replaced a symlink or device node.
+     - medium
+     - Numbers must be finite decimals and are compared as numbers; an
+       option given twice is refused; the printed reachable gm/ID range
+       is rounded inwards; export refuses a directory, a link or a device
+       node, writes through a temporary file beside the target and gives
+       9 significant digits. A PMOS lookup and CSV say VSG, VSD and VBS.
+     - command.test (41 cases); figures.test figures-export-1 to -5;
+       settle.test settle-edge-1 and -2.
+   * - F6
+     - An error raised while the runner wrote a corner's side files hung
+       runner.test: the error went to the event loop and the count of
+       corners in flight was never lowered.
+     - high
+     - Errors in the runner's file-event handlers are caught, the run is
+       failed, its ngspice is stopped and the waiting count is lowered
+       once; the first failed corner stops the other workers, and a
+       worker whose parent ends stops its ngspice.
+     - runner.test runner-writer-thresholds, -flicker and -folder,
+       runner-stop-1, runner-flicker-6.

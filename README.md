@@ -41,7 +41,10 @@ The layout is drawn into build/ and copied beside the script only after a
 complete draw. `make views` copies the LEF just built beside the .mag for
 committing; signoff compares the two. `make study` runs the headroom study
 alone. `make tables` builds the tables alone, with as many ngspice processes
-at once as the machine has cores (`JOBS=N` sets another count), and `make
+at once as the machine has cores (`JOBS=N` sets another count, and
+`TABLES_DIR` and `RUNS_DIR` other folders), and writes its marker
+(build/tables/built) only after every corner is in place, so that a
+failed or interrupted build is run again by the next `make`. `make
 bench-tables` prints the build time of the whole set with two jobs, its size
 on disk, the most disk in use, the peak memory of one ngspice process and
 the time of one lookup, against their budgets. `.ci/run` installs what is
@@ -56,38 +59,62 @@ One table file holds one device at one corner, for one finger of W = 1 um
 with the drain and source areas of an inner finger, over L, VGS (0 to
 2.0 V in 25 mV), VDS (0.05 to 2.0 V in 50 mV) and VSB (0 to 1.0 V in
 0.2 V). Each point holds ID, gm, gds, gmbs, Cgg, Cgs, Cgd, Css, Cdd, Cbs,
-Cbd, VTH and VDSAT. For a PMOS, VGS, VDS and VSB are VSG, VSD and VBS.
-Two commands serve them.
+Cbd, VTH and VDSAT. For a PMOS, VGS, VDS and VSB are VSG, VSD and VBS,
+and the lookup and the CSV name them so. The corners are those of the
+locked limits file: tt, ss_hot, ff_cold, sf and fs. The commands below
+serve the tables.
 
 | command | what it does |
 |---|---|
-| `bin/ranfet tables ?--device D? ?--corner C? ?--jobs N?` | builds the tables and extractions of the devices and corners named (default: all) |
+| `bin/ranfet tables ?--device D ...? ?--corner C ...? ?--jobs N?` | builds the tables and extractions of the devices and corners named (default: all), one ngspice process at a time unless --jobs is given, and prints a line per corner and device with the time since the start |
 | `bin/ranfet lookup --device D --corner C --l L --vgs V --vds V --vsb V` | prints every stored quantity and every figure at one point, the extraction at that L, and the table nodes the values came from |
 | `bin/ranfet lookup --device D --corner C --l L --gmid G --vds V --vsb V` | the same at the VGS where gm/ID equals G (S/A), solved on the strong-inversion side |
-| `bin/ranfet export --device D --corner C ?--l L ...? ?--output FILE?` | writes the table as CSV, one row a node with the axes, the stored quantities and the figures (default build/export/C/D.csv) |
-| `bin/ranfet report` (or `make devices`) | writes doc/devices.md and its plots (doc/plots, drawn by gnuplot) from the tables, and runs the fT check of its section 5 |
+| `bin/ranfet export --device D --corner C ?--l L ...? ?--output FILE?` | writes the table as CSV, one row a node with the axes, the stored quantities and the figures with 9 significant digits, after comment lines (#) with the corner and the fit of each length (default build/export/C/D.csv) |
+| `bin/ranfet report` (or `make devices`) | writes doc/devices.md and its plots (doc/plots, drawn by gnuplot) from the tables, names the commit the tables were built from, runs the fT check of its section 5, and prints a line per corner and device |
 
 Beside each table a file (<device>.thresholds) holds, for every length,
-the slope factor n, the specific current IS per square, the
-constant-current threshold at IS and the maximum-gm threshold. They are
-taken from a VGS sweep from -0.8 to 2.0 V in 5 mV steps at VSB = 0, at
-VDS of half the corner's supply and at 50 mV, which the table's ngspice
-process runs after the table steps. A second file (<device>.flicker) holds the flicker
+the slope factor n, the specific current IS per square, the rms and worst
+error of their fit, the constant-current threshold at IS and the
+maximum-gm threshold. They are taken from a VGS sweep from -0.8 to 2.0 V
+in 5 mV steps at VSB = 0, at VDS of half the corner's supply and at
+50 mV, which the table's ngspice process runs after the table steps. n
+and IS are fitted together to the EKV interpolation of gm/ID on every
+node of the half-supply sweep whose drain current per square (ID L/W)
+lies between 100 pA and 10 uA, by least squares on the logarithm of
+gm/ID. A second file (<device>.flicker) holds the flicker
 corner of every length at gm/ID of 5, 10, 15 and 20 S/A, VDS of half the
 supply and VSB = 0: the same process sets the gate for each target from
 the sweep at half the supply and runs a noise analysis of one instance
 at a time, from 1 Hz to 1 THz. The corner is where the drain-current
 noise density is twice its thermal floor. The figures are formed at
-lookup and never stored, and IC is ID/(IS W/L). Where a curve departs from the EKV
-interpolation, that IC is no inversion level; pfet_01v8 is such a device
-(design review row T5).
+lookup and never stored, and IC is ID/(IS W/L). Where the fit's worst
+error is large (over 20 % on pfet_01v8 at most lengths, whose gm/ID has a
+shoulder in moderate inversion), IC is an approximate inversion level,
+and the lookup says so.
 
-The lookup refuses a point outside the measured ranges, an unknown device,
-a kit other than sky130 and pfet_01v8_lvt below L = 0.35 um. A gm/ID that
-the device does not reach at the point is refused with the reachable
-range. Between the
-table lengths below 1 um its values follow no model bin of the kit
-(design review row T2), so sizes keep L on the table lengths.
+The lookup prints the corner's supply and temperature, the VDS of the
+extraction and the fit's errors. It refuses a point outside the measured
+ranges, an unknown device, a kit other than sky130 and pfet_01v8_lvt
+below L = 0.35 um. A gm/ID that the device does not reach at the point is
+refused with the reachable range, whose printed ends are rounded inwards
+so that each is accepted. Between the table lengths below 1 um its values
+follow no model bin of the kit (design review row T2), so sizes keep L on
+the table lengths. Every number given to the command must be a finite
+decimal, lengths are compared as numbers (`--l 1.0` is the table length
+1 um), and an option given twice is refused. export refuses an output
+that is a directory, a link or a device node, and writes through a
+temporary file beside the target.
+
+A table file is a line `ranfet-table N`, a Tcl dict header of N bytes
+(axes, corner, model library, ngspice version, the commit the build ran
+from), the values as little-endian 4-byte floats, and a last line
+`ranfet-crc32 XXXXXXXX` with the CRC-32 of every byte before it. A load
+checks the length, the CRC-32 and the header's axes against the deck's
+grid, and the files beside a table must hold exactly its lengths; any
+other file is refused with an error naming it. A build writes every new
+file of a corner under a temporary name (.new) and renames them over the
+old ones only when all are complete, so a failed or interrupted build
+leaves the old tables readable.
 
 ## 4 Tools
 
