@@ -262,7 +262,8 @@ proc ::ranfet::report::plots_section {devices corner} {
 }
 
 # Data of the plots of every device at one corner in data, and the PNG
-# files in out, drawn by gnuplot
+# files in out, drawn by gnuplot into data and copied to out once every
+# one is drawn
 proc ::ranfet::report::plots {corner data out} {
     variable lengths
     variable gnuplot_script
@@ -271,7 +272,9 @@ proc ::ranfet::report::plots {corner data out} {
     }
     set name [dict get $corner name]
     set vds [::ranfet::devices::vds_half $corner]
-    file mkdir $data $out
+    set drawn [file join $data png]
+    file delete -force -- $drawn
+    file mkdir $data $drawn $out
     foreach device [::ranfet::devices::names] {
         set chan [open [file join $data ${device}_lengths.txt] w]
         puts $chan [dict get $lengths $device]
@@ -296,8 +299,13 @@ proc ::ranfet::report::plots {corner data out} {
             puts $chan [join $row]
         }
         close $chan
-        exec gnuplot -e "device='$device'; corner='$name'; data='$data'; out='$out'" $gnuplot_script 2>@1
+        exec gnuplot -e "device='$device'; corner='$name'; data='$data'; out='$drawn'" $gnuplot_script 2>@1
         progress "$device plots"
+    }
+    foreach path [lsort [glob -directory $drawn *.png]] {
+        set target [file join $out [file tail $path]]
+        file copy -force -- $path $target.part
+        file rename -force -- $target.part $target
     }
 }
 
