@@ -488,8 +488,7 @@ proc ::ranfet::lookup::at_gm_id {device corner l gm_id vds vsb {kit sky130}} {
             set to   [apply $inward $most $digits 0]
             if {$from <= $to} break
         }
-        set names [expr {[::ranfet::devices::polarity $device] eq "p" ? {VSG VSD VBS} : {VGS VDS VSB}}]
-        lassign $names gate drain bulk
+        lassign [lmap name [::ranfet::devices::axis_names $device] {string toupper $name}] gate drain bulk
         error [format "lookup: gm/ID %g S/A is out of reach of %s at %s, L %g um, %s %g V, %s %g V; the reachable range is %s to %s S/A (%s %g to %g V)" \
             $gm_id $device $corner $l $drain $vds $bulk $vsb $from $to $gate [lindex $nodes end] [lindex $nodes 0]]
     }
