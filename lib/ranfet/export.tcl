@@ -136,11 +136,6 @@ proc ::ranfet::export::csv {device corner path {lengths {}}} {
     foreach index $indices {
         set l [lindex $all $index]
         set row [lookup_length $extracted $l]
-        foreach field {n is fit_rms fit_worst} {
-            if {![dict exists $row $field]} {
-                error "export: the extraction of $device at $corner has no $field at L = $l um; rebuild the tables"
-            }
-        }
         lappend specific [dict get $row is]
         lappend notes [format "# L %s um: n %.*g, IS %.*g A per square, fit_rms %.4g %%, fit_worst %.4g %%" \
             $l $digits [dict get $row n] $digits [dict get $row is] \
