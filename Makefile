@@ -33,9 +33,9 @@ $(error PDK_ROOT='$(PDK_ROOT)' holds no sky130A model library ($(MODELS)); set P
 endif
 endif
 
-.PHONY: all tables devices netlist layout views report study test signoff check bench-tables clean
+.PHONY: all tables devices size size-study predict netlist layout views report study test signoff check bench-tables clean
 
-all: tables netlist layout report
+all: tables netlist layout report predict
 
 # ----------------------------------------------------------------------------
 # Device tables
@@ -56,6 +56,27 @@ devices: tables
 # lookup rate; a benchmark, not a test
 bench-tables:
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/bench_tables.tcl
+
+# ----------------------------------------------------------------------------
+# Sizing and prediction
+# ----------------------------------------------------------------------------
+
+# sizes.tcl is generated from the tables and committed; sizes.test holds
+# it to what the design script gives
+size: tables
+	tclsh $(DESIGN)/size.tcl
+
+# the sizing study of every point tried, kept as a generated document
+size-study: tables
+	tclsh $(DESIGN)/size.tcl --study > doc/gilbert_mult_sizing.md.part
+	mv doc/gilbert_mult_sizing.md.part doc/gilbert_mult_sizing.md
+
+# figures of the cell from the tables alone, which the predict bench
+# compares with the extracted cell
+predict: $(BUILD)/predict.json
+
+$(BUILD)/predict.json: $(TABLES) $(DESIGN)/predict.tcl $(SOURCES) $(DESIGN)/harness.spice lib/ranfet/poles.tcl
+	tclsh $(DESIGN)/predict.tcl --tables $(TABLES_DIR) --output $@
 
 # ----------------------------------------------------------------------------
 # Schematic and layout
@@ -113,6 +134,7 @@ check:
 	$(MAKE) --no-print-directory -B tables || status=1; \
 	tabled=$$(date +%s); \
 	$(MAKE) --no-print-directory -B netlist layout report || status=1; \
+	$(MAKE) --no-print-directory predict || status=1; \
 	built=$$(date +%s); \
 	tclsh tests/all.tcl || status=1; \
 	tested=$$(date +%s); \

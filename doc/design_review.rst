@@ -16,7 +16,12 @@ to F6). A row names the failing case, its severity, the fix made here or the rea
 there is none yet, and the test or run that covers it. Where the part it
 concerns is not built, the row names the pending item of signoff/pending
 that holds it. Figures are from make check on 2026-12-25 (signoff 1.6c,
-RC extraction) unless a row names another run.
+RC extraction) unless a row names another run. Rows R1, R2, R7 and R8
+give the tool-sized cell, from the signoff run of 2026-12-25 on it. Rows
+that name the hand-sizing record refer to the record of the hand-sized
+first cut, which the sizing study's record (doc/gilbert_mult_sizing.md)
+replaced; the first cut and its record stand in the history of the
+repository.
 
 2 Findings
 ----------
@@ -37,22 +42,34 @@ The rows are listed in the order of the review.
        bandwidth by more than 15 %, because the 1 kOhm input pole with the
        driven quad gates lies near the output pole.
      - high
-     - The predictor is not built. The ac bench measures both bandwidths on
-       the extracted cell, so every node of the path is in the figure.
-     - ac bench at five corners (bandwidth_x 330 MHz, bandwidth_y 304 MHz at
-       worst); pending ranfet:sizer and gilbert_mult:spec:predicted_bandwidth_x
-       and _y hold the pole combiner and its tests.
+     - The predictor (designs/gilbert_mult/predict.tcl) forms every node of
+       each path: the input node with 1 kOhm and the driven gates (Cgs and
+       Cgd weighted by the swings of the small-signal solve, so Miller Cgd
+       is in), the quad source node with Css for Y, and the output node
+       with the load, Cdd and the wiring. The wiring of each net is
+       estimated from the drawn plan (stubs, tracks and spine) with the
+       kit's Magic extraction coefficients, its coupling to neighbouring
+       tracks and spines included. The -3 dB point is solved from all
+       poles together (lib/ranfet/poles.tcl). With a fixed 10 fF a node
+       the X bandwidth was predicted 27.3 to 27.9 % high after extraction.
+     - poles.test poles-pair-1 (860 MHz and 1.745 GHz give 723 MHz) and
+       poles-pair-2 (796 MHz and 1.989 GHz give 702 MHz); predict.test
+       predict-miller-1, predict-wire-1 to -3; predict bench at five
+       corners (rows predicted_bandwidth_x and _y).
    * - R2
      - At ss_hot and 1.62 V the on Y device runs out of VDS at the grid
        corners once xp is held to 1.47 V.
      - high
-     - VCMX is 1.39 V and VCMY 1.15 V in the sizes file. Every device stays
-       in saturation over the whole input grid at every corner and both
-       crossings. The least margin is that of the on Y device at X = 0,
-       Y = +150 mV: 50.0 mV at ss_hot and 40.5 mV at ff, 125 C, 1.62 V.
-     - headroom study (make study, run by make check; section 5 of the
-       hand-sizing record); tests pins-sizes-1 and pins-limit-1 to -4;
-       crossing runs with signoff sim (section 9 of the hand-sizing record).
+     - VCMX is 1.39 V and VCMY 1.15 V in the sizes file, which the design
+       script (designs/gilbert_mult/size.tcl) writes. Its sizing study
+       prints each device's VDS - VDSAT at the four grid corners and the
+       least over the grid, at the five corners and both crossings, for
+       every point tried; the kept point has every device in saturation
+       over the grid, the least margin 18.9 mV (on Y device at ss_hot,
+       X = 0, Y = +150 mV, schematic).
+     - sizing study (make size-study, doc/gilbert_mult_sizing.md);
+       headroom study (make study, run by make check); sizes.test
+       pins-sizes-1 and pins-limit-1 to -4.
    * - R3
      - onoise_spectrum is an amplitude; read as a density it puts the
        flicker corner at a third of its value.
@@ -103,23 +120,26 @@ The rows are listed in the order of the review.
      - medium
      - The tables store Css (with the overlap and junction), Cbs and Cbd,
        and each table finger has the AD, AS, PD and PS of an inner finger
-       as the layout draws it. At the quad finger's operating point of the
-       hand-sized cell (nfet_01v8, L = 2 um, X = Y = 0), the table's Css,
-       Cgg, Cgs, Cgd and Cdd lie within 0.3 % of Im(I)/omega from an ac run
-       at every corner. The extracted cell carries the real source node,
-       and the ac bench measures the Y bandwidth on it.
+       as the layout draws it. The predictor takes Css of the quad devices
+       and Cdd of the Y device at the source node, with the conductance
+       gm + gmbs + gds of the quad devices, at the operating point it
+       solves from the tables.
      - captables.test captables-quad-<corner>; deck.test deck-instances-3
-       and deck-finger-1; pending gilbert_mult:spec:predicted_bandwidth_y.
+       and deck-finger-1; predict.test predict-source-1; predict bench at
+       five corners (row predicted_bandwidth_y).
    * - R8
      - At a full scale of 25 mV no quad area meets both the offset and the Y
        bandwidth at ss_hot.
      - medium
      - The full scale is budgeted at 40 mV or more at ss_hot and held by the
-       project row full_scale (49.3 mV). The quad area was set from the
-       kit's mismatch slope with the 1.3 margin (3.5 % estimated, 4.6 % with
-       the margin).
-     - offset bench, 40 samples at five corners (2.98 % FS at worst); ac
-       bench (304 MHz at ss_hot); full_scale row.
+       project row full_scale (42.7 mV on the extracted tool-sized cell).
+       The sizing study prints the 3 sigma offset from the kit's threshold
+       mismatch slope with the 1.3 margin and the Y bandwidth of every point
+       at every corner and crossing. On the kept point the estimate (4.64 %
+       FS at ss_hot) lies below the offset bench's 4.95 %, because the
+       kit's mismatch varies more than the threshold.
+     - offset bench, 40 samples at five corners (4.95 % FS at ss_hot);
+       ac bench (251 MHz at ss_hot); full_scale row; sizing study.
    * - R9
      - CI on 2 cores overruns the fault budget, and every fault copy carries
        the raw sweeps.

@@ -20,9 +20,9 @@ proc slurp {path} {
 # Every deck keeps only its sources and control block
 # ----------------------------------------------------------------------------
 
-test decks-count-1 {the five benches and nothing else} -body {
+test decks-count-1 {the bench decks and nothing else} -body {
     lmap path $benches {file tail $path}
-} -result {ac.sp dc.sp noise.sp tran.sp}
+} -result {ac.sp dc.sp noise.sp predict.sp tran.sp}
 
 test decks-include-1 {every deck includes the bias file and the harness, in that order} -body {
     set out {}
@@ -33,7 +33,7 @@ test decks-include-1 {every deck includes the bias file and the harness, in that
         lappend out [file tail $path] [expr {$bias > 0 && $harness > $bias}]
     }
     set out
-} -result {ac.sp 1 dc.sp 1 noise.sp 1 tran.sp 1}
+} -result {ac.sp 1 dc.sp 1 noise.sp 1 predict.sp 1 tran.sp 1}
 
 # the cell, supplies, reference, loads and input resistors belong to the
 # harness; a deck that types one of them again has its own copy
@@ -49,7 +49,7 @@ test decks-own-1 {no deck instantiates the cell or types a supply, load or curre
         lappend out [file tail $path] $own
     }
     set out
-} -result {ac.sp {} dc.sp {} noise.sp {} tran.sp {}}
+} -result {ac.sp {} dc.sp {} noise.sp {} predict.sp {} tran.sp {}}
 
 test harness-ports-1 {the harness instance follows the port list} -body {
     set text [slurp [file join $design harness.spice]]
@@ -106,7 +106,7 @@ test iref-reach-1 {a 12 uA reference in the sizes file biases ibias in every dec
     }
     removeDirectory iref_run
     set out
-} -result {1 ac.sp 0.1200 dc.sp 0.1200 noise.sp 0.1200 tran.sp 0.1200}
+} -result {1 ac.sp 0.1200 dc.sp 0.1200 noise.sp 0.1200 predict.sp 0.1200 tran.sp 0.1200}
 
 test iref-reach-2 {the committed 10 uA reference gives 0.1 V on the same stand-in} -body {
     set folder [makeDirectory iref_run]

@@ -18,7 +18,7 @@ source $design/ports.tcl
 file mkdir $build
 
 # ----------------------------------------------------------------------------
-# Drawing helpers (um)
+# Drawing procedures (um)
 # ----------------------------------------------------------------------------
 
 proc rect {layer x1 y1 x2 y2} {
@@ -59,91 +59,25 @@ proc hwire {layer y x1 x2 width} {
 # Plan
 # ----------------------------------------------------------------------------
 
-# Each row has its gate tracks (m2) above it and its source and drain
-# tracks (m2) below it.  Gates are contacted at the top only, so the
-# source and drain strips can leave the row downwards in m1.  Every net
-# runs on one vertical m3 spine to the right of the rows; pins sit at the
-# top ends of the spines.
+# gilbert_plan (rows.tcl) places every row, track, ring and spine.  Each
+# row has a band of gate tracks (m2) on one side and a band of source and
+# drain tracks (m2) on the other; gates are contacted on the gate side
+# only, so the source and drain strips leave the row the other way in m1.
+# Rows of a group that share a band face each other, and their stubs
+# fall between each other.  Every net runs on one vertical m3 spine to
+# the right of the rows; pins sit at the top ends of the spines.
 
-set track_pitch  0.6
-set track_width  0.3
-set stub_width   0.23
-set spine_pitch  0.8
-set spine_width  0.4
-set gap          0.6
-set pad_offset   0.275
-set tap_offset   0.8
+set geometry [gilbert_geometry]
+dict with geometry {}
 
-# Spines from left to right.  The two inputs of a pair have neighbours of
-# the same kind: yp and yn sit between their own Y drain (s1, s2) and
-# ibias, and xp, xn, outp and outn each have a supply or the other net of
-# their own pair beside them.  A spine of xn beside outp alone coupled X
-# into one output.  The vss spines after the first are shields, tied to
-# the substrate ring at the top.
-set spines {vdd tail vss s1 yp ibias yn s2 vss xp xn vss outp outn vss}
-
-proc unique {items} {
-    set out {}
-    foreach item $items {
-        if {$item ni $out} {lappend out $item}
-    }
-    return $out
-}
-
-set rows [gilbert_rows $sizes]
-
-# widest row sets the spine column
-set half_width 0.0
-foreach row $rows {
-    set pitch [expr {[dict get $row l] + 0.29}]
-    set width [expr {[llength [dict get $row gates]] * $pitch + 2.0 * $tap_offset + 0.3}]
-    set half_width [expr {max($half_width, $width / 2.0)}]
-}
-set spine_x0 [expr {$half_width + 1.5}]
-set spine_x [dict create]
-set shields {}
-set i 0
-foreach net $spines {
-    set x [expr {$spine_x0 + $i * $spine_pitch}]
-    if {[dict exists $spine_x $net]} {
-        lappend shields $x
-    } else {
-        dict set spine_x $net $x
-    }
-    incr i
-}
+set plan    [gilbert_plan [gilbert_rows $sizes]]
+set spine_x [dict get $plan spine_x]
+set shields [dict get $plan shields]
+set bands   [dict get $plan bands]
+set edge    [dict get $plan edge]
 foreach net [dict keys $ports] {
     if {![dict exists $spine_x $net]} {error "port $net has no spine"}
 }
-
-# ----------------------------------------------------------------------------
-# Vertical plan
-# ----------------------------------------------------------------------------
-
-# The kit generator draws at the origin, so each row is drawn there and
-# moved into place at once; the cell starts 20 um below the origin to keep
-# that spot clear.
-set y_start -20.0
-set y $y_start
-set planned {}
-foreach row $rows {
-    set w [dict get $row w]
-    set gate_track [dict create]
-    foreach net [unique [dict get $row gates]] {
-        set y [expr {$y - $track_pitch}]
-        dict set gate_track $net $y
-    }
-    set yc [expr {$y - $gap - 0.3 - $pad_offset - $w / 2.0}]
-    set y [expr {$yc - $w / 2.0 - $gap}]
-    set sd_track [dict create]
-    foreach net [unique [dict get $row contacts]] {
-        set y [expr {$y - $track_pitch}]
-        dict set sd_track $net $y
-    }
-    set y [expr {$y - $gap}]
-    lappend planned [dict merge $row [dict create yc $yc gate_track $gate_track sd_track $sd_track]]
-}
-set rows_bottom $y
 
 # start from an empty cell, never from a copy on disk; the committed
 # view beside the script is left alone
@@ -159,11 +93,6 @@ snap internal
 # ----------------------------------------------------------------------------
 
 # p+ substrate ring on vss inside an n-well ring on vdd
-set left   [expr {-$half_width - 1.2}]
-set right  [expr {$spine_x0 + ([llength $spines] - 1) * $spine_pitch + 1.0}]
-set top    [expr {$y_start + 1.0}]
-set bottom [expr {$rows_bottom - 0.6}]
-
 proc ring {kind x1 y1 x2 y2} {
     set params [dict merge $sky130::ruleset [sky130::sky130_fd_pr__nfet_01v8_defaults]]
     set well_surround 0.4
@@ -199,13 +128,11 @@ proc ring {kind x1 y1 x2 y2} {
 
 # the n-well ring goes first: its well fill would turn a p-tap drawn
 # earlier into an n-tap
-set ring_p [list $left $bottom $right $top]
-set nring_margin 2.0
-set ring_n [list [expr {$left - $nring_margin}] [expr {$bottom - $nring_margin}] \
-                 [expr {$right + $nring_margin}] [expr {$top + $nring_margin}]]
+set ring_p [dict get $plan ring_p]
+set ring_n [dict get $plan ring_n]
 ring n {*}$ring_n
 ring p {*}$ring_p
-set edge [expr {[lindex $ring_n 3] + 1.2}]
+set top [lindex $ring_p 3]
 
 # ----------------------------------------------------------------------------
 # Devices and their taps
@@ -214,8 +141,8 @@ set edge [expr {[lindex $ring_n 3] + 1.2}]
 # points where each net reaches a track: net -> list of {x y}
 set taps [dict create]
 
-# gate_tap draws the stub from a gate pad up to its track and the via
-# that joins them; it is the only path from that finger's gate to its net.
+# gate_tap draws the stub from a gate pad to its track and the via that
+# joins them; it is the only path from that finger's gate to its net.
 proc gate_tap {x pad_y track_y} {
     global stub_width
     vwire m1 $x $pad_y $track_y $stub_width
@@ -228,16 +155,20 @@ proc strip_tap {x strip_y track_y} {
     via1 $x $track_y
 }
 
-foreach row $planned {
-    set gates    [dict get $row gates]
-    set contacts [dict get $row contacts]
-    set w        [dict get $row w]
-    set l        [dict get $row l]
-    set yc       [dict get $row yc]
-    set nf       [llength $gates]
-    set pitch    [expr {$l + 0.29}]
+foreach row [dict get $plan rows] {
+    set gates      [dict get $row gates]
+    set contacts   [dict get $row contacts]
+    set w          [dict get $row w]
+    set l          [dict get $row l]
+    set xc         [dict get $row x]
+    set yc         [dict get $row yc]
+    set flip       [dict get $row flip]
+    set pitch      [dict get $row pitch]
+    set gate_track [lindex $bands [dict get $row gate_band]]
+    set sd_track   [lindex $bands [dict get $row sd_band]]
+    set nf         [llength $gates]
 
-    # device row from the kit generator, moved to centre on (0, yc)
+    # device row from the kit generator, moved to centre on (xc, yc)
     set device [dict get $row device]
     set params [dict merge [sky130::${device}_defaults] [dict create \
         w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
@@ -250,24 +181,31 @@ foreach row $planned {
     select area
 
     # With the gates contacted on one side the generator centres the
-    # whole drawing, not the diffusion; the shift is read back from the
+    # whole drawing, not the diffusion; the offset is read back from the
     # bottom (poly end) and the top (poly contact) and must agree.
     lassign [select bbox] bx1 by1 bx2 by2
     set scale [expr {[cif scale out] * 1.0}]
-    set shift [expr {$by1 * $scale + $w / 2.0 + 0.13}]
-    set shift_top [expr {$by2 * $scale - $w / 2.0 - $pad_offset - 0.165}]
-    if {abs($shift - $shift_top) > 0.011} {
-        error "row [dict get $row name]: generator offset $shift from the bottom, $shift_top from the top"
+    set offset [expr {$by1 * $scale + $w / 2.0 + 0.13}]
+    set offset_top [expr {$by2 * $scale - $w / 2.0 - $pad_offset - 0.165}]
+    if {abs($offset - $offset_top) > 0.011} {
+        error "row [dict get $row name]: generator offset $offset from the bottom, $offset_top from the top"
     }
-    move s [expr {$shift - $yc}]um
+
+    # a row turned upside down has its gate contacts below the diffusion
+    if {$flip} {
+        upsidedown
+        set offset [expr {($by1 + $by2) * $scale - $offset}]
+    }
+    move s [expr {$offset - $yc}]um
+    move e ${xc}um
     select clear
 
     # gates
-    set pad_y [expr {$yc + $w / 2.0 + $pad_offset}]
+    set pad_y [expr {$flip ? $yc - $w / 2.0 - $pad_offset : $yc + $w / 2.0 + $pad_offset}]
     for {set g 0} {$g < $nf} {incr g} {
-        set x [expr {($g - ($nf - 1) / 2.0) * $pitch}]
+        set x [expr {$xc + ($g - ($nf - 1) / 2.0) * $pitch}]
         set net [lindex $gates $g]
-        set ty [dict get $row gate_track $net]
+        set ty [dict get $gate_track $net]
         gate_tap $x $pad_y $ty
         dict lappend taps $net [list $x $ty]
     }
@@ -275,22 +213,22 @@ foreach row $planned {
     # substrate taps beside the dummies at both row ends, so that no
     # device is more than a row half-width from a p-tap
     set ends [expr {$nf / 2.0 * $pitch + $tap_offset}]
-    foreach x [list -$ends $ends] {
+    foreach x [list [expr {$xc - $ends}] [expr {$xc + $ends}]] {
         box ${x}um ${yc}um ${x}um ${yc}um
         sky130::draw_contact 0 [expr {$w - 0.24}] 0.06 0.08 0.17 psd psc li vert
         rect psd [expr {$x - 0.145}] [expr {$yc - $w / 2.0}] [expr {$x + 0.145}] [expr {$yc + $w / 2.0}]
         box [expr {$x - 0.085}]um [expr {$yc - $w / 2.0 + 0.12}]um \
             [expr {$x + 0.085}]um [expr {$yc + $w / 2.0 - 0.12}]um
         sky130::mcon_draw vert
-        strip_tap $x $yc [dict get $row gate_track vss]
-        dict lappend taps vss [list $x [dict get $row gate_track vss]]
+        strip_tap $x $yc [dict get $gate_track vss]
+        dict lappend taps vss [list $x [dict get $gate_track vss]]
     }
 
     # sources and drains
     for {set c 0} {$c <= $nf} {incr c} {
-        set x [expr {($c - $nf / 2.0) * $pitch}]
+        set x [expr {$xc + ($c - $nf / 2.0) * $pitch}]
         set net [lindex $contacts $c]
-        set ty [dict get $row sd_track $net]
+        set ty [dict get $sd_track $net]
         strip_tap $x $yc $ty
         dict lappend taps $net [list $x $ty]
     }
@@ -300,7 +238,9 @@ foreach row $planned {
 # Tracks to the spines
 # ----------------------------------------------------------------------------
 
-# every tap on one y belongs to one track of its net
+# Every tap on one y belongs to one track of its net.  Two rows that
+# share a track put their vias half a pitch apart, closer than metal 1
+# and 2 may be spaced, so the gap between them is filled.
 dict for {net points} $taps {
     set sx [dict get $spine_x $net]
     set by_y [dict create]
@@ -309,8 +249,15 @@ dict for {net points} $taps {
         dict lappend by_y [format %.4f $ty] $x
     }
     dict for {ty xs} $by_y {
-        set x1 [tcl::mathfunc::min {*}$xs]
-        hwire m2 $ty $x1 $sx $track_width
+        set xs [lsort -real -unique $xs]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 0.5} {
+                foreach layer {m1 m2} {
+                    rect $layer $a [expr {$ty - 0.18}] $b [expr {$ty + 0.18}]
+                }
+            }
+        }
+        hwire m2 $ty [lindex $xs 0] $sx $track_width
         via2 $sx $ty
         dict lappend spine_span $net $ty
     }

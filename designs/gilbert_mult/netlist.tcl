@@ -43,7 +43,7 @@ foreach row $rows {
         set source [lindex $contacts [expr {$i + 1}]]
         lassign [::ranfet::devices::side $w [expr {$i == 0}]] ad pd
         lassign [::ranfet::devices::side $w [expr {$i == $count - 1}]] as ps
-        lappend lines [format "X%s%d %s %s %s vss %s w=%g l=%g ad=%.4g as=%.4g pd=%.4g ps=%.4g" \
+        lappend lines [format "X%s_%d %s %s %s vss %s w=%g l=%g ad=%.4g as=%.4g pd=%.4g ps=%.4g" \
             [dict get $row tag] $i $drain [lindex $gates $i] $source \
             [dict get $row device] $w [dict get $row l] $ad $as $pd $ps]
     }
@@ -54,10 +54,12 @@ lappend lines ".ends gilbert_mult"
 # Output
 # ----------------------------------------------------------------------------
 
+# written under a temporary name and renamed once complete
 proc write_file {path lines} {
-    set chan [open $path w]
+    set chan [open $path.tmp w]
     puts $chan [join $lines \n]
     close $chan
+    file rename -force $path.tmp $path
 }
 
 write_file [file join $folder gilbert_mult.spice] $lines

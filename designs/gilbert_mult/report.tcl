@@ -25,8 +25,9 @@ puts [format "reference %.1f uA, mirror ratio %g, tail %.1f uA" \
     [expr {[dict get $sizes iref] * [dict get $sizes ratio] * 1e6}]]
 
 set fingers 0
-foreach row [gilbert_rows $sizes] {incr fingers [llength [dict get $row gates]]}
-puts "schematic: $fingers fingers in 4 rows, dummies included ($design/gilbert_mult.spice)"
+set rows [gilbert_rows $sizes]
+foreach row $rows {incr fingers [llength [dict get $row gates]]}
+puts "schematic: $fingers fingers in [llength $rows] rows, dummies included ($design/gilbert_mult.spice)"
 
 set chan [open $build/gilbert_mult.lef]
 set lef [read $chan]

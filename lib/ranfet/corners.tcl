@@ -9,22 +9,35 @@ namespace eval ::ranfet::corners {
     variable processes {tt ss ff sf fs}
 }
 
-# Returns a list of dicts {name process vdd temp}, in the file's order.
-# Python's tomllib reads the TOML and hands it over as JSON.
-proc ::ranfet::corners::read {path} {
-    variable processes
-    if {![file readable $path]} {
-        error "corners: $path is missing or unreadable"
+# Whole TOML file as a dict.  Python's tomllib reads the TOML and hands
+# it over as JSON.
+proc ::ranfet::corners::toml {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: file missing or unreadable"
     }
     set script {import json, sys, tomllib
 with open(sys.argv[1], "rb") as f:
     data = tomllib.load(f)
-json.dump(data.get("corner", []), sys.stdout)}
-    if {[catch {exec python3 -c $script $path 2>@1} text]} {
-        error "corners: $path is not valid TOML: [lindex [split $text \n] end]"
+json.dump(data, sys.stdout)}
+
+    # Tcl adds its own last line to the error; Python's last line names
+    # the cause
+    if {[catch {exec python3 -c $script $path} text]} {
+        set lines [lsearch -all -inline -not [split [string trim $text] \n] "child process exited abnormally"]
+        error "$path: not valid TOML: [lindex $lines end]"
     }
+    return [::json::json2dict $text]
+}
+
+# Returns a list of dicts {name process vdd temp}, in the file's order.
+proc ::ranfet::corners::read {path} {
+    variable processes
+    if {[catch {toml $path} data]} {
+        error "corners: $data"
+    }
+    set list [expr {[dict exists $data corner] ? [dict get $data corner] : {}}]
     set corners {}
-    foreach corner [::json::json2dict $text] {
+    foreach corner $list {
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
                 error "corners: a corner of $path has no '$key'"

@@ -8,6 +8,7 @@ foreach {name file} {
     ranfet::deck     deck.tcl
     ranfet::table    table.tcl
     ranfet::lookup   lookup.tcl
+    ranfet::size     size.tcl
     ranfet::extract  extract.tcl
     ranfet::export   export.tcl
     ranfet::flicker  flicker.tcl
@@ -18,6 +19,7 @@ foreach {name file} {
     ranfet::fit      fit.tcl
     ranfet::settle   settle.tcl
     ranfet::spectrum spectrum.tcl
+    ranfet::poles    poles.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

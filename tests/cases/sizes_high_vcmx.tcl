@@ -2,15 +2,11 @@
 # sizes_high_vcmx.tcl    sizes with VCMX of 1.40 V, for sizes.test
 # ----------------------------------------------------------------------------
 
-# Widths and lengths in um, per finger.  fingers counts the active fingers
-# of one device; the dummies at the row ends come on top.  The sizes are
-# hand-sized (doc/gilbert_mult_hand_sizing.md).
-
 set sizes {
-    mirror {device sky130_fd_pr__nfet_01v8  w 4.0  l 1.0  fingers 2}
-    tail   {device sky130_fd_pr__nfet_01v8  w 4.0  l 1.0  fingers 20}
-    ypair  {device sky130_fd_pr__nfet_01v8  w 1.5  l 0.3  fingers 2}
-    quad   {device sky130_fd_pr__nfet_01v8  w 8.5  l 2.0  fingers 2}
+    mirror {device sky130_fd_pr__nfet_01v8  w 1.0  l 1.0  fingers 4}
+    tail   {device sky130_fd_pr__nfet_01v8  w 1.0  l 1.0  fingers 40}
+    ypair  {device sky130_fd_pr__nfet_01v8  w 1.0  l 0.5  fingers 4}
+    quad   {device sky130_fd_pr__nfet_01v8  w 1.0  l 2.0  fingers 12}
     vcmx   1.40
     vcmy   1.15
     iref   10e-6

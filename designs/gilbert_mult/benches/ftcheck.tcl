@@ -17,10 +17,10 @@ set design [file join $root designs gilbert_mult]
 # Device classes of the cell: sizes key, what it is, and its VGS, VDS
 # and VSB from the node voltages at X = Y = 0 (vss is ground)
 set classes {
-    quad   "quad qa1, xp to outp on s1"  {xp - s1}    {outp - s1}  {s1}
-    ypair  "Y pair y1, yp to s1"         {yp - tail}  {s1 - tail}  {tail}
-    tail   "tail finger m1"              {ibias}      {tail}       {0}
-    mirror "reference finger m11"        {ibias}      {ibias}      {0}
+    quad   "quad, xp to outp on s1"  {xp - s1}    {outp - s1}  {s1}
+    ypair  "Y pair, yp to s1"        {yp - tail}  {s1 - tail}  {tail}
+    tail   "tail finger"             {ibias}      {tail}       {0}
+    mirror "reference finger"        {ibias}      {ibias}      {0}
 }
 
 # ----------------------------------------------------------------------------

@@ -17,17 +17,46 @@ set model    msky130_fd_pr__nfet_01v8
 set count    13
 set span     0.15
 
-# one finger stands for each device
-set devices {
-    q1    QA1  "quad, xp to outp on s1"
-    q2    QA2  "quad, xn to outn on s1"
-    q4    QA3  "quad, xp to outn on s2"
-    q3    QA4  "quad, xn to outp on s2"
-    y1    Y1   "Y pair, yp to s1"
-    y2    Y2   "Y pair, yn to s2"
-    tail  M1   "tail finger"
-    ref   M11  "reference finger"
+# Device classes: key, gate, the two contacts (either order), what it is
+set classes {
+    q1    xp     {outp s1}    "quad, xp to outp on s1"
+    q2    xn     {outn s1}    "quad, xn to outn on s1"
+    q4    xp     {outn s2}    "quad, xp to outn on s2"
+    q3    xn     {outp s2}    "quad, xn to outp on s2"
+    y1    yp     {s1 tail}    "Y pair, yp to s1"
+    y2    yn     {s2 tail}    "Y pair, yn to s2"
+    tail  ibias  {tail vss}   "tail finger"
+    ref   ibias  {ibias vss}  "reference finger"
 }
+
+# One finger stands for each class: the first of the rows that the
+# netlist writer makes from the sizes, as key, instance and description
+proc headroom_probes {sizes} {
+    set probes {}
+    foreach {key gate contacts about} $::classes {
+        set found {}
+        foreach row [gilbert_rows $sizes] {
+            set gates [dict get $row gates]
+            set nets [dict get $row contacts]
+            for {set i 0} {$i < [llength $gates] && $found eq {}} {incr i} {
+                set pair [lsort [lrange $nets $i $i+1]]
+                if {[lindex $gates $i] eq $gate && $pair eq [lsort $contacts]} {
+                    set found [dict get $row tag]_$i
+                }
+            }
+            if {$found ne {}} break
+        }
+        if {$found eq {}} {
+            error "headroom: no finger of the $about in the rows"
+        }
+        lappend probes $key $found $about
+    }
+    return $probes
+}
+
+source [file join $design rows.tcl]
+source [file join $design sizes.tcl]
+set devices [headroom_probes $sizes]
 
 # ----------------------------------------------------------------------------
 # Margins
@@ -166,6 +195,26 @@ proc headroom_corner {name dir} {
     return $table
 }
 
+# Deck of one corner from a template: the kit, corner, design files of a
+# netlist folder and the probes of the device classes
+proc headroom_deck {template corner folder probes} {
+    global lib model
+    set saves {}; set lets {}; set columns {}
+    foreach {key inst about} $probes {
+        foreach q {vds vdsat id gm} {
+            set probe "@m.xdut.x[string tolower $inst].$model\[$q\]"
+            lappend saves $probe
+            lappend lets "let ${key}_$q = $probe"
+            lappend columns ${key}_$q
+        }
+    }
+    string map [list @LIB@ $lib @PROCESS@ [dict get $corner process] \
+        @TEMP@ [dict get $corner temp] @VDD@ [dict get $corner vdd] \
+        @NETLIST@ [file join $folder gilbert_mult.spice] @BIAS@ [file join $folder bias.spice] \
+        @HARNESS@ [file join $folder harness.spice] \
+        @SAVES@ [join $saves] @LETS@ [join $lets \n] @COLUMNS@ [join $columns]] $template
+}
+
 # the tests source this file for the procedures alone
 if {[info exists headroom_library]} return
 
@@ -180,25 +229,11 @@ set chan [open [file join $design study headroom.sp]]
 set template [read $chan]
 close $chan
 
-set saves {}; set lets {}; set columns {}
-foreach {key inst about} $devices {
-    foreach q {vds vdsat id gm} {
-        set probe "@m.xdut.x[string tolower $inst].$model\[$q\]"
-        lappend saves $probe
-        lappend lets "let ${key}_$q = $probe"
-        lappend columns ${key}_$q
-    }
-}
-
 foreach corner $corners {
     set name [dict get $corner name]
     set dir [file join $out $name]
     file mkdir $dir
-    set deck [string map [list @LIB@ $lib @PROCESS@ [dict get $corner process] \
-        @TEMP@ [dict get $corner temp] @VDD@ [dict get $corner vdd] \
-        @NETLIST@ [file join $design gilbert_mult.spice] @BIAS@ [file join $design bias.spice] \
-        @HARNESS@ [file join $design harness.spice] \
-        @SAVES@ [join $saves] @LETS@ [join $lets \n] @COLUMNS@ [join $columns]] $template]
+    set deck [headroom_deck $template $corner $design $devices]
     set chan [open [file join $dir headroom.sp] w]
     puts -nonewline $chan $deck
     close $chan

@@ -1,0 +1,707 @@
+# ----------------------------------------------------------------------------
+# size.tcl    tool sizing and sizing study of gilbert_mult
+# ----------------------------------------------------------------------------
+
+# Usage, from the project root:
+#   tclsh designs/gilbert_mult/size.tcl ?--study? ?--tables DIR? ?--sizes FILE?
+# Sizes the kept point from the device tables and writes sizes.tcl beside
+# this script (or FILE).  With --study it also runs every point tried on the
+# schematic at every corner and both crossings and prints the sizing
+# study as markdown (make size-study keeps it as doc/gilbert_mult_sizing.md).
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+lappend auto_path [file join $root lib]
+package require ranfet::devices
+package require ranfet::lookup
+package require ranfet::size
+package require ranfet::corners
+package require ranfet::fit
+package require ranfet::report
+source [file join $here rows.tcl]
+set predict_library 1
+source [file join $here predict.tcl]
+
+# ----------------------------------------------------------------------------
+# Design choices
+# ----------------------------------------------------------------------------
+
+# Every group is sized at tt from gm/ID and L; the tail from the tail
+# current.  The reference current is the bench's 10 uA.
+set device   nfet_01v8
+set iref     10e-6
+set corner   tt
+
+# bias of the first sizing pass (V); the second pass takes each device's
+# VDS and VSB from the predicted operating point at balance
+set guesses {
+    tail  {vds 0.25 vsb 0.0}
+    ypair {vds 0.25 vsb 0.25}
+    quad  {vds 1.0  vsb 0.55}
+}
+
+# Points tried, in the order they were tried.  Each gives gm/ID (S/A)
+# and L (um) of the tail, the Y pair and the quad, the tail current (A),
+# the input common modes (V) and why it was kept or left; the reasons
+# quote the study's own figures (section 2 of its record).
+set points {
+    first {
+        tail  {gm_id 12 l 1 current 100e-6}
+        ypair {gm_id 8  l 0.5}
+        quad  {gm_id 10 l 2}
+        vcmx 1.39  vcmy 1.15
+        why "left: full scale 34.9 mV at ss_hot, under the 40 mV budget, and the on Y device in triode at ss_hot; the quad's VGS at 12 fingers leaves s1 too low"
+    }
+    quad_12 {
+        tail  {gm_id 12 l 1 current 100e-6}
+        ypair {gm_id 8  l 0.5}
+        quad  {gm_id 12 l 2}
+        vcmx 1.39  vcmy 1.15
+        why "kept: full scale 43.3 mV at ss_hot and nonlinearity 4.94 % FS at ff_cold, the only point that meets both; every device in saturation over the grid at every corner and crossing"
+    }
+    tail_14 {
+        tail  {gm_id 14 l 1 current 100e-6}
+        ypair {gm_id 8  l 0.5}
+        quad  {gm_id 12 l 2}
+        vcmx 1.39  vcmy 1.12
+        why "left: the wider tail buys margin for a lower VCMY, but the nonlinearity at ff_cold rises to 5.09 % FS"
+    }
+    vcmy_1135 {
+        tail  {gm_id 12 l 1 current 100e-6}
+        ypair {gm_id 8  l 0.5}
+        quad  {gm_id 12 l 2}
+        vcmx 1.39  vcmy 1.135
+        why "left: the tail and the on Y device share the margin more evenly at ss_hot, but the nonlinearity at ff_cold is 5.01 % FS"
+    }
+    ypair_10 {
+        tail  {gm_id 14 l 1 current 100e-6}
+        ypair {gm_id 10 l 0.5}
+        quad  {gm_id 12 l 2}
+        vcmx 1.39  vcmy 1.12
+        why "left: full scale 59.9 mV at ss_hot, but the nonlinearity at ff_cold is 8.58 % FS"
+    }
+    ypair_long {
+        tail  {gm_id 14 l 1 current 100e-6}
+        ypair {gm_id 8  l 1}
+        quad  {gm_id 12 l 2}
+        vcmx 1.39  vcmy 1.12
+        why "left: four times the Y pair's area lowers the mismatch estimate, but the nonlinearity at ff_cold is 5.26 % FS"
+    }
+    ypair_short {
+        tail  {gm_id 12 l 1 current 100e-6}
+        ypair {gm_id 8  l 0.35}
+        quad  {gm_id 12 l 2}
+        vcmx 1.39  vcmy 1.15
+        why "left: the Y pair at 4 fingers of 0.35 um reaches 9.05 S/A, and the nonlinearity at ff_cold is 6.41 % FS"
+    }
+    quad_14 {
+        tail  {gm_id 14 l 1 current 100e-6}
+        ypair {gm_id 8  l 0.5}
+        quad  {gm_id 14 l 2}
+        vcmx 1.39  vcmy 1.12
+        why "left: nonlinearity 7.65 % FS at ff_cold"
+    }
+    quad_11_7 {
+        tail  {gm_id 12 l 1 current 100e-6}
+        ypair {gm_id 8  l 0.5}
+        quad  {gm_id 11.7 l 2}
+        vcmx 1.39  vcmy 1.15
+        why "left: the quad rounds to 16 fingers a device, and the full scale falls to 37.0 mV at ss_hot"
+    }
+    quad_long {
+        tail  {gm_id 12 l 1 current 100e-6}
+        ypair {gm_id 8  l 0.5}
+        quad  {gm_id 12 l 3}
+        vcmx 1.39  vcmy 1.15
+        why "left: nonlinearity 3.27 % FS at ff_cold, but the quad's source capacitance puts the Y bandwidth at 150 MHz at ss_hot"
+    }
+}
+set kept quad_12
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+# A finger count rounded to the nearest count that the layout draws
+proc round_fingers {group count} {
+    set rules [gilbert_finger_rules]
+    set step  [dict get $rules $group step]
+    set least [dict get $rules $group least]
+    set rounded [expr {max($least, $step * round(double($count) / $step))}]
+    return [expr {int($rounded)}]
+}
+
+# Sizes dict of a point from per-group finger counts
+proc point_sizes {point fingers} {
+    global device iref
+    set l_tail [dict get $point tail l]
+    set sizes {}
+    dict set sizes mirror [dict create device sky130_fd_pr__$device w $::ranfet::devices::finger_width \
+        l $l_tail fingers [dict get $fingers mirror]]
+    foreach group {tail ypair quad} {
+        dict set sizes $group [dict create device sky130_fd_pr__$device w $::ranfet::devices::finger_width \
+            l [dict get $point $group l] fingers [dict get $fingers $group]]
+    }
+    dict set sizes vcmx  [dict get $point vcmx]
+    dict set sizes vcmy  [dict get $point vcmy]
+    dict set sizes iref  $iref
+    dict set sizes ratio [expr {[dict get $fingers tail] / [dict get $fingers mirror]}]
+    return $sizes
+}
+
+# One pass of the sizer over the three groups at the given biases.
+# The tail is rounded through the mirror: its finger count is the
+# mirror's times the current ratio.
+proc size_pass {point biases} {
+    global device corner iref
+    set current [dict get $point tail current]
+    set ratio [expr {$current / $iref}]
+    if {abs($ratio - round($ratio)) > 1e-9} {
+        error "size: the tail current [dict get $point tail current] A is not a whole multiple of the reference $iref A"
+    }
+    set ratio [expr {int(round($ratio))}]
+    set shares [dict create tail $current ypair [expr {$current / 2.0}] quad [expr {$current / 4.0}]]
+    set sized {}
+    set fingers {}
+    foreach group {tail ypair quad} {
+        set result [::ranfet::size::size $device $corner [dict get $point $group gm_id] \
+            [dict get $point $group l] [dict get $shares $group] \
+            [dict get $biases $group vds] [dict get $biases $group vsb]]
+        dict set sized $group $result
+        if {$group eq "tail"} {
+            set mirror [round_fingers mirror [expr {double([dict get $result fingers]) / $ratio}]]
+            dict set fingers mirror $mirror
+            dict set fingers tail [expr {$mirror * $ratio}]
+        } else {
+            dict set fingers $group [round_fingers $group [dict get $result fingers]]
+        }
+    }
+    return [dict create sizes [point_sizes $point $fingers] sized $sized shares $shares]
+}
+
+# Both passes; the record holds what the sizer gave and each group at
+# its drawn fingers, solved again at the predicted bias
+proc size_point {point} {
+    global guesses device corner
+    set first [size_pass $point $guesses]
+    set balance [::gilbert::predict::operating [dict get $first sizes] $corner 0.0 0.0]
+    set biases {}
+    foreach {group name} {tail tail ypair ya quad q1a} {
+        set d [dict get $balance devices $name]
+        dict set biases $group [dict create vds [dict get $d vds] vsb [dict get $d vsb]]
+    }
+    set second [size_pass $point $biases]
+    set sizes [dict get $second sizes]
+    set drawn {}
+    foreach group {tail ypair quad} {
+        dict set drawn $group [::ranfet::size::operate $device $corner [dict get $point $group l] \
+            [dict get $sizes $group fingers] [dict get $second shares $group] \
+            [dict get $biases $group vds] [dict get $biases $group vsb]]
+    }
+    return [dict create sizes $sizes sized [dict get $second sized] drawn $drawn biases $biases]
+}
+
+# Text of the generated sizes file
+proc sizes_text {sizes} {
+    set lines {}
+    lappend lines "# [string repeat - 76]"
+    lappend lines "# sizes.tcl    device sizes and bias of gilbert_mult"
+    lappend lines "# [string repeat - 76]"
+    lappend lines ""
+    lappend lines "# Generated by designs/gilbert_mult/size.tcl from the device tables; edit"
+    lappend lines "# the design choices there, not this file.  Widths and lengths in um, per"
+    lappend lines "# finger.  fingers counts the active fingers of one device; the dummies at"
+    lappend lines "# the row ends come on top."
+    lappend lines ""
+    lappend lines "set sizes \{"
+    foreach group {mirror tail ypair quad} {
+        set g [dict get $sizes $group]
+        lappend lines [format "    %-6s \{device %s  w %s  l %s  fingers %d\}" $group \
+            [dict get $g device] [dict get $g w] [dict get $g l] [dict get $g fingers]]
+    }
+    foreach key {vcmx vcmy iref ratio} {
+        lappend lines [format "    %-6s %s" $key [dict get $sizes $key]]
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+
+# ----------------------------------------------------------------------------
+# Study
+# ----------------------------------------------------------------------------
+
+# Threshold mismatch slope of the device (V um) from the kit's model
+# parameters, as its Monte Carlo models apply it to each finger
+proc mismatch_slope {pdk device} {
+    set path [file join $pdk sky130A libs.tech combined continuous models_global.spice]
+    if {![file readable $path]} {
+        error "size: the kit's matching constants $path are missing or unreadable"
+    }
+    set chan [open $path]
+    set text [read $chan]
+    close $chan
+    if {![regexp -line "^\\+\\s*sw_mm_vth0_sky130_fd_pr__${device}\\s*=\\s*(\\S+)" $text -> value]
+            || ![::ranfet::fit::is_number $value]} {
+        error "size: $path gives no threshold mismatch slope for $device"
+    }
+    return $value
+}
+
+# Slope of the least-squares line through (xs, vs)
+proc fitted_slope {xs vs} {
+    set n [llength $xs]
+    set mx [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set mv [expr {[tcl::mathop::+ {*}$vs] / double($n)}]
+    set sxx 0.0
+    set sxv 0.0
+    foreach x $xs v $vs {
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxv [expr {$sxv + ($x - $mx) * ($v - $mv)}]
+    }
+    return [expr {$sxv / $sxx}]
+}
+
+# r: slope of the Y pair's current difference at Y = 0 over its fitted
+# slope across the grid, both at X = 0
+proc split_ratio {table} {
+    set xs [::ranfet::fit::column $table xin]
+    set ys [::ranfet::fit::column $table yin]
+    set a  [::ranfet::fit::column $table y1_id]
+    set b  [::ranfet::fit::column $table y2_id]
+    set points {}
+    foreach x $xs y $ys ia $a ib $b {
+        if {abs($x) < 1e-6} {
+            lappend points [list $y [expr {abs($ia) - abs($ib)}]]
+        }
+    }
+    set points [lsort -real -index 0 $points]
+    set centre [expr {[llength $points] / 2}]
+    lassign [lindex $points $centre-1] y_low d_low
+    lassign [lindex $points $centre+1] y_high d_high
+    set local [expr {($d_high - $d_low) / ($y_high - $y_low)}]
+    set fitted [fitted_slope [lmap p $points {lindex $p 0}] [lmap p $points {lindex $p 1}]]
+    return [expr {$local / $fitted}]
+}
+
+# Value of a column at X = Y = 0
+proc at_balance {table column} {
+    foreach x [::ranfet::fit::column $table xin] y [::ranfet::fit::column $table yin] \
+            v [::ranfet::fit::column $table $column] {
+        if {abs($x) < 1e-6 && abs($y) < 1e-6} {return $v}
+    }
+    error "size: no point at balance in the grid"
+}
+
+# A measure from an ngspice log, which must be a number
+proc log_measure {text name log} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![::ranfet::fit::is_number $value]} {
+        error "size: $log has no value of the measure $name"
+    }
+    return $value
+}
+
+# Runs the decks of every folder, at most as many at once as cores, and
+# returns each folder's status
+proc run_decks {folders} {
+    global cores waiting running status done
+    set waiting $folders
+    set running 0
+    array unset status
+    array set status {}
+    launch_decks
+    if {$running > 0} {vwait done}
+    return [array get status]
+}
+
+proc launch_decks {} {
+    global waiting running cores status
+    while {$running < $cores && [llength $waiting] > 0} {
+        set waiting [lassign $waiting folder]
+        set here [pwd]
+        cd $folder
+        set failed [catch {open |[list ngspice -b sizing.sp 2>@1] r} chan]
+        cd $here
+        if {$failed} {
+            set status($folder) "ngspice did not start ($chan)"
+            continue
+        }
+        fconfigure $chan -blocking 0
+        set ::output($folder) ""
+        fileevent $chan readable [list collect_deck $folder $chan]
+        incr running
+    }
+    if {$running == 0} {set ::done 1}
+}
+
+proc collect_deck {folder chan} {
+    append ::output($folder) [read $chan]
+    if {![eof $chan]} return
+    fconfigure $chan -blocking 1
+    set failed [catch {close $chan} message]
+    set log [open [file join $folder ngspice.log] w]
+    puts -nonewline $log $::output($folder)
+    close $log
+    set ::status($folder) [expr {$failed ? "ngspice failed ($message)" : "ok"}]
+    incr ::running -1
+    launch_decks
+}
+
+# Schematic figures of one run folder
+proc schematic_figures {folder sizes probes slope} {
+    set log [file join $folder ngspice.log]
+    set table [headroom_corner [file tail $folder] $folder]
+    set chan [open $log]
+    set text [read $chan]
+    close $chan
+    set surface [::ranfet::fit::surface_figures [::ranfet::fit::column $table xin] \
+        [::ranfet::fit::column $table yin] [::ranfet::fit::column $table vout]]
+    set full_scale [dict get $surface full_scale]
+    set margins {}
+    foreach {key inst about} $probes {
+        dict set margins $key [headroom_margins $table $key]
+    }
+
+    # Pelgrom: one finger of w by l has sigma(VT) = slope / sqrt(w l)
+    set q [dict get $sizes quad]
+    set y [dict get $sizes ypair]
+    set sigma_q [expr {$slope / sqrt([dict get $q fingers] * [dict get $q w] * [dict get $q l])}]
+    set sigma_y [expr {$slope / sqrt([dict get $y fingers] * [dict get $y w] * [dict get $y l])}]
+    set gm_q [expr {abs([at_balance $table q1_gm]) * [dict get $q fingers]}]
+    set load [dict get [::gilbert::predict::harness [file join [file dirname $folder] harness.spice]] load]
+    set r [split_ratio $table]
+    set s_x [expr {100.0 * $r * sqrt(2.0) * $sigma_y / $::ranfet::fit::full_scale_input}]
+    set s_y [expr {100.0 * $sigma_q / $::ranfet::fit::full_scale_input}]
+    set nonlin [dict get $surface nonlin_pct]
+    return [dict create \
+        full_scale $full_scale nonlin $nonlin r $r s_x $s_x s_y $s_y \
+        mismatch [expr {$nonlin + $::margin * 2.6 * sqrt($s_x ** 2 + $s_y ** 2)}] \
+        offset [expr {100.0 * $::margin * 3.0 * $load * 2.0 * $gm_q * $sigma_q / $full_scale}] \
+        bw_x [log_measure $text bw_x $log] bw_y [log_measure $text bw_y $log] \
+        margins $margins]
+}
+
+# Values of a row at a corner from signoff's last figures, or nothing
+proc signoff_value {values row corner} {
+    set found {}
+    foreach line $values {
+        if {[regexp "^$row,\"$corner, 3sigma of \\d+ samples\",(\[^,\]+)," $line -> value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 2} {return ""}
+    return [format %.2f [tcl::mathfunc::max {*}$found]]
+}
+
+# the tests source this file for the procedures alone
+if {[info exists size_library]} return
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+set study 0
+set tables [file join $root build tables]
+set path [file join $here sizes.tcl]
+set args $argv
+while {[llength $args]} {
+    set args [lassign $args option]
+    switch -- $option {
+        --study  {set study 1}
+        --tables {
+            if {![llength $args]} {puts stderr "size: --tables needs a folder"; exit 2}
+            set args [lassign $args tables]
+        }
+        --sizes {
+            if {![llength $args]} {puts stderr "size: --sizes needs a file"; exit 2}
+            set args [lassign $args path]
+        }
+        default {
+            puts stderr "size: unknown option '$option'; the options are --study, --tables DIR and --sizes FILE"
+            exit 2
+        }
+    }
+}
+set sizes_path $path
+::ranfet::lookup::folder $tables
+
+# kept point into the sizes file, through a temporary name
+if {[catch {
+    set record [size_point [dict get $points $kept]]
+    set path $sizes_path
+    set temporary $path.[pid].part
+    set chan [open $temporary w]
+    puts -nonewline $chan [sizes_text [dict get $record sizes]]
+    close $chan
+    file rename -force $temporary $path
+} message]} {
+    catch {file delete $temporary}
+    puts stderr "size: $message"
+    exit 1
+}
+puts stderr "size: point $kept written to $sizes_path"
+if {!$study} return
+
+set headroom_library 1
+source [file join $here study headroom.tcl]
+set pdk    [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set lib    [file join $pdk sky130A libs.tech combined sky130.lib.spice]
+set slope  [mismatch_slope $pdk $device]
+set margin 1.3
+set out    [file join $root build study sizing]
+if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+    set cores 1
+}
+
+set corners [::ranfet::corners::read [file join $root signoff gilbert_mult.limits.toml]]
+set crossings {{name ss_cold process ss vdd 1.62 temp -40} {name ff_hot process ff vdd 1.62 temp 125}}
+set table_corners [lmap c $corners {dict get $c name}]
+
+set chan [open [file join $here study sizing.sp]]
+set template [read $chan]
+close $chan
+
+# every point: sizes, schematic, decks
+set results {}
+set folders {}
+foreach {name point} $points {
+    puts stderr "size: sizing point $name"
+    set record [size_point $point]
+    set folder [file join $out $name]
+    file delete -force $folder
+    file mkdir $folder
+    set sizes_file [file join $folder sizes.tcl]
+    set chan [open $sizes_file w]
+    puts -nonewline $chan [sizes_text [dict get $record sizes]]
+    close $chan
+    exec tclsh [file join $here netlist.tcl] $folder $sizes_file
+    set probes [headroom_probes [dict get $record sizes]]
+    dict set record probes $probes
+    foreach entry [concat $corners $crossings] {
+        set dir [file join $folder [dict get $entry name]]
+        file mkdir $dir
+        set deck [headroom_deck $template $entry $folder $probes]
+        set chan [open [file join $dir sizing.sp] w]
+        puts -nonewline $chan $deck
+        close $chan
+        lappend folders $dir
+    }
+    puts stderr "size: predicting point $name from the tables"
+    foreach c $table_corners {
+        dict set record predicted $c [::gilbert::predict::corner [dict get $record sizes] $c]
+    }
+    dict set results $name $record
+}
+puts stderr "size: running [llength $folders] schematic decks, $cores at once"
+set statuses [run_decks $folders]
+set failures {}
+foreach {name point} $points {
+    foreach entry [concat $corners $crossings] {
+        set dir [file join $out $name [dict get $entry name]]
+        if {[dict get $statuses $dir] ne "ok"} {
+            lappend failures "size: point $name at [dict get $entry name]: [dict get $statuses $dir] (log [file join $dir ngspice.log])"
+            continue
+        }
+        if {[catch {schematic_figures $dir [dict get $results $name sizes] \
+                [dict get $results $name probes] $slope} figures]} {
+            lappend failures "size: point $name at [dict get $entry name]: $figures"
+            continue
+        }
+        dict set results $name schematic [dict get $entry name] $figures
+    }
+}
+if {[llength $failures]} {
+    foreach line $failures {puts stderr $line}
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+proc mv {v} {format %.1f [expr {$v * 1e3}]}
+proc mhz {v} {format %.0f [expr {$v / 1e6}]}
+proc row {cells} {return "| [join $cells { | }] |"}
+
+set values {}
+set values_path [file join $root build signoff gilbert_mult spec values.csv]
+if {[file readable $values_path]} {
+    set chan [open $values_path]
+    set values [split [read $chan] \n]
+    close $chan
+}
+set commit [::ranfet::report::built_from $corners]
+
+puts "# gilbert_mult sizing study"
+puts ""
+puts "Generated by designs/gilbert_mult/size.tcl --study (make size-study) from"
+puts "the device tables of commit $commit; edit the script, not this file."
+puts ""
+puts "## 1 Points tried"
+puts ""
+puts "Each point sizes the tail, the Y pair and the quad of nfet_01v8 with the"
+puts "sizer at $corner, from the gm/ID and L below and the tail current, in whole"
+puts "fingers of $::ranfet::devices::finger_width um. The reference carries [expr {$iref * 1e6}] uA. Point $kept is kept and"
+puts "written to designs/gilbert_mult/sizes.tcl."
+puts ""
+puts [row {point {tail gm/ID, L, current} {Y pair gm/ID, L} {quad gm/ID, L} {VCMX, VCMY} why}]
+puts [row {--- --- --- --- --- ---}]
+foreach {name point} $points {
+    puts [row [list $name \
+        [format "%g S/A, %g um, %g uA" [dict get $point tail gm_id] [dict get $point tail l] [expr {[dict get $point tail current] * 1e6}]] \
+        [format "%g S/A, %g um" [dict get $point ypair gm_id] [dict get $point ypair l]] \
+        [format "%g S/A, %g um" [dict get $point quad gm_id] [dict get $point quad l]] \
+        [format "%g V, %g V" [dict get $point vcmx] [dict get $point vcmy]] \
+        [dict get $point why]]]
+}
+
+# worst of every point over the corners and crossings, against the
+# budgets of the specification
+proc worst {record key pick} {
+    set values {}
+    dict for {c figures} [dict get $record schematic] {
+        lappend values [dict get $figures $key]
+    }
+    tcl::mathfunc::$pick {*}$values
+}
+
+proc least_margin {record} {
+    set least Inf
+    dict for {c figures} [dict get $record schematic] {
+        dict for {key m} [dict get $figures margins] {
+            set least [expr {min($least, [dict get $m least])}]
+        }
+    }
+    return $least
+}
+
+puts ""
+puts "Each point's worst figure over the five corners and both crossings is"
+puts "given below against its budget (full scale at ss_hot; nonlinearity,"
+puts "both estimates and the bandwidths from the schematic; area from the"
+puts "layout plan of designs/gilbert_mult/rows.tcl). The mismatch estimate is"
+puts "over its 5 % budget at every point (section 2)."
+puts ""
+puts [row {point {FS at ss_hot (mV), at least 40} {NL (% FS), at most 5} {offset estimate (% FS), at most 5} {NL under mismatch, estimate (% FS), at most 5} {bw X, bw Y (MHz), at least 200} {least VDS - VDSAT (mV)} {area (um2), at most 3000}}]
+puts [row {--- --- --- --- --- --- --- ---}]
+foreach {name point} $points {
+    set record [dict get $results $name]
+    puts [row [list $name [mv [dict get $record schematic ss_hot full_scale]] \
+        [format %.2f [worst $record nonlin max]] [format %.2f [worst $record offset max]] \
+        [format %.2f [worst $record mismatch max]] \
+        "[mhz [worst $record bw_x min]], [mhz [worst $record bw_y min]]" \
+        [mv [least_margin $record]] [format %.1f [gilbert_area [dict get $record sizes]]]]]
+}
+
+set section 2
+foreach {name point} $points {
+    set record [dict get $results $name]
+    set sizes [dict get $record sizes]
+    puts ""
+    puts "## $section Point $name[expr {$name eq $kept ? " (kept)" : ""}]"
+    incr section
+    puts ""
+    puts "### Sizes at $corner"
+    puts ""
+    puts "The sizer's fingers are rounded to counts that the layout draws, and each"
+    puts "group is solved again at its drawn fingers and at the VDS and VSB of the"
+    puts "predicted operating point at balance (X = Y = 0)."
+    puts ""
+    puts [row {group current {VDS, VSB} {sizer fingers} {drawn fingers} VGS {gm/ID asked} {gm/ID drawn} gm fT gm/gds IC {table nodes}}]
+    puts [row {--- --- --- --- --- --- --- --- --- --- --- --- ---}]
+    foreach group {tail ypair quad} {
+        set sized [dict get $record sized $group]
+        set drawn [dict get $record drawn $group]
+        set nodes [dict get $drawn nodes]
+        puts [row [list $group \
+            [format "%.1f uA" [expr {[dict get $drawn id] * 1e6}]] \
+            [format "%.3f V, %.3f V" [dict get $record biases $group vds] [dict get $record biases $group vsb]] \
+            [dict get $sized fingers] [dict get $sizes $group fingers] \
+            [format "%.4f V" [dict get $drawn vgs]] \
+            [dict get $point $group gm_id] [format %.2f [dict get $drawn gm_id]] \
+            [format "%.1f uS" [expr {[dict get $drawn gm] * 1e6}]] \
+            [format "%.2f GHz" [expr {[dict get $drawn ft] / 1e9}]] \
+            [format %.1f [dict get $drawn gain]] [format %.2f [dict get $drawn ic]] \
+            "L [dict get $nodes l], VGS [dict get $nodes vgs], VDS [dict get $nodes vds], VSB [dict get $nodes vsb]"]]
+    }
+    puts ""
+    puts [format "Reference %d fingers and tail %d fingers (ratio %d), Y pair %d fingers a device, quad %d fingers a device; gate area %.1f um2." \
+        [dict get $sizes mirror fingers] [dict get $sizes tail fingers] [dict get $sizes ratio] \
+        [dict get $sizes ypair fingers] [dict get $sizes quad fingers] \
+        [tcl::mathop::+ {*}[lmap g {mirror tail ypair ypair quad quad quad quad} {
+            expr {[dict get $sizes $g fingers] * [dict get $sizes $g w] * [dict get $sizes $g l]}}]]]
+
+    puts ""
+    puts "### Figures by corner and crossing"
+    puts ""
+    puts "FS, NL and r come from the schematic over the 13 by 13 grid. The mismatch"
+    puts "estimate is NL + $margin x 2.6 sqrt(s_x^2 + s_y^2) and the offset is"
+    puts "$margin x 3 sigma from the Pelgrom slope of the kit ([format %.3f [expr {$slope * 1e3}]] mV um) and the"
+    puts "quad's gm at balance. Bandwidths are given from the schematic and, at the"
+    puts "five corners, as predicted from the tables."
+    puts ""
+    puts [row {corner {FS (mV)} {NL (% FS)} r {s_x (% FS)} {s_y (% FS)} {NL under mismatch, estimate (% FS)} {offset 3 sigma, estimate (% FS)} {bw X, schematic / tables (MHz)} {bw Y, schematic / tables (MHz)}}]
+    puts [row {--- --- --- --- --- --- --- --- --- ---}]
+    foreach entry [concat $corners $crossings] {
+        set c [dict get $entry name]
+        set s [dict get $record schematic $c]
+        set px "-"; set py "-"
+        if {[dict exists $record predicted $c]} {
+            set px [mhz [dict get $record predicted $c bw_x]]
+            set py [mhz [dict get $record predicted $c bw_y]]
+        }
+        puts [row [list $c [mv [dict get $s full_scale]] [format %.2f [dict get $s nonlin]] \
+            [format %.2f [dict get $s r]] [format %.2f [dict get $s s_x]] [format %.2f [dict get $s s_y]] \
+            [format %.2f [dict get $s mismatch]] [format %.2f [dict get $s offset]] \
+            "[mhz [dict get $s bw_x]] / $px" "[mhz [dict get $s bw_y]] / $py"]]
+    }
+    if {$name eq $kept} {
+        puts ""
+        if {[llength $values]} {
+            puts "Signoff's last figures in build/signoff beside the estimates (3 sigma of"
+            puts "the offset bench's samples, mean plus 3 sigma for the nonlinearity):"
+            puts ""
+            puts [row {corner {offset 3 sigma, estimate / signoff (% FS)} {NL under mismatch, estimate / signoff (% FS)}}]
+            puts [row {--- --- ---}]
+            foreach c $table_corners {
+                set s [dict get $record schematic $c]
+                puts [row [list $c "[format %.2f [dict get $s offset]] / [signoff_value $values offset_3sigma $c]" \
+                    "[format %.2f [dict get $s mismatch]] / [signoff_value $values nonlinearity_mismatch $c]"]]
+            }
+        } else {
+            puts "No signoff figures were found in build/signoff to print beside the estimates."
+        }
+    }
+
+    puts ""
+    puts "### Predicted from the tables"
+    puts ""
+    puts [row {corner {Y split at +150 mV} {gm_x (uS)} {gm_y (uS)} {supply (uA)} {poles X (MHz)} {poles Y (MHz)} {bw X (MHz)} {bw Y (MHz)}}]
+    puts [row {--- --- --- --- --- --- --- --- ---}]
+    foreach c $table_corners {
+        set p [dict get $record predicted $c]
+        puts [row [list $c [format %.3f [dict get $p split]] \
+            [format %.1f [expr {[dict get $p gm_x] * 1e6}]] [format %.1f [expr {[dict get $p gm_y] * 1e6}]] \
+            [format %.1f [expr {[dict get $p idd] * 1e6}]] \
+            [join [lmap f [dict get $p poles_x] {mhz $f}] {, }] [join [lmap f [dict get $p poles_y] {mhz $f}] {, }] \
+            [mhz [dict get $p bw_x]] [mhz [dict get $p bw_y]]]]
+    }
+
+    puts ""
+    puts "### Headroom"
+    puts ""
+    puts "VDS - VDSAT in mV of one finger of each device on the schematic: the least"
+    puts "over the grid and where it falls, then at the four grid corners."
+    puts ""
+    set heads [lmap {x y} {-0.15 -0.15 -0.15 0.15 0.15 -0.15 0.15 0.15} {grid_name $x $y}]
+    puts [row [concat corner device least at $heads]]
+    puts [row {--- --- --- --- --- --- --- ---}]
+    foreach entry [concat $corners $crossings] {
+        set c [dict get $entry name]
+        foreach {key inst about} [dict get $record probes] {
+            set m [dict get $record schematic $c margins $key]
+            puts [row [concat [list $c $about [mv [dict get $m least]] [grid_name [dict get $m x] [dict get $m y]]] \
+                [lmap v [dict get $m margins] {mv $v}]]]
+        }
+    }
+}

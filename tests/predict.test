@@ -1,0 +1,309 @@
+# ----------------------------------------------------------------------------
+# predict.test    gilbert_mult figures predicted from the tables
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set design [file join $root designs gilbert_mult]
+set predict_library 1
+source [file join $design predict.tcl]
+
+set scratch [file join /tmp ranfet_predict_[pid]]
+file delete -force -- $scratch
+file mkdir $scratch
+
+# -match near: expected is a list of {value tolerance} pairs, one for each
+# number of the result; a failure prints each number that is off
+proc match_near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        puts "near: [llength $expected] numbers expected, [llength $actual] found"
+        return 0
+    }
+    set ok 1
+    foreach pair $expected value $actual {
+        lassign $pair want tol
+        if {![string is double -strict $value] || abs($value - $want) > $tol} {
+            puts "near: expected $want within $tol, actual $value"
+            set ok 0
+        }
+    }
+    return $ok
+}
+customMatch near match_near
+
+# ----------------------------------------------------------------------------
+# Synthetic operating point
+# ----------------------------------------------------------------------------
+
+# Devices with gm only (gds and gmbs zero) but the tail, and one set of
+# capacitances: Cgg 100 fF, Cgs 60 fF, Cgd 10 fF, Css 80 fF, Cdd 20 fF
+proc synthetic {gms} {
+    set devices {}
+    foreach name {tail ya yb q1a q1b q2a q2b} {
+        set gm [expr {[dict exists $gms $name] ? [dict get $gms $name] : 0.0}]
+        dict set devices $name [dict create id 1e-5 gm $gm gmbs 0.0 \
+            gds [expr {$name eq "tail" ? 1e-6 : 0.0}] \
+            cgg 100e-15 cgs 60e-15 cgd 10e-15 css 80e-15 cdd 20e-15]
+    }
+    return [dict create devices $devices bench {load 2000.0 cap 30e-15 input 1000.0}]
+}
+set gms {ya 200e-6 yb 200e-6 q1a 300e-6 q1b 100e-6 q2a 50e-6 q2b 150e-6}
+
+# By hand: the Y devices carry no signal, so each X pair passes
+# 2 ga gb / (ga + gb): 150 uS from pair 1 and -75 uS from pair 2.
+test predict-gm-1 {gm_x of a synthetic point is the hand value of 75 uS} -body {
+    set point [synthetic $gms]
+    set solution [::gilbert::predict::small_signal $point {xp 0.5 xn -0.5 yp 0.0 yn 0.0}]
+    ::gilbert::predict::output_current $point $solution
+} -match near -result {{75e-6 1e-12}}
+
+test predict-gm-2 {the pairs' gm in the other order gives -75 uS, so the sense is kept} -body {
+    set point [synthetic {ya 200e-6 yb 200e-6 q1a 50e-6 q1b 150e-6 q2a 300e-6 q2b 100e-6}]
+    set solution [::gilbert::predict::small_signal $point {xp 0.5 xn -0.5 yp 0.0 yn 0.0}]
+    ::gilbert::predict::output_current $point $solution
+} -match near -result {{-75e-6 1e-12}}
+
+# By hand: s1 swings 0.25, s2 -0.25, outp -0.075 and outn +0.075 per
+# 0.5 on xp.  q1a adds Cgb + 0.5 Cgs + 1.15 Cgd = 71.5 fF and q2a
+# Cgb + 1.5 Cgs + 0.85 Cgd = 128.5 fF.
+test predict-miller-1 {the capacitance at xp weights Cgs and Cgd by the swings, 200 fF by hand} -body {
+    set point [synthetic $gms]
+    set solution [::gilbert::predict::small_signal $point {xp 0.5 xn -0.5 yp 0.0 yn 0.0}]
+    list [dict get $solution s1] [dict get $solution outp] \
+        [::gilbert::predict::node_capacitance $point $solution xp]
+} -match near -result {{0.25 1e-12} {-0.075 1e-12} {200e-15 1e-20}}
+
+test predict-source-1 {the source node conductance sums gm + gmbs + gds of its quad devices} -body {
+    ::gilbert::predict::source_conductance [synthetic $gms] s1
+} -match near -result {{400e-6 1e-15}}
+
+test predict-solve-1 {the linear solver pivots: a zero on the diagonal is no failure} -body {
+    ::gilbert::predict::solve {{0.0 1.0} {2.0 0.0}} {3.0 4.0}
+} -match near -result {{2.0 1e-12} {3.0 1e-12}}
+
+test predict-solve-2 {a singular system fails} -body {
+    ::gilbert::predict::solve {{1.0 2.0} {2.0 4.0}} {1.0 2.0}
+} -returnCodes error -result {predict: the small-signal system is singular}
+
+# ----------------------------------------------------------------------------
+# Bench elements
+# ----------------------------------------------------------------------------
+
+test predict-number-1 {SPICE suffixes are read} -body {
+    lmap text {2k 30f 1K 1meg 10e-6 0.5} {::gilbert::predict::spice_number $text}
+} -match near -result {{2000 1e-9} {3e-14 1e-27} {1000 1e-9} {1e6 1e-6} {1e-5 1e-18} {0.5 1e-15}}
+
+test predict-number-2 {a value that is no number fails, naming it} -body {
+    ::gilbert::predict::spice_number 2kk
+} -returnCodes error -result {predict: '2kk' is not a SPICE number}
+
+test predict-harness-1 {the committed harness gives 2 kOhm, 30 fF and 1 kOhm} -body {
+    set bench [::gilbert::predict::harness [file join $design harness.spice]]
+    list [dict get $bench load] [dict get $bench cap] [dict get $bench input]
+} -match near -result {{2000 1e-9} {3e-14 1e-27} {1000 1e-9}}
+
+proc harness_copy {map} {
+    set chan [open [file join $::design harness.spice]]
+    set text [read $chan]
+    close $chan
+    set path [file join $::scratch harness_[incr ::copies].spice]
+    set chan [open $path w]
+    puts -nonewline $chan [string map $map $text]
+    close $chan
+    return $path
+}
+
+test predict-harness-2 {a harness without the load of outn fails, naming the element} -body {
+    ::gilbert::predict::harness [harness_copy {"rln   ln    outn   2k" ""}]
+} -returnCodes error -match glob -result {predict: * has no element rln}
+
+test predict-harness-3 {unequal loads fail} -body {
+    ::gilbert::predict::harness [harness_copy {"rln   ln    outn   2k" "rln   ln    outn   2.2k"}]
+} -returnCodes error -match glob -result {predict: * gives the two sides different elements (load 2000.0, 2200.0)}
+
+test predict-harness-4 {a missing harness fails} -body {
+    ::gilbert::predict::harness [file join $scratch none.spice]
+} -returnCodes error -match glob -result {predict: the bench harness * is missing or unreadable}
+
+test predict-width-1 {a sizes group of fingers other than the tables' width fails} -body {
+    ::gilbert::predict::table_device {quad {device sky130_fd_pr__nfet_01v8 w 2.0 l 2 fingers 4}} quad
+} -returnCodes error -result {predict: quad fingers are 2.0 um wide; the tables hold fingers of 1.0 um}
+
+# ----------------------------------------------------------------------------
+# Wiring
+# ----------------------------------------------------------------------------
+
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set tech [file join $pdk sky130A libs.tech magic sky130A.tech]
+
+test predict-kit-1 {metal 2 takes the nominal coefficients of the kit's extraction rules} -body {
+    set k [::gilbert::predict::coefficients $tech]
+    list [dict get $k metal2 area] [dict get $k metal2 perimeter] [dict get $k metal2 sidewall] [dict get $k metal2 offset]
+} -match near -result {{17.5e-18 1e-24} {37.76e-18 1e-24} {50e-18 1e-24} {0.3 1e-12}}
+
+test predict-kit-2 {rules without the sidewall of metal 3 fail, naming it} -body {
+    set chan [open $tech]
+    set text [read $chan]
+    close $chan
+    set path [file join $scratch cut.tech]
+    set chan [open $path w]
+    puts $chan [regsub -all -line {^\s*defaultsidewall\s+allm3\s+metal3.*$} $text ""]
+    close $chan
+    ::gilbert::predict::coefficients $path
+} -returnCodes error -match glob -result {predict: * gives no sidewall capacitance of metal3}
+
+test predict-kit-3 {missing rules fail} -body {
+    ::gilbert::predict::coefficients [file join $scratch none.tech]
+} -returnCodes error -match glob -result {predict: the kit's Magic technology file * is missing or unreadable}
+
+test predict-overlap-1 {the overlap of two spans is the same in either order, and zero apart} -body {
+    list [::gilbert::predict::overlap 0 10 4 20] [::gilbert::predict::overlap 20 4 10 0] \
+        [::gilbert::predict::overlap 0 3 4 9]
+} -match near -result {{6 1e-12} {6 1e-12} {0 1e-12}}
+
+# By hand for the sizes of tests/cases/predict_sizes.tcl: yp has four
+# metal 1 stubs of 2.5 um in all (0.23 um wide), one metal 2 track of
+# 23.92 um (0.3 um) and a metal 3 spine of 16.805 um (0.4 um), so
+# 2.5 (0.23 x 25.78 + 2 x 40.57) + 23.92 (0.3 x 17.5 + 2 x 37.76)
+# + 16.805 (0.4 x 12.37 + 2 x 40.99) = 3610.5 aF
+test predict-wire-1 {the wiring of yp to the substrate is the hand value of 3.61 fF} -body {
+    source [file join $root tests cases predict_sizes.tcl]
+    dict get [::gilbert::predict::wiring $sizes] yp ground
+} -match near -result {{3.6105e-15 2e-19}}
+
+test predict-wire-2 {the coupling of xp to xn is that of xn to xp} -body {
+    source [file join $root tests cases predict_sizes.tcl]
+    set w [::gilbert::predict::wiring $sizes]
+    expr {[dict get $w xp coupling xn] > 0 && [dict get $w xp coupling xn] == [dict get $w xn coupling xp]}
+} -result 1
+
+# 10 fF to the substrate, 5 fF to xn swinging against xp, 2 fF to vss:
+# 10 + 5 x 2 + 2 = 22 fF
+test predict-wire-3 {coupling to a net swinging against the node counts twice} -body {
+    ::gilbert::predict::wire_capacitance {xp {ground 10e-15 coupling {xn 5e-15 vss 2e-15}}} \
+        {xp 0.5 xn -0.5} xp
+} -match near -result {{22e-15 1e-21}}
+
+# ----------------------------------------------------------------------------
+# Root solve
+# ----------------------------------------------------------------------------
+
+test predict-root-1 {a falling function is solved to its root} -body {
+    ::gilbert::predict::root test {apply {{v} {expr {0.3 - $v}}}} 0.0 1.0
+} -match near -result {{0.3 1e-6}}
+
+test predict-root-2 {a rising function is solved too} -body {
+    ::gilbert::predict::root test {apply {{v} {expr {$v - 0.7}}}} 0.0 1.0
+} -match near -result {{0.7 1e-6}}
+
+test predict-root-3 {ends that do not bracket a root fail, naming the solve} -body {
+    ::gilbert::predict::root "the tail node" {apply {{v} {expr {$v + 1.0}}}} 0.0 1.0
+} -returnCodes error -match glob -result {predict: the tail node has no solution between 0.0000 and 1.0000 V*}
+
+# ----------------------------------------------------------------------------
+# JSON
+# ----------------------------------------------------------------------------
+
+test predict-json-1 {the written JSON reads back with the same numbers} -body {
+    package require json
+    set text [::gilbert::predict::json {generator "designs/gilbert_mult/predict.tcl" corners {tt {gm_x 1.5e-4 poles {5.9e8 1.5e9}}}}]
+    set back [::json::json2dict $text]
+    list [dict get $back generator] [dict get $back corners tt gm_x] [dict get $back corners tt poles]
+} -result {designs/gilbert_mult/predict.tcl 0.00015 {5.9e+08 1.5e+09}}
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+proc run_predict {args} {
+    set code [catch {exec tclsh [file join $::design predict.tcl] {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+test predict-command-1 {a missing sizes file fails and leaves the old output} -body {
+    set output [file join $scratch old.json]
+    set chan [open $output w]; puts $chan old; close $chan
+    lassign [run_predict --sizes [file join $scratch none.tcl] --output $output] code text
+    set chan [open $output]; set kept [string trim [read $chan]]; close $chan
+    list $code [string match "*sizes file*none.tcl is missing*" $text] $kept
+} -result {1 1 old}
+
+test predict-command-2 {tables that are not there fail and leave the old output} -body {
+    set output [file join $scratch old.json]
+    lassign [run_predict --sizes [file join $root tests cases predict_sizes.tcl] \
+        --tables [file join $scratch notables] --output $output] code text
+    set chan [open $output]; set kept [string trim [read $chan]]; close $chan
+    list $code [string match "*no table*" $text] $kept
+} -result {1 1 old}
+
+test predict-command-3 {an unknown option fails, naming it} -body {
+    run_predict --corner tt
+} -match glob -result {1 {predict: unknown option '--corner'*}}
+
+# ----------------------------------------------------------------------------
+# Second simulation
+# ----------------------------------------------------------------------------
+
+# ngspice on the committed schematic at tt, with the harness's loads and
+# input drive: the supply current at X = 0, Y = +150 mV and both
+# transconductances by central differences of 4 mV
+proc schematic_figures {} {
+    global root design scratch
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set dir [file join $scratch second]
+    file mkdir $dir
+    set deck [join [list \
+        "* predict.test second simulation" \
+        ".lib [file join $pdk sky130A libs.tech combined sky130.lib.spice] tt" \
+        ".temp 27" \
+        ".param vdd=1.8" \
+        ".include [file join $design gilbert_mult.spice]" \
+        ".include [file join $design bias.spice]" \
+        ".include [file join $design harness.spice]" \
+        "vx nx 0 dc 0" \
+        "vy ny 0 dc 0.15" \
+        ".control" \
+        "set num_threads=1" \
+        "op" \
+        "let idd = -i(vdd)" \
+        "print idd" \
+        "dc vx -0.002 0.002 0.002" \
+        "let io = i(vlp) - i(vln)" \
+        "let gm_x = (io\[2\] - io\[0\]) / 0.004" \
+        "print gm_x" \
+        "alter vx dc = 0.15" \
+        "dc vy -0.002 0.002 0.002" \
+        "let io = i(vlp) - i(vln)" \
+        "let gm_y = (io\[2\] - io\[0\]) / 0.004" \
+        "print gm_y" \
+        ".endc" \
+        ".end"] \n]
+    set chan [open [file join $dir second.sp] w]
+    puts $chan $deck
+    close $chan
+    set log [exec ngspice -b [file join $dir second.sp] 2>@1]
+    set result {}
+    foreach name {idd gm_x gm_y} {
+        if {![regexp -line "^$name = (\\S+)" $log -> value]} {
+            error "second simulation: no $name in the ngspice log"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# The predictor reads only the tables; the tolerance is the 2 % of the
+# tables' own second simulation
+test predict-second-1 {at tt the predicted supply current and both transconductances lie within 2 % of ngspice on the schematic} -body {
+    source [file join $design sizes.tcl]
+    ::ranfet::lookup::folder [file join $root build tables]
+    set predicted [::gilbert::predict::corner $sizes tt]
+    set simulated [schematic_figures]
+    lmap name {idd gm_x gm_y} {
+        format %.2f [expr {100.0 * ([dict get $predicted $name] / [dict get $simulated $name] - 1.0)}]
+    }
+} -match near -result {{0 2} {0 2} {0 2}}
+
+cleanupTests
+file delete -force -- $scratch

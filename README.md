@@ -10,11 +10,17 @@ control scripts.
 
 The first block is gilbert_mult, a Gilbert-type four-quadrant multiplier that
 serves as the synapse-weight cell of an analog multiply-accumulate column. Its
-first cut is hand-sized (doc/gilbert_mult_hand_sizing.md), drawn by a Magic
-Tcl script from its sizes file, and checked by signoff after Magic's RC
-extraction. It meets every binding row but nonlinearity_mismatch, the product
-fit residual under mismatch, which it misses with 15.36 % FS against 5 % (make
-check on 2026-12-25) because its Y pair is small.
+design script (designs/gilbert_mult/size.tcl) sizes the tail, the Y pair and
+the quad with the sizer from chosen gm/ID, L and tail current and writes the
+sizes file, from which the netlist writer and a Magic Tcl script draw the
+cell; signoff checks it after Magic's RC extraction. The predictor
+(designs/gilbert_mult/predict.tcl) forms the transconductances, the supply
+current and both bandwidths of the cell from the tables alone, and the
+predict bench compares them with the extracted cell. The cell meets every
+binding row but nonlinearity_mismatch, the product fit residual under
+mismatch, which it misses with 11.56 % FS against 5 % at ff_cold (signoff
+run on 2026-12-25). The sizing study (doc/gilbert_mult_sizing.md) records
+the points tried and why the kept one was kept.
 
 The device tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt are built at
 the five corners of the locked limits file, one ngspice process a corner
@@ -25,8 +31,8 @@ prints the stored quantities and the figures formed from them (gm/ID,
 ID/W, Cgg/ID, gm/gds, fT and IC) at a point or at a chosen gm/ID, and
 doc/devices.md reports them per device and corner with plots. signoff's
 ftcheck bench checks the tables' fT against fT from h21 of the kit's
-devices at every corner (the ft_agreement row). The sizer and the later
-blocks are not built yet; signoff/pending lists every open item.
+devices at every corner (the ft_agreement row). The later blocks are not
+built yet; signoff/pending lists every open item.
 
 ## 2 Set-up
 
@@ -34,13 +40,19 @@ Two commands are used from the project root.
 
 | command | what it does |
 |---|---|
-| `make` | builds the device tables under build/tables, writes the schematic netlist, bias file and bench harness and the layout of gilbert_mult (the .mag, and the GDS and LEF under build/) and prints a short report |
+| `make` | builds the device tables under build/tables, writes the schematic netlist, bias file and bench harness and the layout of gilbert_mult (the .mag, and the GDS and LEF under build/), prints a short report and writes the predictions of the cell (build/gilbert_mult/predict.json) |
 | `make check` | builds everything from source, runs the tcltest suite (tests/all.tcl) and the headroom study, runs `signoff run signoff/gilbert_mult.toml` whole, and prints the coupling of the extracted cell, signoff's table, the figures at every corner, signoff/pending and the stage times (tables, build, tests, study, signoff), and last signoff's verdict line again |
 
 The layout is drawn into build/ and copied beside the script only after a
 complete draw. `make views` copies the LEF just built beside the .mag for
 committing; signoff compares the two. `make study` runs the headroom study
-alone. `make tables` builds the tables alone, with as many ngspice processes
+alone. `make size` runs the design script, which sizes the kept point from
+the tables and rewrites designs/gilbert_mult/sizes.tcl (committed; the
+test size-fresh-1 holds it to what the script gives), and `make
+size-study` also simulates every point tried on the schematic at the five
+corners and both crossings and rewrites doc/gilbert_mult_sizing.md. `make
+predict` writes build/gilbert_mult/predict.json, which the predict bench
+reads. `make tables` builds the tables alone, with as many ngspice processes
 at once as the machine has cores (`JOBS=N` sets another count, and
 `TABLES_DIR` and `RUNS_DIR` other folders), and writes its marker
 (build/tables/built) only after every corner is in place, so that a
@@ -69,6 +81,7 @@ serve the tables.
 | `bin/ranfet tables ?--device D ...? ?--corner C ...? ?--jobs N?` | builds the tables and extractions of the devices and corners named (default: all), one ngspice process at a time unless --jobs is given, and prints a line per corner and device with the time since the start |
 | `bin/ranfet lookup --device D --corner C --l L --vgs V --vds V --vsb V` | prints every stored quantity and every figure at one point, the extraction at that L, and the table nodes the values came from |
 | `bin/ranfet lookup --device D --corner C --l L --gmid G --vds V --vsb V` | the same at the VGS where gm/ID equals G (S/A), solved on the strong-inversion side |
+| `bin/ranfet size --device D --corner C --l L (--gmid G \| --w W) --id I --vds V --vsb V` | sizes a device of whole fingers of Wf for the drain current I: at gm/ID G with the nearest whole number (at least one) of fingers to I over the current of one finger, or with the fingers of the width W given; solves VGS for I on those fingers and prints the fingers, W, VGS, the asked and the resulting gm/ID, every figure of the whole device and the table nodes |
 | `bin/ranfet export --device D --corner C ?--l L ...? ?--output FILE?` | writes the table as CSV, one row a node with the axes, the stored quantities and the figures with 9 significant digits, after comment lines (#) with the corner and the fit of each length (default build/export/C/D.csv) |
 | `bin/ranfet report` (or `make devices`) | writes doc/devices.md and its plots (doc/plots, drawn by gnuplot) from the tables, names the commit the tables were built from, runs the fT check of its section 5, and prints a line per corner and device |
 
@@ -91,6 +104,18 @@ lookup and never stored, and IC is ID/(IS W/L). Where the fit's worst
 error is large (over 20 % on pfet_01v8 at most lengths, whose gm/ID has a
 shoulder in moderate inversion), IC is an approximate inversion level,
 and the lookup says so.
+
+The sizer (lib/ranfet/size.tcl) takes the current of one finger at the
+asked gm/ID from the lookup, rounds the finger count to the nearest whole
+number, at least one, and solves VGS again to 1e-9 V so that the fingers
+carry exactly the asked current. The resulting gm/ID therefore differs
+from the asked one by what the rounding allows. `::ranfet::size::operate`
+gives the same figures for a given number of fingers and a current with
+about ten table lookups, for the design scripts that predict a circuit
+from the tables. A current that the fingers cannot carry between the
+first and the last VGS node is refused with the range the table gives,
+and a --w that is not a whole number of fingers of Wf (within 1e-9) is
+refused. Every check of lookup applies, with its messages.
 
 The lookup prints the corner's supply and temperature, the VDS of the
 extraction and the fit's errors. It refuses a point outside the measured
@@ -134,8 +159,8 @@ stands in signoff/pending.
 |---|---|
 | bin/ | the ranfet command |
 | decks/ | hand-written SPICE and ngspice control templates of the table and point decks |
-| designs/gilbert_mult/ | sizes file, port list, row plan, netlist writer and its output (schematic, bias file, bench harness), Magic layout script, .mag and LEF, benches, headroom and coupling studies |
-| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, flicker corners, fT check, lookup, export, device report and its gnuplot script, direct runs, product fit, noise integration |
+| designs/gilbert_mult/ | design script and the sizes file it writes, predictor, port list, row plan, netlist writer and its output (schematic, bias file, bench harness), Magic layout script, .mag and LEF, benches, headroom, sizing and coupling studies |
+| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, flicker corners, fT check, lookup, sizer, pole combiner, export, device report and its gnuplot script, direct runs, product fit, noise integration |
 | signoff/ | gilbert_mult.toml, the locked limits files (gilbert_mult.limits.toml, lif_neuron.limits.toml), pending |
 | tests/ | tcltest files, tests/cases for inputs written here, tests/faults for planted-bug patches, the table benchmark |
-| doc/ | hand-sizing record, the generated device report (devices.md) with its plots (doc/plots), and the project's design review table |
+| doc/ | the generated sizing study of gilbert_mult (gilbert_mult_sizing.md), the generated device report (devices.md) with its plots (doc/plots), and the project's design review table |
