@@ -658,8 +658,10 @@ foreach {name point} $points {
     if {$name eq $kept} {
         puts ""
         if {[llength $values]} {
-            puts "Signoff's last figures in build/signoff beside the estimates (3 sigma of"
-            puts "the offset bench's samples, mean plus 3 sigma for the nonlinearity):"
+            set written [clock format [file mtime $values_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+            puts "Signoff's figures (build/signoff/gilbert_mult/spec/values.csv of the run"
+            puts "that ended $written) beside the estimates: 3 sigma of the offset bench's"
+            puts "samples, and mean plus 3 sigma for the nonlinearity."
             puts ""
             puts [row {corner {offset 3 sigma, estimate / signoff (% FS)} {NL under mismatch, estimate / signoff (% FS)}}]
             puts [row {--- --- ---}]
