@@ -31,7 +31,7 @@ customMatch near match_near
 # Combined poles
 # ----------------------------------------------------------------------------
 
-# (1 + (f/p1)^2) (1 + (f/p2)^2) = 2, solved by hand with a quadratic in f^2
+# (1 + (f/p1)^2) (1 + (f/p2)^2) = 2 solved as a quadratic in f^2 gives the edge
 test poles-pair-1 {poles of 860 MHz and 1.745 GHz give 723 MHz} -body {
     expr {[::ranfet::poles::bandwidth {860e6 1.745e9}] / 1e6}
 } -match near -result {{723.07 0.05}}

@@ -50,9 +50,9 @@ proc synthetic {gms} {
 }
 set gms {ya 200e-6 yb 200e-6 q1a 300e-6 q1b 100e-6 q2a 50e-6 q2b 150e-6}
 
-# By hand: the Y devices carry no signal, so each X pair passes
+# Worked from the circuit: the Y devices carry no signal, so each X pair passes
 # 2 ga gb / (ga + gb): 150 uS from pair 1 and -75 uS from pair 2.
-test predict-gm-1 {gm_x of a synthetic point is the hand value of 75 uS} -body {
+test predict-gm-1 {gm_x of a synthetic point is the worked value of 75 uS} -body {
     set point [synthetic $gms]
     set solution [::gilbert::predict::small_signal $point {xp 0.5 xn -0.5 yp 0.0 yn 0.0}]
     ::gilbert::predict::output_current $point $solution
@@ -64,10 +64,10 @@ test predict-gm-2 {the pairs' gm in the other order gives -75 uS, so the sense i
     ::gilbert::predict::output_current $point $solution
 } -match near -result {{-75e-6 1e-12}}
 
-# By hand: s1 swings 0.25, s2 -0.25, outp -0.075 and outn +0.075 per
+# Worked from the same solve: s1 swings 0.25, s2 -0.25, outp -0.075 and outn +0.075 per
 # 0.5 on xp.  q1a adds Cgb + 0.5 Cgs + 1.15 Cgd = 71.5 fF and q2a
 # Cgb + 1.5 Cgs + 0.85 Cgd = 128.5 fF.
-test predict-miller-1 {the capacitance at xp weights Cgs and Cgd by the swings, 200 fF by hand} -body {
+test predict-miller-1 {the capacitance at xp weights Cgs and Cgd by the swings, 200 fF as worked out} -body {
     set point [synthetic $gms]
     set solution [::gilbert::predict::small_signal $point {xp 0.5 xn -0.5 yp 0.0 yn 0.0}]
     list [dict get $solution s1] [dict get $solution outp] \
@@ -162,12 +162,12 @@ test predict-overlap-1 {the overlap of two spans is the same in either order, an
         [::gilbert::predict::overlap 0 3 4 9]
 } -match near -result {{6 1e-12} {6 1e-12} {0 1e-12}}
 
-# By hand for the sizes of tests/cases/predict_sizes.tcl: yp has four
+# Worked out for the sizes of tests/cases/predict_sizes.tcl: yp has four
 # metal 1 stubs of 2.5 um in all (0.23 um wide), one metal 2 track of
 # 23.92 um (0.3 um) and a metal 3 spine of 16.805 um (0.4 um), so
 # 2.5 (0.23 x 25.78 + 2 x 40.57) + 23.92 (0.3 x 17.5 + 2 x 37.76)
 # + 16.805 (0.4 x 12.37 + 2 x 40.99) = 3610.5 aF
-test predict-wire-1 {the wiring of yp to the substrate is the hand value of 3.61 fF} -body {
+test predict-wire-1 {the wiring of yp to the substrate is the worked value of 3.61 fF} -body {
     source [file join $root tests cases predict_sizes.tcl]
     dict get [::gilbert::predict::wiring $sizes] yp ground
 } -match near -result {{3.6105e-15 2e-19}}

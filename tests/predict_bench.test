@@ -62,7 +62,7 @@ proc figure {output name} {
 }
 
 # ----------------------------------------------------------------------------
-# Errors against hand calculations
+# Errors against worked values
 # ----------------------------------------------------------------------------
 
 # abs(1.15e-3 / 1.0e-3 - 1) x 100 = 15 %

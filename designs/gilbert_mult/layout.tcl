@@ -138,9 +138,6 @@ set top [lindex $ring_p 3]
 # Devices and their taps
 # ----------------------------------------------------------------------------
 
-# points where each net reaches a track: net -> list of {x y}
-set taps [dict create]
-
 # gate_tap draws the stub from a gate pad to its track and the via that
 # joins them; it is the only path from that finger's gate to its net.
 proc gate_tap {x pad_y track_y} {
@@ -207,7 +204,6 @@ foreach row [dict get $plan rows] {
         set net [lindex $gates $g]
         set ty [dict get $gate_track $net]
         gate_tap $x $pad_y $ty
-        dict lappend taps $net [list $x $ty]
     }
 
     # substrate taps beside the dummies at both row ends, so that no
@@ -221,7 +217,6 @@ foreach row [dict get $plan rows] {
             [expr {$x + 0.085}]um [expr {$yc + $w / 2.0 - 0.12}]um
         sky130::mcon_draw vert
         strip_tap $x $yc [dict get $gate_track vss]
-        dict lappend taps vss [list $x [dict get $gate_track vss]]
     }
 
     # sources and drains
@@ -230,7 +225,6 @@ foreach row [dict get $plan rows] {
         set net [lindex $contacts $c]
         set ty [dict get $sd_track $net]
         strip_tap $x $yc $ty
-        dict lappend taps $net [list $x $ty]
     }
 }
 
@@ -241,15 +235,9 @@ foreach row [dict get $plan rows] {
 # Every tap on one y belongs to one track of its net.  Two rows that
 # share a track put their vias half a pitch apart, closer than metal 1
 # and 2 may be spaced, so the gap between them is filled.
-dict for {net points} $taps {
+dict for {net wire} [gilbert_wires $plan $ports] {
     set sx [dict get $spine_x $net]
-    set by_y [dict create]
-    foreach point $points {
-        lassign $point x ty
-        dict lappend by_y [format %.4f $ty] $x
-    }
-    dict for {ty xs} $by_y {
-        set xs [lsort -real -unique $xs]
+    foreach {ty xs} [dict get $wire vias] {
         foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
             if {$b - $a < 0.5} {
                 foreach layer {m1 m2} {

@@ -541,8 +541,10 @@ proc gilbert_far_rows {plan} {
 
 # Wires of every net as layout.tcl draws them from the plan: metal 1
 # stubs from each gate pad or strip to its track {x y1 y2}, metal 2
-# tracks {y x1 x2} from the net's first tap on a band to its spine, and
-# the metal 3 spine {x y1 y2}.  Returns a dict net -> {stubs tracks spine}.
+# tracks {y x1 x2} from the net's first tap on a band to its spine, the
+# via1 places on each track (y and the sorted x of its taps), and the
+# metal 3 spine {x y1 y2}.  Returns a dict net -> {stubs tracks vias
+# spine}.
 proc gilbert_wires {plan ports} {
     set geometry [gilbert_geometry]
     dict with geometry {}
@@ -595,14 +597,17 @@ proc gilbert_wires {plan ports} {
         }
         set ys {}
         set tracks {}
+        set vias {}
         dict for {ty xs} $by_y {
-            lappend tracks [list $ty [tcl::mathfunc::min {*}$xs] $sx]
+            set xs [lsort -real -unique $xs]
+            lappend tracks [list $ty [lindex $xs 0] $sx]
+            lappend vias $ty $xs
             lappend ys $ty
         }
         set y2 [tcl::mathfunc::max {*}$ys]
         if {[dict exists $ports $net]} {set y2 [dict get $plan edge]}
         dict set wires $net [dict create stubs [dict get $stubs $net] tracks $tracks \
-            spine [list $sx [tcl::mathfunc::min {*}$ys] $y2]]
+            vias $vias spine [list $sx [tcl::mathfunc::min {*}$ys] $y2]]
     }
     return $wires
 }
