@@ -51,7 +51,13 @@ The rows are listed in the order of the review.
        kit's Magic extraction coefficients, its coupling to neighbouring
        tracks and spines included. The -3 dB point is solved from all
        poles together (lib/ranfet/poles.tcl). With a fixed 10 fF a node
-       the X bandwidth was predicted 27.3 to 27.9 % high after extraction.
+       the X bandwidth was predicted 27.3 to 27.9 % high after extraction;
+       with the plan's wiring the predict bench gives 10.6 to 10.8 % (X)
+       and 0.0 to 2.6 % (Y) at the five corners (.ci/run of e2fc35a on
+       2026-12-25). The rest of the X error is the coupling of the
+       interdigitated xp and xn gate stubs and poly, which the estimate
+       leaves out (17.6 fF between the two nets against 29.0 fF
+       extracted), and the resistance of the gate network.
      - poles.test poles-pair-1 (860 MHz and 1.745 GHz give 723 MHz) and
        poles-pair-2 (796 MHz and 1.989 GHz give 702 MHz); predict.test
        predict-miller-1, predict-wire-1 to -3; predict bench at five
