@@ -90,19 +90,6 @@ test predict-solve-2 {a singular system fails} -body {
 # Bench elements
 # ----------------------------------------------------------------------------
 
-test predict-number-1 {SPICE suffixes are read} -body {
-    lmap text {2k 30f 1K 1meg 10e-6 0.5} {::gilbert::predict::spice_number $text}
-} -match near -result {{2000 1e-9} {3e-14 1e-27} {1000 1e-9} {1e6 1e-6} {1e-5 1e-18} {0.5 1e-15}}
-
-test predict-number-2 {a value that is no number fails, naming it} -body {
-    ::gilbert::predict::spice_number 2kk
-} -returnCodes error -result {predict: '2kk' is not a SPICE number}
-
-test predict-harness-1 {the committed harness gives 2 kOhm, 30 fF and 1 kOhm} -body {
-    set bench [::gilbert::predict::harness [file join $design harness.spice]]
-    list [dict get $bench load] [dict get $bench cap] [dict get $bench input]
-} -match near -result {{2000 1e-9} {3e-14 1e-27} {1000 1e-9}}
-
 proc harness_copy {map} {
     set chan [open [file join $::design harness.spice]]
     set text [read $chan]
@@ -113,6 +100,15 @@ proc harness_copy {map} {
     close $chan
     return $path
 }
+
+test predict-number-1 {a garbled value in the harness fails, naming the element} -body {
+    ::gilbert::predict::harness [harness_copy {"rlp   lp    outp   2k" "rlp   lp    outp   2kk"}]
+} -returnCodes error -match glob -result {predict: * gives rlp the value '2kk' is not a value}
+
+test predict-harness-1 {the committed harness gives 2 kOhm, 30 fF and 1 kOhm} -body {
+    set bench [::gilbert::predict::harness [file join $design harness.spice]]
+    list [dict get $bench load] [dict get $bench cap] [dict get $bench input]
+} -match near -result {{2000 1e-9} {3e-14 1e-27} {1000 1e-9}}
 
 test predict-harness-2 {a harness without the load of outn fails, naming the element} -body {
     ::gilbert::predict::harness [harness_copy {"rln   ln    outn   2k" ""}]

@@ -18,6 +18,8 @@ package require ranfet::devices
 package require ranfet::lookup
 package require ranfet::corners
 package require ranfet::poles
+package require ranfet::fit
+package require ranfet::size
 
 source [file join $here rows.tcl]
 source [file join $here ports.tcl]
@@ -57,22 +59,6 @@ namespace eval ::gilbert::predict {
 # Bench elements
 # ----------------------------------------------------------------------------
 
-# A SPICE value with an engineering suffix, as a number
-proc ::gilbert::predict::spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    set lower [string tolower $text]
-    if {[string is double -strict $lower]} {
-        return [expr {double($lower)}]
-    }
-    foreach {suffix scale} $scales {
-        set body [string range $lower 0 end-[string length $suffix]]
-        if {[string match *$suffix $lower] && [string is double -strict $body]} {
-            return [expr {$body * $scale}]
-        }
-    }
-    error "predict: '$text' is not a SPICE number"
-}
-
 # Loads and input resistance from the bench harness: rlp (output load),
 # clp (output capacitance) and rxp (input resistance), which the
 # harness gives each side alike
@@ -88,7 +74,10 @@ proc ::gilbert::predict::harness {path} {
         if {![regexp -line -nocase "^$element\\s+\\S+\\s+\\S+\\s+(\\S+)\\s*$" $text -> value]} {
             error "predict: $path has no element $element"
         }
-        dict set result $key [spice_number $value]
+        if {[catch {::ranfet::fit::spice_value $value} number]} {
+            error "predict: $path gives $element the value $number"
+        }
+        dict set result $key $number
     }
     foreach {a b} {load load_n cap cap_n input input_n input input_y input input_yn} {
         if {[dict get $result $a] != [dict get $result $b]} {
@@ -115,21 +104,16 @@ proc ::gilbert::predict::table_device {sizes group} {
 }
 
 # Quantities of a whole device of a group (every finger alike) at its
-# terminal voltages.  A gate below its source is taken at VGS = 0,
-# where the current is already negligible against the pair's.
+# terminal voltages, as the sizer forms them.  A gate below its source
+# is taken at VGS = 0, where the current is already negligible against
+# the pair's.
 proc ::gilbert::predict::device {sizes corner group vgs vds vsb} {
     set table [table_device $sizes $group]
-    set fingers [dict get $sizes $group fingers]
-    set point [::ranfet::lookup::point $table $corner [dict get $sizes $group l] \
-        [expr {max(0.0, $vgs)}] $vds $vsb]
-    set result [dict create vgs $vgs vds $vds vsb $vsb]
-    foreach q {id gm gds gmbs cgg cgs cgd css cdd} {
-        dict set result $q [expr {[dict get $point $q] * $fingers}]
-    }
-    foreach q {vth vdsat} {
-        dict set result $q [dict get $point $q]
-    }
-    return $result
+    set l [dict get $sizes $group l]
+    set at [expr {max(0.0, $vgs)}]
+    set point [::ranfet::lookup::point $table $corner $l $at $vds $vsb]
+    dict merge [::ranfet::size::whole $table $corner $l [dict get $sizes $group fingers] $at $point] \
+        [dict create vgs $vgs vds $vds vsb $vsb]
 }
 
 # Root of a falling or rising function between low and high, by
@@ -256,8 +240,10 @@ proc ::gilbert::predict::operating {sizes corner x y} {
 
 # The four quad devices at node voltages v
 proc ::gilbert::predict::quad_devices {sizes corner pins v} {
+    variable devices
     set result {}
-    foreach {name drain gate source} {q1a outp xp s1 q1b outn xn s1 q2a outn xp s2 q2b outp xn s2} {
+    foreach {name group drain gate source} $devices {
+        if {$group ne "quad"} continue
         set s [dict get $v $source]
         dict set result $name [device $sizes $corner quad [expr {[dict get $pins $gate] - $s}] \
             [expr {[dict get $v $drain] - $s}] $s]

@@ -301,52 +301,6 @@ proc log_measure {text name log} {
     return $value
 }
 
-# Runs the decks of every folder, at most as many at once as cores, and
-# returns each folder's status
-proc run_decks {folders} {
-    global cores waiting running status done
-    set waiting $folders
-    set running 0
-    array unset status
-    array set status {}
-    launch_decks
-    if {$running > 0} {vwait done}
-    return [array get status]
-}
-
-proc launch_decks {} {
-    global waiting running cores status
-    while {$running < $cores && [llength $waiting] > 0} {
-        set waiting [lassign $waiting folder]
-        set here [pwd]
-        cd $folder
-        set failed [catch {open |[list ngspice -b sizing.sp 2>@1] r} chan]
-        cd $here
-        if {$failed} {
-            set status($folder) "ngspice did not start ($chan)"
-            continue
-        }
-        fconfigure $chan -blocking 0
-        set ::output($folder) ""
-        fileevent $chan readable [list collect_deck $folder $chan]
-        incr running
-    }
-    if {$running == 0} {set ::done 1}
-}
-
-proc collect_deck {folder chan} {
-    append ::output($folder) [read $chan]
-    if {![eof $chan]} return
-    fconfigure $chan -blocking 1
-    set failed [catch {close $chan} message]
-    set log [open [file join $folder ngspice.log] w]
-    puts -nonewline $log $::output($folder)
-    close $log
-    set ::status($folder) [expr {$failed ? "ngspice failed ($message)" : "ok"}]
-    incr ::running -1
-    launch_decks
-}
-
 # Schematic figures of one run folder
 proc schematic_figures {folder sizes probes slope} {
     set log [file join $folder ngspice.log]
@@ -449,9 +403,6 @@ set lib    [file join $pdk sky130A libs.tech combined sky130.lib.spice]
 set slope  [mismatch_slope $pdk $device]
 set margin 1.3
 set out    [file join $root build study sizing]
-if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
-    set cores 1
-}
 
 set corners [::ranfet::corners::read [file join $root signoff gilbert_mult.limits.toml]]
 set crossings {{name ss_cold process ss vdd 1.62 temp -40} {name ff_hot process ff vdd 1.62 temp 125}}
@@ -492,8 +443,8 @@ foreach {name point} $points {
     }
     dict set results $name $record
 }
-puts stderr "size: running [llength $folders] schematic decks, $cores at once"
-set statuses [run_decks $folders]
+puts stderr "size: running [llength $folders] schematic decks"
+set statuses [::headroom::run $folders sizing.sp]
 set failures {}
 foreach {name point} $points {
     foreach entry [concat $corners $crossings] {

@@ -16,6 +16,18 @@ namespace eval ::ranfet::fit {
 # Reading ngspice output
 # ----------------------------------------------------------------------------
 
+# A SPICE value with an optional scale suffix, as a number
+proc ::ranfet::fit::spice_value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} \
+            $text -> number suffix]} {
+        error "'$text' is not a value"
+    }
+    set scale 1.0
+    if {$suffix ne ""} {set scale [dict get $scales [string tolower $suffix]]}
+    return [expr {double($number) * $scale}]
+}
+
 # Text of a file written by ngspice.  ngspice ends every line of wrdata
 # and of print > file with a newline, so a file without one at its end
 # was cut while it was written, and its last number may be cut short.

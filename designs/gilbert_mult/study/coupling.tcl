@@ -13,17 +13,9 @@ set root [file dirname [file dirname [file dirname [file dirname [file normalize
 # Reading the netlist
 # ----------------------------------------------------------------------------
 
-# SPICE value with an optional scale suffix, in farads
-proc spice_value {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} \
-            $text -> number suffix]} {
-        error "'$text' is not a value"
-    }
-    set scale 1.0
-    if {$suffix ne ""} {set scale [dict get $scales [string tolower $suffix]]}
-    return [expr {double($number) * $scale}]
-}
+# SPICE values are read by the project's fit package
+source [file join $root lib ranfet fit.tcl]
+interp alias {} spice_value {} ::ranfet::fit::spice_value
 
 # Coupling capacitance between each pair of nets, as a dict keyed by the
 # two net names in sorted order.  Every capacitor line must parse, and

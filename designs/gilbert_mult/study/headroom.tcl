@@ -215,6 +215,98 @@ proc headroom_deck {template corner folder probes} {
         @SAVES@ [join $saves] @LETS@ [join $lets \n] @COLUMNS@ [join $columns]] $template
 }
 
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+namespace eval ::headroom {
+    variable waiting {}
+    variable running 0
+    variable deck {}
+    variable output
+    variable status
+}
+
+# Runs the deck of the given name in every folder with ngspice, no more
+# at once than cores, writes each run's output to ngspice.log beside its
+# deck, and returns a dict of folder and status: ok, or what failed
+proc ::headroom::run {folders name} {
+    variable waiting $folders
+    variable running 0
+    variable deck $name
+    variable status
+    variable output
+    variable cores
+    array unset status
+    array set status {}
+    array unset output
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+        set cores 1
+    }
+    launch
+    if {$running > 0} {vwait ::headroom::done}
+    return [array get status]
+}
+
+proc ::headroom::launch {} {
+    variable waiting
+    variable running
+    variable cores
+    variable deck
+    variable output
+    variable status
+    while {$running < $cores && [llength $waiting] > 0} {
+        set waiting [lassign $waiting folder]
+        set here [pwd]
+        cd $folder
+        set failed [catch {open |[list ngspice -b $deck 2>@1] r} chan]
+        cd $here
+        if {$failed} {
+            set status($folder) "ngspice did not start ($chan)"
+            continue
+        }
+        fconfigure $chan -blocking 0
+        set output($folder) ""
+        fileevent $chan readable [list ::headroom::collect $folder $chan]
+        incr running
+    }
+    if {$running == 0} {set ::headroom::done 1}
+}
+
+proc ::headroom::collect {folder chan} {
+    variable output
+    append output($folder) [read $chan]
+    if {[eof $chan]} {finish $folder $chan}
+}
+
+# The log is written and the status set once the run has ended.
+proc ::headroom::finish {folder chan} {
+    variable output
+    variable status
+    variable running
+    fconfigure $chan -blocking 1
+    set failed [catch {
+        append output($folder) [read $chan]
+        close $chan
+    } message options]
+    set log [open [file join $folder ngspice.log] w]
+    puts -nonewline $log $output($folder)
+    close $log
+
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        set status($folder) [expr {[lindex $code 0] eq "CHILDSTATUS"
+            ? "ngspice exited with code [lindex $code 2]" : "ngspice failed ($message)"}]
+        set line [headroom_log_error $output($folder)]
+        if {$line ne ""} {append status($folder) ", reporting '$line'"}
+    }
+    if {![info exists status($folder)]} {
+        set status($folder) ok
+    }
+    incr running -1
+    launch
+}
+
 # the tests source this file for the procedures alone
 if {[info exists headroom_library]} return
 
@@ -244,67 +336,7 @@ foreach corner $corners {
 # Runs, one ngspice process a corner
 # ----------------------------------------------------------------------------
 
-# no more runs at once than cores
-if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
-    set cores 1
-}
-set waiting [lmap corner $corners {dict get $corner name}]
-set running 0
-array set status {}
-
-proc launch {} {
-    global waiting running cores out output
-    while {$running < $cores && [llength $waiting] > 0} {
-        set waiting [lassign $waiting name]
-        set here [pwd]
-        cd [file join $out $name]
-        set failed [catch {open |[list ngspice -b headroom.sp 2>@1] r} chan]
-        cd $here
-        if {$failed} {
-            set ::status($name) "ngspice did not start ($chan)"
-            continue
-        }
-        fconfigure $chan -blocking 0
-        set output($name) ""
-        fileevent $chan readable [list collect $name $chan]
-        incr running
-    }
-    if {$running == 0} {set ::done 1}
-}
-
-proc collect {name chan} {
-    append ::output($name) [read $chan]
-    if {[eof $chan]} {finish $name $chan}
-}
-
-# The log is written and the status set once the run has ended.
-proc finish {name chan} {
-    global output status out running
-    fconfigure $chan -blocking 1
-    set failed [catch {
-        append output($name) [read $chan]
-        close $chan
-    } message options]
-    set log [open [file join $out $name ngspice.log] w]
-    puts -nonewline $log $output($name)
-    close $log
-
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        set status($name) [expr {[lindex $code 0] eq "CHILDSTATUS"
-            ? "ngspice exited with code [lindex $code 2]" : "ngspice failed ($message)"}]
-        set line [headroom_log_error $output($name)]
-        if {$line ne ""} {append status($name) ", reporting '$line'"}
-    }
-    if {![info exists status($name)]} {
-        set status($name) ok
-    }
-    incr running -1
-    launch
-}
-
-launch
-if {$running > 0} {vwait done}
+set statuses [::headroom::run [lmap corner $corners {file join $out [dict get $corner name]}] headroom.sp]
 
 # ----------------------------------------------------------------------------
 # Tables
@@ -317,8 +349,8 @@ foreach corner $corners {
     set dir [file join $out $name]
     set title [format "%s: %s, %.2f V, %g C" $name [dict get $corner process] \
         [dict get $corner vdd] [dict get $corner temp]]
-    if {$status($name) ne "ok"} {
-        lappend failures "headroom: corner $name failed: $status($name) (log [file join $dir ngspice.log])"
+    if {[dict get $statuses $dir] ne "ok"} {
+        lappend failures "headroom: corner $name failed: [dict get $statuses $dir] (log [file join $dir ngspice.log])"
         lappend summary $title {}
         continue
     }
