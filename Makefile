@@ -66,9 +66,10 @@ bench-tables:
 size: tables
 	tclsh $(DESIGN)/size.tcl
 
-# the sizing study of every point tried, kept as a generated document
+# the sizing study of every point tried, kept as a generated document,
+# with the records of the attempts at the row under mismatch
 size-study: tables
-	tclsh $(DESIGN)/size.tcl --study > doc/gilbert_mult_sizing.md.part
+	tclsh $(DESIGN)/size.tcl --study --attempts doc/gilbert_mult_attempts > doc/gilbert_mult_sizing.md.part
 	mv doc/gilbert_mult_sizing.md.part doc/gilbert_mult_sizing.md
 
 # figures of the cell from the tables alone, which the predict bench

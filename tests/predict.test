@@ -160,13 +160,13 @@ test predict-overlap-1 {the overlap of two spans is the same in either order, an
 
 # Worked out for the sizes of tests/cases/predict_sizes.tcl: yp has four
 # metal 1 stubs of 2.5 um in all (0.23 um wide), one metal 2 track of
-# 23.92 um (0.3 um) and a metal 3 spine of 16.805 um (0.4 um), so
+# 23.92 um (0.3 um) and a metal 3 spine of 18.825 um (0.4 um), so
 # 2.5 (0.23 x 25.78 + 2 x 40.57) + 23.92 (0.3 x 17.5 + 2 x 37.76)
-# + 16.805 (0.4 x 12.37 + 2 x 40.99) = 3610.5 aF
-test predict-wire-1 {the wiring of yp to the substrate is the worked value of 3.61 fF} -body {
+# + 18.825 (0.4 x 12.37 + 2 x 40.99) = 3786.1 aF
+test predict-wire-1 {the wiring of yp to the substrate is the worked value of 3.79 fF} -body {
     source [file join $root tests cases predict_sizes.tcl]
     dict get [::gilbert::predict::wiring $sizes] yp ground
-} -match near -result {{3.6105e-15 2e-19}}
+} -match near -result {{3.7861e-15 2e-19}}
 
 test predict-wire-2 {the coupling of xp to xn is that of xn to xp} -body {
     source [file join $root tests cases predict_sizes.tcl]

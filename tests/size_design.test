@@ -76,6 +76,41 @@ test size-slope-3 {a missing kit fails} -body {
     mismatch_slope [file join $scratch nokit] nfet_01v8
 } -returnCodes error -match glob -result {size: the kit's matching constants * are missing or unreadable}
 
+# the kit's nfet_01v8 at w = 1, l = 0.5: (0.008 x 8 / 0.5 + 0.992)
+# (0.035 x 7 / 1 + 0.965) (0.001 x 56 / 0.5 + 0.999) = 1.505627
+test size-geometry-1 {the kit's mismatch geometry of nfet_01v8 gives 1.505627 at 1/0.5 um} -body {
+    set g [mismatch_geometry $pdk nfet_01v8]
+    expr {[vth_sigma 1.0 $g 1.0 0.5 1] * sqrt(0.5)}
+} -match near -result {{1.505627 1e-6}}
+
+# 4/2 um against 1/2 um: the factors are (1.024)(1.02625)(1.006) =
+# 1.057181 and (1.024)(1.21)(1.027) = 1.272509, the areas 8 and 2 um2, so
+# twice the wide sigma over the narrow one is 1.057181 / 1.272509 = 0.830798
+test size-geometry-2 {the sigma falls as the root of the fingers, and a wider finger has the smaller factor} -body {
+    set g [mismatch_geometry $pdk nfet_01v8]
+    set one  [vth_sigma 3.356e-3 $g 1.0 2.0 1]
+    set four [vth_sigma 3.356e-3 $g 1.0 2.0 4]
+    set wide [vth_sigma 3.356e-3 $g 4.0 2.0 1]
+    list [expr {$one / $four}] [expr {$wide < $one / 2.0}] [expr {$wide * 2.0 / $one}]
+} -match near -result {{2.0 1e-12} {1 0} {0.830798 1e-6}}
+
+test size-geometry-3 {a device the kit has no subcircuit for fails, naming it} -body {
+    mismatch_geometry $pdk nokit_fet
+} -returnCodes error -match glob -result {size: * has no subcircuit sky130_fd_pr__nokit_fet}
+
+test size-geometry-4 {a missing kit fails} -body {
+    mismatch_geometry [file join $scratch nokit] nfet_01v8
+} -returnCodes error -match glob -result {size: the kit's FET models * are missing or unreadable}
+
+test size-geometry-5 {a subcircuit whose delvto has another form fails} -body {
+    set kit [file join $scratch garbled_kit]
+    file mkdir [file join $kit sky130A libs.tech combined continuous]
+    set chan [open [file join $kit sky130A libs.tech combined continuous models_fet.spice] w]
+    puts $chan ".subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1\n+ delvto = {swx_vth*(0.008*8/l+0.992)}\n.ends"
+    close $chan
+    mismatch_geometry $kit nfet_01v8
+} -returnCodes error -match glob -result {size: * gives no threshold mismatch geometry for nfet_01v8}
+
 test size-fitted-1 {the fitted slope of a line is its slope} -body {
     fitted_slope {-2 -1 0 1 2} {-3.0 -1.0 1.0 3.0 5.0}
 } -match near -result {{2.0 1e-12}}
@@ -125,6 +160,192 @@ test size-signoff-1 {the greater of the two 3 sigma ends is taken, in either ord
     set b {{offset_3sigma,"tt, 3sigma of 40 samples",2.4,% FS,layout} {offset_3sigma,"tt, 3sigma of 40 samples",-2.5,% FS,layout}}
     list [signoff_value $a offset_3sigma tt] [signoff_value $b offset_3sigma tt] [signoff_value $a offset_3sigma ss_hot]
 } -result {2.40 2.40 {}}
+
+# ----------------------------------------------------------------------------
+# Monte Carlo of the study
+# ----------------------------------------------------------------------------
+
+test size-3sigma-1 {mean plus three sample sigma, 3 + 3 x 1.58114 for 1 to 5} -body {
+    upper_3sigma {1 2 3 4 5}
+} -match near -result {{7.74342 1e-5}}
+
+test size-3sigma-2 {the order of the samples does not matter} -body {
+    list [upper_3sigma {5 1 4 2 3}] [upper_3sigma {1 2 3 4 5}]
+} -match near -result {{7.74342 1e-5} {7.74342 1e-5}}
+
+test size-3sigma-3 {one sample gives no sigma and fails} -body {
+    upper_3sigma {4.2}
+} -returnCodes error -result {size: 3 sigma of 1 samples}
+
+# One sample folder: the 13 by 13 grid of k x y plus a residual of r at
+# (0.15, 0.15) and an output of o at balance, with a clean log
+proc sample_folder {name k r o} {
+    set dir [file join $::scratch monte $name]
+    file mkdir $dir
+    set lines [list "xin yin vout"]
+    for {set i 0} {$i < 13} {incr i} {
+        for {set j 0} {$j < 13} {incr j} {
+            set x [expr {-0.15 + 0.025 * $j}]
+            set y [expr {-0.15 + 0.025 * $i}]
+            set v [expr {$k * $x * $y}]
+            if {$i == 12 && $j == 12} {set v [expr {$v + $r}]}
+            if {$i == 6 && $j == 6} {set v [expr {$v + $o}]}
+            lappend lines [format "%.6f %.6f %.9g" $x $y $v]
+        }
+    }
+    set chan [open [file join $dir points.txt] w]
+    puts $chan [join $lines \n]
+    close $chan
+    set chan [open [file join $dir ngspice.log] w]
+    puts $chan "No. of Data Rows : 169"
+    close $chan
+    return $dir
+}
+
+# Worked values: the fit K x y + c of a grid with one residual r at a
+# corner and o at balance moves c by (r + o)/169 and K by r/(0.0225 S)
+# with S = sum of x^2 y^2 = 0.0015543; the samples' nonlinearity and
+# offset are taken from surface_figures and combined as mean + 3 sigma.
+test size-monte-1 {two samples give mean plus 3 sigma of their nonlinearity and offset} -body {
+    set a [sample_folder a 2.0 0.002 0.001]
+    set b [sample_folder b 2.0 0.004 -0.001]
+    set figures {}
+    foreach dir [list $a $b] {
+        set table [::ranfet::fit::read_table [file join $dir points.txt]]
+        set s [::ranfet::fit::surface_figures [::ranfet::fit::column $table xin] \
+            [::ranfet::fit::column $table yin] [::ranfet::fit::column $table vout]]
+        lappend figures [dict get $s nonlin_pct] [dict get $s offset_pct]
+    }
+    lassign $figures n1 o1 n2 o2
+    set m [monte_figures [list $a $b]]
+    list [expr {[dict get $m nonlin] - [upper_3sigma [list $n1 $n2]]}] \
+        [expr {[dict get $m offset] - [upper_3sigma [list $o1 $o2]]}] \
+        [expr {$n2 > $n1}] [expr {$o1 > 0 && $o2 < 0}] [dict get $m samples]
+} -match near -result {{0 1e-9} {0 1e-9} {1 0} {1 0} {2 0}}
+
+test size-monte-2 {a sample whose log reports an error fails, naming its folder} -body {
+    set a [sample_folder c 2.0 0.002 0.0]
+    set bad [sample_folder d 2.0 0.002 0.0]
+    set chan [open [file join $bad ngspice.log] w]
+    puts $chan "Error: no such vector vout"
+    close $chan
+    monte_figures [list $a $bad]
+} -returnCodes error -match glob -result {headroom: corner d failed: ngspice reports 'Error: no such vector vout'*}
+
+test size-monte-3 {a sample with a garbled grid fails} -body {
+    set a [sample_folder e 2.0 0.002 0.0]
+    set bad [sample_folder f 2.0 0.002 0.0]
+    set chan [open [file join $bad points.txt] w]
+    puts $chan "xin yin vout\n0.1 0.2 nonsense"
+    close $chan
+    monte_figures [list $a $bad]
+} -returnCodes error -match glob -result {headroom: corner f failed:*}
+
+test size-monte-4 {a missing sample folder fails} -body {
+    monte_figures [list [sample_folder g 2.0 0.002 0.0] [file join $scratch monte nothing]]
+} -returnCodes error -match glob -result {headroom: corner nothing failed:*}
+
+# ----------------------------------------------------------------------------
+# Estimate of the row under mismatch against signoff
+# ----------------------------------------------------------------------------
+
+# The study's estimate NL + 2.6 sqrt(s_x^2 + s_y^2) at a corner, from one
+# schematic run, beside signoff's figure of the drawn cell at that point:
+# 15.36 % FS for the hand-sized first cut (Y pair 2 x 1.5/0.3 um), and
+# 9.76 % FS for point quad_12 (Y pair 4 x 1/0.5 um, signoff run that
+# ended 2026-12-25 16:29 UTC on the cell of commit 1a7eba6).
+proc estimate_at {name netlist sizes probes {at fs}} {
+    set folder [file join $::scratch estimate $name]
+    file mkdir $folder
+    file copy -force $netlist [file join $folder gilbert_mult.spice]
+    file copy -force [file join $::design harness.spice] [file join $folder harness.spice]
+    set chan [open [file join $folder bias.spice] w]
+    puts $chan [format ".param vcmx=%g vcmy=%g iref=%g" \
+        [dict get $sizes vcmx] [dict get $sizes vcmy] [dict get $sizes iref]]
+    close $chan
+    set corner {}
+    foreach entry [::ranfet::corners::read [file join $::root signoff gilbert_mult.limits.toml]] {
+        if {[dict get $entry name] eq $at} {set corner $entry}
+    }
+    set dir [file join $folder $at]
+    file mkdir $dir
+    set chan [open [file join $::design study sizing.sp]]
+    set template [read $chan]
+    close $chan
+    set chan [open [file join $dir sizing.sp] w]
+    puts -nonewline $chan [headroom_deck $template $corner $folder $probes]
+    close $chan
+    set status [dict get [::headroom::run [list $dir] sizing.sp] $dir]
+    if {$status ne "ok"} {error "estimate: $status"}
+    set kit [dict create slope [mismatch_slope $::pdk nfet_01v8] geometry [mismatch_geometry $::pdk nfet_01v8]]
+    dict get [schematic_figures $dir $sizes $probes $kit] mismatch
+}
+
+test size-estimate-1 {at the hand-sized point the estimate is within 1.5 % FS of signoff's 15.36 % at fs} -body {
+    set sizes {
+        mirror {device sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 fingers 2}
+        tail   {device sky130_fd_pr__nfet_01v8 w 4.0 l 1.0 fingers 20}
+        ypair  {device sky130_fd_pr__nfet_01v8 w 1.5 l 0.3 fingers 2}
+        quad   {device sky130_fd_pr__nfet_01v8 w 8.5 l 2.0 fingers 2}
+        vcmx 1.39 vcmy 1.15 iref 10e-6 ratio 10
+    }
+    set probes {
+        q1   QA1  "quad, xp to outp on s1"
+        q2   QA2  "quad, xn to outn on s1"
+        q4   QA3  "quad, xp to outn on s2"
+        q3   QA4  "quad, xn to outp on s2"
+        y1   Y1   "Y pair, yp to s1"
+        y2   Y2   "Y pair, yn to s2"
+        tail M1   "tail finger"
+        ref  M11  "reference finger"
+    }
+    estimate_at hand [file join $root tests cases gilbert_mult_hand.spice] $sizes $probes
+} -match near -result {{15.36 1.5}}
+
+test size-estimate-2 {at point quad_12 the estimate is within 1.5 % FS of signoff's 9.76 % at fs} -body {
+    set sizes {
+        mirror {device sky130_fd_pr__nfet_01v8 w 1.0 l 1 fingers 4}
+        tail   {device sky130_fd_pr__nfet_01v8 w 1.0 l 1 fingers 40}
+        ypair  {device sky130_fd_pr__nfet_01v8 w 1.0 l 0.5 fingers 4}
+        quad   {device sky130_fd_pr__nfet_01v8 w 1.0 l 2 fingers 20}
+        vcmx 1.39 vcmy 1.15 iref 10e-6 ratio 10
+    }
+    set folder [file join $scratch netlist_quad_12]
+    file mkdir $folder
+    set chan [open [file join $folder sizes.tcl] w]
+    puts $chan [list set sizes $sizes]
+    close $chan
+    exec tclsh [file join $design netlist.tcl] $folder [file join $folder sizes.tcl]
+    estimate_at quad_12 [file join $folder gilbert_mult.spice] $sizes [headroom_probes $sizes]
+} -match near -result {{9.76 1.5}}
+
+# At ff_cold the nominal residual peaks where the feedthrough of the Y
+# pair's offset is compressed, and the sum overstates the row
+test size-estimate-4 {at point quad_12 the estimate is within 1.5 % FS of signoff's 11.56 % at ff_cold} -body {
+    set sizes {
+        mirror {device sky130_fd_pr__nfet_01v8 w 1.0 l 1 fingers 4}
+        tail   {device sky130_fd_pr__nfet_01v8 w 1.0 l 1 fingers 40}
+        ypair  {device sky130_fd_pr__nfet_01v8 w 1.0 l 0.5 fingers 4}
+        quad   {device sky130_fd_pr__nfet_01v8 w 1.0 l 2 fingers 20}
+        vcmx 1.39 vcmy 1.15 iref 10e-6 ratio 10
+    }
+    set folder [file join $scratch netlist_quad_12_cold]
+    file mkdir $folder
+    set chan [open [file join $folder sizes.tcl] w]
+    puts $chan [list set sizes $sizes]
+    close $chan
+    exec tclsh [file join $design netlist.tcl] $folder [file join $folder sizes.tcl]
+    estimate_at quad_12_cold [file join $folder gilbert_mult.spice] $sizes [headroom_probes $sizes] ff_cold
+} -match near -result {{11.56 1.5}}
+
+test size-estimate-3 {a run folder without its grid fails} -body {
+    set dir [file join $scratch estimate_missing fs]
+    file mkdir $dir
+    set chan [open [file join $dir ngspice.log] w]
+    puts $chan "bw_x = 3.0e8\nbw_y = 3.0e8"
+    close $chan
+    schematic_figures $dir {} {} {slope 3.356e-3 geometry {0 0 1 0 0 1 0 0 1}}
+} -returnCodes error -match glob -result {headroom: corner fs failed:*}
 
 cleanupTests
 file delete -force -- $scratch

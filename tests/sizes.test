@@ -7,6 +7,8 @@ namespace import ::tcltest::*
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set design [file join $root designs gilbert_mult]
 source [file join $design sizes.tcl]
+set committed $sizes
+source [file join $root tests cases sizes_quad_12.tcl]
 source [file join $design rows.tcl]
 
 # -match near: expected is a list of {value tolerance} pairs, one for each
@@ -28,7 +30,7 @@ proc match_near {expected actual} {
 }
 customMatch near match_near
 
-# The committed sizes with some keys of some groups replaced, and the
+# The case sizes of point quad_12 with some keys of some groups replaced, and the
 # ratio set to the finger ratio
 proc resized {args} {
     set out $::sizes
@@ -97,8 +99,8 @@ proc centroids {plan} {
 # ----------------------------------------------------------------------------
 
 test pins-sizes-1 {the committed sizes keep every input pin at or under 1.47 V} -body {
-    gilbert_check_pins $sizes
-    expr {[dict get $sizes vcmx] + 0.075 <= 1.47 && [dict get $sizes vcmy] + 0.075 <= 1.47}
+    gilbert_check_pins $committed
+    expr {[dict get $committed vcmx] + 0.075 <= 1.47 && [dict get $committed vcmy] + 0.075 <= 1.47}
 } -result 1
 
 test pins-limit-1 {VCMX of 1.395 V puts xp at exactly 1.47 V and passes} -body {
@@ -130,7 +132,7 @@ test rules-table-1 {the step and least count of each group} -body {
 } -result {quad 4 4 ypair 2 2 mirror 2 2 tail 2 2}
 
 test rules-sizes-1 {the committed sizes keep the rules} -body {
-    gilbert_check_sizes $sizes
+    gilbert_check_sizes $committed
 } -result {}
 
 test rules-least-1 {each group at its least count passes} -body {
@@ -220,7 +222,7 @@ test sizes-ratio-1 {a ratio that the fingers do not give fails} -body {
 # Rows
 # ----------------------------------------------------------------------------
 
-test rows-count-1 {the committed sizes give two quad row pairs, one Y row and two mirror rows} -body {
+test rows-count-1 {the quad_12 case sizes give two quad row pairs, one Y row and two mirror rows} -body {
     set counts {}
     foreach row [gilbert_rows $sizes] {
         lappend counts [dict get $row name] [llength [dict get $row gates]] [llength [dict get $row contacts]]
@@ -228,7 +230,7 @@ test rows-count-1 {the committed sizes give two quad row pairs, one Y row and tw
     set counts
 } -result {quad_a1 22 23 quad_b1 22 23 quad_a2 22 23 quad_b2 22 23 ypair1 10 11 mirror1 24 25 mirror2 24 25}
 
-test rows-devices-1 {the committed rows hold every finger of each device, with a dummy at each row end} -body {
+test rows-devices-1 {the rows of the quad_12 case hold every finger of each device, with a dummy at each row end} -body {
     same_dict [devices [gilbert_rows $sizes]] [expected_devices 20 4 4 40]
 } -result 1
 
@@ -293,7 +295,7 @@ proc centroid_offsets {plan} {
 }
 
 test rows-centroid-1 {the committed plan gives the X pairs, the Y pair and the mirror common centroids} -body {
-    centroid_offsets [gilbert_plan [gilbert_rows $sizes]]
+    centroid_offsets [gilbert_plan [gilbert_rows $committed]]
 } -match near -result {{0 1e-9} {0 1e-9} {0 1e-9} {0 1e-9} {0 1e-9}}
 
 test rows-centroid-2 {both X pairs lie as far from the spines at every fold, odd unit counts included} -body {
@@ -365,7 +367,7 @@ proc least_fold {sizes} {
     list $index $least
 }
 
-test folds-least-1 {the committed sizes take the least area, found after larger ones} -body {
+test folds-least-1 {the quad_12 case sizes take the least area, found after larger ones} -body {
     least_fold $sizes
 } -result {5 1}
 
@@ -436,10 +438,256 @@ test plan-box-1 {the committed LEF has the size of the plan's box} -body {
     set lef [read $chan]
     close $chan
     regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $lef -> width height
-    lassign [dict get [gilbert_plan [gilbert_rows $sizes]] box] x1 y1 x2 y2
+    lassign [dict get [gilbert_plan [gilbert_rows $committed]] box] x1 y1 x2 y2
     list [expr {$width - ($x2 - $x1)}] [expr {$height - ($y2 - $y1)}] \
-        [expr {[gilbert_area $sizes] - $width * $height}]
+        [expr {[gilbert_area $committed] - $width * $height}]
 } -match near -result {{0 0.006} {0 0.006} {0 0.5}}
+
+# ----------------------------------------------------------------------------
+# Gate balance
+# ----------------------------------------------------------------------------
+
+# Differences L1 - L2 of the summed lengths on every gate track, in the
+# order net, then track y
+proc gate_differences {plan} {
+    set out {}
+    dict for {net tracks} [gilbert_gate_lengths $plan [gilbert_wires $plan {xp {} xn {}}]] {
+        foreach y [lsort -real [dict keys $tracks]] {
+            lappend out [expr {[dict get $tracks $y 1] - [dict get $tracks $y 2]}]
+        }
+    }
+    return $out
+}
+
+# A row of plain units alone, or of mirrored units alone, over the
+# matching B row, in place of the committed first pair of quad rows;
+# X pair 1 then lies two pitches (4.58 um) further or nearer in each of
+# the ten units of the pair, 45.8 um in all on each gate track
+proc one_kind_plan {kind} {
+    set units [expr {$kind eq "plain" ? {quad_p quad_n} : {quad_pm quad_nm}}]
+    set rows {}
+    foreach half {a b} unit $units {
+        lassign [gilbert_unit_row [lrepeat 5 $unit]] gates contacts
+        lappend rows [dict merge [dict get $::sizes quad] [dict create group quad face gates \
+            name quad_${half}1 gates $gates contacts $contacts]]
+    }
+    gilbert_plan [concat $rows [lrange [gilbert_rows $::sizes] 2 end]]
+}
+
+# Hand-built plan of one row and wires of two xp fingers (1A on s1 and
+# 2A on s2) and one xn finger (1B on s1); spines at x = 10 and 11 with
+# the pins at y = 5, tracks at y = -1 and -1.5, pads at y = 0
+proc hand_plan {} {
+    dict create rows {{name r contacts {outp outp s1 outn s2 outp outp}}}
+}
+
+proc hand_wires {} {
+    dict create \
+        xp {stubs {{1.0 0.0 -1.0 gate r 1} {3.0 0.0 -1.0 gate r 3} {9.0 0.0 -1.0 contact r 0}}
+            spine {10.0 -1.0 5.0}} \
+        xn {stubs {{2.0 0.0 -1.5 gate r 2}} spine {11.0 -1.5 5.0}}
+}
+
+test gates-lengths-1 {summed lengths of a hand-built plan are the worked values} -body {
+    set lengths [gilbert_gate_lengths [hand_plan] [hand_wires]]
+    list [dict get $lengths xp -1.0000 1] [dict get $lengths xp -1.0000 2] \
+        [dict get $lengths xn -1.5000 1] [dict get $lengths xn -1.5000 2]
+} -match near -result {{16.0 1e-9} {14.0 1e-9} {17.0 1e-9} {0.0 1e-9}}
+
+test gates-committed-1 {the plan of the quad_12 case gives both X pairs the same summed length on every gate track} -body {
+    set plan [gilbert_plan [gilbert_rows $sizes]]
+    list [llength [gilbert_gate_imbalance [gilbert_gate_lengths $plan [gilbert_wires $plan {xp {} xn {}}]]]] \
+        {*}[gate_differences $plan]
+} -match near -result {{0 0} {0 1e-6} {0 1e-6} {0 1e-6} {0 1e-6}}
+
+test gates-face-1 {the two quad rows of a pair share a gate band, the A row upside down above it} -body {
+    set plan [gilbert_plan [gilbert_rows $sizes]]
+    lmap row [lrange [dict get $plan rows] 0 3] {
+        list [dict get $row name] [dict get $row flip] [dict get $row gate_band] [dict get $row sd_band]
+    }
+} -result {{quad_a1 1 1 0} {quad_b1 0 1 2} {quad_a2 1 3 2} {quad_b2 0 3 4}}
+
+test gates-fence-1 {a shared gate band holds vss above and below xp and xn, the A row on the upper and the B row on the lower} -body {
+    set plan [gilbert_plan [gilbert_rows $sizes]]
+    lassign [dict get $plan rows] a b
+    set band [lindex [dict get $plan bands] [dict get $a gate_band]]
+    list [lmap {net y} $band {set net}] \
+        [expr {[dict get $a gate_tracks vss] == [lindex $band 1]}] \
+        [expr {[dict get $b gate_tracks vss] == [lindex $band 7]}] \
+        [expr {[dict get $a gate_tracks xn] == [dict get $b gate_tracks xn]}]
+} -result {{vss xp xn vss} 1 1 1}
+
+test gates-fence-2 {both vss tracks of every gate band of the quad run on to the xn spine} -body {
+    source [file join $design ports.tcl]
+    set plan [gilbert_plan [gilbert_rows $sizes]]
+    set wires [gilbert_wires $plan $ports]
+    set reach [dict get $plan spine_x xn]
+    set out {}
+    foreach fence [dict get $plan fences] {
+        lassign $fence net y x
+        set track [lsearch -inline -real -index 0 [dict get $wires vss tracks] [format %.4f $y]]
+        lappend out [expr {abs([lindex $track 2] - $reach)}]
+    }
+    set out
+} -match near -result {{0 1e-9} {0 1e-9} {0 1e-9} {0 1e-9}}
+
+test plan-strap-1 {the strap runs on the top side of the p ring from the vss spine to the last shield} -body {
+    set plan [gilbert_plan [gilbert_rows $sizes]]
+    lassign [dict get $plan strap] y x1 x2
+    list [expr {$y - [lindex [dict get $plan ring_p] 3]}] [expr {$x1 - [dict get $plan spine_x vss]}] \
+        [expr {$x2 - [lindex [dict get $plan shields] end]}]
+} -match near -result {{0 1e-9} {0 1e-9} {0 1e-9}}
+
+test gates-odd-1 {with five units a row the B row starts mirrored, and so does the next A row} -body {
+    lmap row [gilbert_quad_rows [dict get $sizes quad] 2] {
+        lrange [dict get $row gates] 1 8
+    }
+} -result {{xp xn xp xn xn xp xn xp} {xp xn xp xn xn xp xn xp} {xn xp xn xp xp xn xp xn} {xn xp xn xp xp xn xp xn}}
+
+test gates-folds-1 {every fold of quads of 12, 20 and 24 fingers at L = 2 um is balanced, odd unit counts included} -body {
+    set bad {}
+    foreach fingers {12 20 24} {
+        set big [resized quad fingers $fingers ypair fingers 12]
+        foreach quad [gilbert_divisors [expr {$fingers / 2}]] {
+            set plan [gilbert_plan [gilbert_fold $big [dict create quad $quad ypair 1 mirror 2]]]
+            if {[gilbert_gate_imbalance [gilbert_gate_lengths $plan [gilbert_wires $plan {xp {} xn {}}]]] ne {}} {
+                lappend bad $fingers/$quad
+            }
+        }
+    }
+    set bad
+} -result {}
+
+# Quad rows of L = 0.5 um keep a band each, so a gate track holds one
+# row, and only an even count of units a row balances it
+test gates-short-1 {quad rows with bands of their own balance at even unit counts only, and the fold is one of them} -body {
+    set short [resized quad l 0.5]
+    set out {}
+    foreach quad {1 2 5 10} {
+        set plan [gilbert_plan [gilbert_fold $short [dict create quad $quad ypair 1 mirror 2]]]
+        lappend out $quad [expr {[gilbert_gate_imbalance [gilbert_gate_lengths $plan \
+            [gilbert_wires $plan {xp {} xn {}}]]] eq {}}]
+    }
+    lappend out [dict get [gilbert_folds $short] quad]
+} -result {1 1 2 0 5 1 10 0 1}
+
+test gates-plain-1 {plain units alone put X pair 1 45.8 um further along both gate tracks of the pair} -body {
+    gate_differences [one_kind_plan plain]
+} -match near -result {{0 1e-6} {45.8 1e-6} {0 1e-6} {45.8 1e-6}}
+
+test gates-plain-2 {mirrored units alone put X pair 2 45.8 um further} -body {
+    gate_differences [one_kind_plan mirrored]
+} -match near -result {{0 1e-6} {-45.8 1e-6} {0 1e-6} {-45.8 1e-6}}
+
+test gates-plain-3 {the check fails on either plan, naming the pin and the track} -body {
+    lmap kind {plain mirrored} {
+        set plan [one_kind_plan $kind]
+        catch {gilbert_check_gates $plan [gilbert_wires $plan {xp {} xn {}}]} message
+        set message
+    }
+} -result {{rows: X pair 1 and X pair 2 lie 438.8500 and 393.0500 um from the xp pin on the track at y = -23.8600} {rows: X pair 1 and X pair 2 lie 398.0500 and 443.8500 um from the xp pin on the track at y = -24.3600}}
+
+test gates-check-1 {the committed plan passes the check} -body {
+    set plan [gilbert_plan [gilbert_rows $committed]]
+    gilbert_check_gates $plan [gilbert_wires $plan {xp {} xn {}}]
+} -result {}
+
+# The tolerance is 1e-6 um
+test gates-limit-1 {lengths 1.1e-6 um apart are uneven, in either order; 0.9e-6 um apart are even} -body {
+    list \
+        [gilbert_gate_imbalance {xp {-1.0000 {1 100.0 2 100.0000011}}}] \
+        [gilbert_gate_imbalance {xp {-1.0000 {1 100.0000011 2 100.0}}}] \
+        [gilbert_gate_imbalance {xp {-1.0000 {1 100.0 2 100.0000009}}}] \
+        [gilbert_gate_imbalance {xp {-1.0000 {1 100.0000009 2 100.0}}}]
+} -result {{{xp -1.0000 100.0 100.0000011}} {{xp -1.0000 100.0000011 100.0}} {} {}}
+
+test gates-limit-2 {a track that holds one X pair alone is uneven} -body {
+    gilbert_gate_imbalance [gilbert_gate_lengths [hand_plan] [hand_wires]]
+} -result {{xp -1.0000 16.0 14.0} {xn -1.5000 17.0 0.0}}
+
+test gates-garbled-1 {a plan without rows, wires without xn or a stub of no row fail, naming what is missing} -body {
+    set out {}
+    catch {gilbert_gate_lengths {} [hand_wires]} message
+    lappend out $message
+    catch {gilbert_gate_lengths [hand_plan] [dict remove [hand_wires] xn]} message
+    lappend out $message
+    catch {gilbert_gate_lengths {rows {{name q contacts {}}}} [hand_wires]} message
+    lappend out $message
+} -result {{rows: the plan holds no rows} {rows: the wires hold no xn} {rows: a xp stub names row 'r', which the plan does not hold}}
+
+test gates-garbled-2 {lengths that are missing or no number fail} -body {
+    set out {}
+    catch {gilbert_gate_imbalance {xp {-1.0000 {1 100.0}}}} message
+    lappend out $message
+    catch {gilbert_gate_imbalance {xp {-1.0000 {1 100.0 2 abc}}}} message
+    lappend out $message
+} -result {{rows: the xp track at y = -1.0000 has no length for X pair 2} {rows: the xp track at y = -1.0000 has no length for X pair 2}}
+
+test folds-balance-1 {sizes whose every fold leaves a gate track uneven fail} -setup {
+    rename gilbert_gate_imbalance gilbert_gate_imbalance_kept
+    proc gilbert_gate_imbalance {lengths} {return {{xp -1.0 1.0 2.0}}}
+} -body {
+    gilbert_rows $sizes
+} -cleanup {
+    rename gilbert_gate_imbalance {}
+    rename gilbert_gate_imbalance_kept gilbert_gate_imbalance
+} -returnCodes error -result {sizes: no fold of the rows gives X pair 1 and X pair 2 the same summed length on every gate track}
+
+# ----------------------------------------------------------------------------
+# One source of geometry
+# ----------------------------------------------------------------------------
+
+# Centres (um) of the via1 cuts of a .mag, where Magic may store one cut
+# as several rectangles stacked in y
+proc mag_vias {path} {
+    set chan [open $path]
+    set text [read $chan]
+    close $chan
+    if {![regexp {magscale\s+(\d+)\s+(\d+)} $text -> num den]} {
+        error "$path: no magscale line"
+    }
+    set unit [expr {0.01 * $num / $den}]
+    set pieces {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match "<< * >>" $line]} {
+            set inside [expr {$line eq "<< via1 >>"}]
+        } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            lappend pieces [list $x1 $x2 $y1 $y2]
+        }
+    }
+    set cuts {}
+    foreach piece [lsort -integer -index 0 [lsort -integer -index 2 $pieces]] {
+        lassign $piece x1 x2 y1 y2
+        set last [lindex $cuts end]
+        if {$last ne {} && [lindex $last 0] == $x1 && [lindex $last 1] == $x2 && [lindex $last 3] == $y1} {
+            lset cuts end 3 $y2
+        } else {
+            lappend cuts $piece
+        }
+    }
+    lmap cut [lsort -integer -index 0 $cuts] {
+        lassign $cut x1 x2 y1 y2
+        list [format %.3f [expr {($x1 + $x2) * $unit / 2.0}]] [format %.3f [expr {($y1 + $y2) * $unit / 2.0}]]
+    }
+}
+
+test geometry-vias-1 {every via1 of the committed .mag ends a stub of gilbert_wires, or joins vss or vdd to its ring} -body {
+    source [file join $design ports.tcl]
+    set plan [gilbert_plan [gilbert_rows $committed]]
+    set wanted {}
+    dict for {net wire} [gilbert_wires $plan $ports] {
+        foreach stub [dict get $wire stubs] {
+            lassign $stub x y1 y2
+            lappend wanted [list [format %.3f $x] [format %.3f $y2]]
+        }
+    }
+    lappend wanted [list [format %.3f [dict get $plan spine_x vss]] [format %.3f [lindex [dict get $plan ring_p] 3]]]
+    lappend wanted [list [format %.3f [dict get $plan spine_x vdd]] [format %.3f [lindex [dict get $plan ring_n] 3]]]
+    set drawn [mag_vias [file join $design gilbert_mult.mag]]
+    list [expr {[llength $drawn] == [llength [lsort -unique $wanted]]}] \
+        [expr {[lsort -unique $drawn] eq [lsort -unique $wanted]}]
+} -result {1 1}
 
 # ----------------------------------------------------------------------------
 # Generated schematic
@@ -464,17 +712,24 @@ test netlist-form-1 {no instance carries m=, and every finger is one kit device}
     set text [read $chan]
     close $chan
     set instances [regexp -all -line {^X} $text]
-    list $instances [regexp -nocase -line {^X.* m=} $text] [regexp -all {sky130_fd_pr__nfet_01v8 } $text]
-} -result {146 0 146}
+    set fingers [tcl::mathop::+ {*}[lmap row [gilbert_rows $committed] {llength [dict get $row gates]}]]
+    list [expr {$instances == $fingers}] [regexp -nocase -line {^X.* m=} $text] \
+        [expr {[regexp -all {sky130_fd_pr__nfet_01v8 } $text] == $fingers}]
+} -result {1 0 1}
 
 test netlist-names-1 {instances are named by row tag and finger, as the headroom study probes them} -body {
     set chan [open [file join $design gilbert_mult.spice]]
     set text [read $chan]
     close $chan
-    lmap name {XQA1_1 XQA1_2 XQA1_3 XQA1_4 XY1_1 XY1_2 XM1_1 XM1_11} {
+    # the first reference finger of the first mirror row, from the rows
+    set row [lsearch -inline -index 1 [lmap r [gilbert_rows $committed] {list [dict get $r tag] [dict get $r name] $r}] mirror1]
+    set contacts [dict get [lindex $row 2] contacts]
+    set reference [lsearch [lmap a [lrange $contacts 0 end-1] b [lrange $contacts 1 end] {expr {$a eq "ibias" || $b eq "ibias"}}] 1]
+    set names [list XQA1_1 XQA1_2 XQA1_3 XQA1_4 XY1_1 XY1_2 XM1_1 XM1_$reference]
+    lmap name $names {
         regexp -line "^$name (\\S+) (\\S+) (\\S+) vss " $text -> drain gate source
-        list $drain $gate $source
+        list $gate [lsort [list $drain $source]]
     }
-} -result {{outp xp s1} {s1 xn outn} {outn xp s2} {s2 xn outp} {s1 yp tail} {tail yn s2} {vss ibias tail} {vss ibias ibias}}
+} -result {{xp {outp s1}} {xn {outn s1}} {xp {outn s2}} {xn {outp s2}} {yp {s1 tail}} {yn {s2 tail}} {ibias {tail vss}} {ibias {ibias vss}}}
 
 cleanupTests

@@ -59,7 +59,9 @@ proc hwire {layer y x1 x2 width} {
 # Plan
 # ----------------------------------------------------------------------------
 
-# gilbert_plan (rows.tcl) places every row, track, ring and spine.  Each
+# gilbert_plan (rows.tcl) places every row, track, ring and spine, and
+# gilbert_wires gives every stub, track and spine from the plan; this
+# script draws what they give and computes no place of its own.  Each
 # row has a band of gate tracks (m2) on one side and a band of source and
 # drain tracks (m2) on the other; gates are contacted on the gate side
 # only, so the source and drain strips leave the row the other way in m1.
@@ -71,13 +73,14 @@ set geometry [gilbert_geometry]
 dict with geometry {}
 
 set plan    [gilbert_plan [gilbert_rows $sizes]]
+set wires   [gilbert_wires $plan $ports]
 set spine_x [dict get $plan spine_x]
 set shields [dict get $plan shields]
-set bands   [dict get $plan bands]
 set edge    [dict get $plan edge]
 foreach net [dict keys $ports] {
     if {![dict exists $spine_x $net]} {error "port $net has no spine"}
 }
+gilbert_check_gates $plan $wires
 
 # start from an empty cell, never from a copy on disk; the committed
 # view beside the script is left alone
@@ -135,35 +138,17 @@ ring p {*}$ring_p
 set top [lindex $ring_p 3]
 
 # ----------------------------------------------------------------------------
-# Devices and their taps
+# Devices and substrate taps
 # ----------------------------------------------------------------------------
 
-# gate_tap draws the stub from a gate pad to its track and the via that
-# joins them; it is the only path from that finger's gate to its net.
-proc gate_tap {x pad_y track_y} {
-    global stub_width
-    vwire m1 $x $pad_y $track_y $stub_width
-    via1 $x $track_y
-}
-
-proc strip_tap {x strip_y track_y} {
-    global stub_width
-    vwire m1 $x $strip_y $track_y $stub_width
-    via1 $x $track_y
-}
-
 foreach row [dict get $plan rows] {
-    set gates      [dict get $row gates]
-    set contacts   [dict get $row contacts]
-    set w          [dict get $row w]
-    set l          [dict get $row l]
-    set xc         [dict get $row x]
-    set yc         [dict get $row yc]
-    set flip       [dict get $row flip]
-    set pitch      [dict get $row pitch]
-    set gate_track [lindex $bands [dict get $row gate_band]]
-    set sd_track   [lindex $bands [dict get $row sd_band]]
-    set nf         [llength $gates]
+    set w     [dict get $row w]
+    set l     [dict get $row l]
+    set xc    [dict get $row x]
+    set yc    [dict get $row yc]
+    set flip  [dict get $row flip]
+    set pitch [dict get $row pitch]
+    set nf    [llength [dict get $row gates]]
 
     # device row from the kit generator, moved to centre on (xc, yc)
     set device [dict get $row device]
@@ -197,34 +182,30 @@ foreach row [dict get $plan rows] {
     move e ${xc}um
     select clear
 
-    # gates
-    set pad_y [expr {$flip ? $yc - $w / 2.0 - $pad_offset : $yc + $w / 2.0 + $pad_offset}]
-    for {set g 0} {$g < $nf} {incr g} {
-        set x [expr {$xc + ($g - ($nf - 1) / 2.0) * $pitch}]
-        set net [lindex $gates $g]
-        set ty [dict get $gate_track $net]
-        gate_tap $x $pad_y $ty
-    }
-
     # substrate taps beside the dummies at both row ends, so that no
     # device is more than a row half-width from a p-tap
-    set ends [expr {$nf / 2.0 * $pitch + $tap_offset}]
-    foreach x [list [expr {$xc - $ends}] [expr {$xc + $ends}]] {
+    foreach x [dict get $row tap_x] {
         box ${x}um ${yc}um ${x}um ${yc}um
         sky130::draw_contact 0 [expr {$w - 0.24}] 0.06 0.08 0.17 psd psc li vert
         rect psd [expr {$x - 0.145}] [expr {$yc - $w / 2.0}] [expr {$x + 0.145}] [expr {$yc + $w / 2.0}]
         box [expr {$x - 0.085}]um [expr {$yc - $w / 2.0 + 0.12}]um \
             [expr {$x + 0.085}]um [expr {$yc + $w / 2.0 - 0.12}]um
         sky130::mcon_draw vert
-        strip_tap $x $yc [dict get $gate_track vss]
     }
+}
 
-    # sources and drains
-    for {set c 0} {$c <= $nf} {incr c} {
-        set x [expr {$xc + ($c - $nf / 2.0) * $pitch}]
-        set net [lindex $contacts $c]
-        set ty [dict get $sd_track $net]
-        strip_tap $x $yc $ty
+# ----------------------------------------------------------------------------
+# Stubs
+# ----------------------------------------------------------------------------
+
+# A stub runs in m1 from a gate pad, a contact strip or a substrate tap
+# to its track, with the via1 that joins it there.  A gate's stub is the
+# only path from that finger's gate to its net.
+dict for {net wire} $wires {
+    foreach stub [dict get $wire stubs] {
+        lassign $stub x y1 y2
+        vwire m1 $x $y1 $y2 $stub_width
+        via1 $x $y2
     }
 }
 
@@ -235,7 +216,7 @@ foreach row [dict get $plan rows] {
 # Every tap on one y belongs to one track of its net.  Two rows that
 # share a track put their vias half a pitch apart, closer than metal 1
 # and 2 may be spaced, so the gap between them is filled.
-dict for {net wire} [gilbert_wires $plan $ports] {
+dict for {net wire} $wires {
     set sx [dict get $spine_x $net]
     foreach {ty xs} [dict get $wire vias] {
         foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
@@ -245,7 +226,10 @@ dict for {net wire} [gilbert_wires $plan $ports] {
                 }
             }
         }
-        hwire m2 $ty [lindex $xs 0] $sx $track_width
+    }
+    foreach track [dict get $wire tracks] {
+        lassign $track ty x1 x2
+        hwire m2 $ty $x1 $x2 $track_width
         via2 $sx $ty
         dict lappend spine_span $net $ty
     }
@@ -255,8 +239,14 @@ dict for {net wire} [gilbert_wires $plan $ports] {
 # Spines and pins
 # ----------------------------------------------------------------------------
 
-# vss and vdd reach their rings on the top side through via1 and via2;
-# the shields run the full height of the spines
+# vss and vdd reach their rings on the top side through via1 and via2.
+# The shields run from the lowest track up to the edge, beside the pins,
+# and reach vss through via2 and the strap along the top side: the
+# ring's metal stops short of the right corner, so a via1 to the ring
+# left the shields there floating, or too close to the end of that
+# metal for DRC.  Floating shields, and shields that stopped at the
+# ring, let xn couple into outp (0.74 and 0.27 % of X feedthrough at
+# 1 GHz against 0.19 %, ac bench at tt, gate bands not yet fenced).
 dict lappend spine_span vss $top
 dict lappend spine_span vdd [lindex $ring_n 3]
 via1 [dict get $spine_x vss] $top
@@ -269,10 +259,10 @@ dict for {net ys} $spine_span {
     set lowest [expr {min($lowest, [tcl::mathfunc::min {*}$ys])}]
 }
 foreach sx $shields {
-    via1 $sx $top
     via2 $sx $top
-    vwire m3 $sx $lowest $top $spine_width
+    vwire m3 $sx $lowest $edge $spine_width
 }
+hwire m2 {*}[dict get $plan strap] $track_width
 
 foreach net [dict keys $spine_x] {
     set sx [dict get $spine_x $net]

@@ -140,10 +140,19 @@ proc gilbert_unit_row {names} {
 # Rows of each group
 # ----------------------------------------------------------------------------
 
-# The quad in row pairs.  Units alternate plain and mirrored along the
-# rows on outp, so each X pair keeps its A B / B A centroid in every
-# pair of rows, and both pairs have the same mean distance from the
-# spines over the whole quad.
+# The quad in row pairs; the two rows of a pair face each other with
+# their gates on one band (gilbert_plan turns the A row upside down).
+# Units alternate plain and mirrored along one sequence: with k units a
+# row, the A row of pair j takes units (j - 1) k to j k - 1 of it and
+# the B row units j k to (j + 1) k - 1.  Each X pair keeps its A B / B A
+# centroid over the quad, and on every gate band X pair 1 and X pair 2
+# lie at the same summed distance from the spines: a row of even k holds
+# as many plain as mirrored units, and with odd k the extra plain unit
+# of one row of a pair meets the extra mirrored unit of the other.
+# A gate band has vss on both sides (tracks, fence): in metal 2 nothing
+# lies between a track that faces a row and the track that faces it
+# from the row's far side, and an output there coupled to xn alone
+# (2.4 fF over rows of 96 um, 3.9 % of X feedthrough at 1 GHz).
 proc gilbert_quad_rows {quad pairs} {
     set units [expr {[dict get $quad fingers] / 2}]
     set each [expr {$units / $pairs}]
@@ -152,17 +161,14 @@ proc gilbert_quad_rows {quad pairs} {
         set top {}
         set bottom {}
         for {set i 0} {$i < $each} {incr i} {
-            if {(($pair - 1) * $each + $i) % 2 == 0} {
-                lappend top quad_p
-                lappend bottom quad_n
-            } else {
-                lappend top quad_pm
-                lappend bottom quad_nm
-            }
+            set first [expr {($pair - 1) * $each + $i}]
+            lappend top [expr {$first % 2 == 0 ? "quad_p" : "quad_pm"}]
+            lappend bottom [expr {($first + $each) % 2 == 0 ? "quad_n" : "quad_nm"}]
         }
         foreach half {a b} names [list $top $bottom] {
             lassign [gilbert_unit_row $names] gates contacts
-            lappend rows [dict merge $quad [dict create group quad \
+            lappend rows [dict merge $quad [dict create group quad face gates \
+                tracks {vss xp xn} fence vss \
                 name quad_$half$pair tag Q[string toupper $half]$pair \
                 gates $gates contacts $contacts]]
         }
@@ -244,16 +250,24 @@ proc gilbert_fold {sizes folds} {
 }
 
 # Folds of the smallest box that keeps every finger near a substrate
-# tap; of equal boxes, the one of fewest rows
+# tap and both X pairs at the same summed length on every gate track;
+# of equal boxes, the one of fewest rows.  The second holds at every
+# fold of quad rows that share their gate bands; quad rows with bands
+# of their own (a length under 0.59 um) need an even count of units a
+# row.
 proc gilbert_folds {sizes} {
     set choices [gilbert_fold_choices $sizes]
     set best {}
+    set near 0
     foreach quad [dict get $choices quad] {
         foreach ypair [dict get $choices ypair] {
             foreach mirror [dict get $choices mirror] {
                 set folds [dict create quad $quad ypair $ypair mirror $mirror]
                 set plan [gilbert_plan [gilbert_fold $sizes $folds]]
                 if {[llength [gilbert_far_rows $plan]] > 0} continue
+                set near 1
+                set wires [gilbert_wires $plan {xp {} xn {}}]
+                if {[llength [gilbert_gate_imbalance [gilbert_gate_lengths $plan $wires]]]} continue
                 set area [dict get $plan area]
                 set rows [expr {2 * $quad + $ypair + $mirror}]
                 if {$best eq {} || $area < $best_area - 1e-6
@@ -265,8 +279,11 @@ proc gilbert_folds {sizes} {
             }
         }
     }
-    if {$best eq {}} {
+    if {!$near} {
         error "sizes: no fold of the rows keeps every finger within 15 um of a substrate tap"
+    }
+    if {$best eq {}} {
+        error "sizes: no fold of the rows gives X pair 1 and X pair 2 the same summed length on every gate track"
     }
     return $best
 }
@@ -336,6 +353,16 @@ proc gilbert_spines {} {
     return {vdd tail vss s1 yp ibias yn s2 vss xp xn vss outp outn vss}
 }
 
+# Nets of a band in the order of the row's tracks key, where it has one;
+# otherwise in the order they first come in the row
+proc gilbert_track_order {row nets} {
+    if {![dict exists $row tracks]} {
+        return $nets
+    }
+    set ranked [lmap net $nets {list [lsearch -exact [dict get $row tracks] $net] $net}]
+    lmap pair [lsort -integer -index 0 $ranked] {lindex $pair 1}
+}
+
 proc gilbert_unique {items} {
     set out {}
     foreach item $items {
@@ -348,14 +375,21 @@ proc gilbert_unique {items} {
 # the tracks between them: every second row is turned upside down, so
 # that two rows face each other with their gates or with their sources
 # and drains, and the rows are moved a quarter pitch apart each way, so
-# that the stubs of one fall between those of the other.  A group whose
-# stubs would then come closer than share_gap (a stub beside a via of
-# the other row) keeps a band of its own for every row.  Row centres
-# stay on Magic's 5 nm grid, or the stubs would not line up with the
-# strips that the generator draws.
+# that the stubs of one fall between those of the other.  The first row
+# of a group stands upright, unless its rows are to face each other
+# with their gates (face gates), as the quad's do.  A group whose stubs
+# would then come closer than share_gap (a stub beside a via of the
+# other row) keeps a band of its own for every row.  Row centres stay
+# on Magic's 5 nm grid, or the stubs would not line up with the strips
+# that the generator draws.
 # Returns a dict: rows (each row with x, yc, flip, pitch, gate_band and
-# sd_band), bands (each a dict of net and track y), ring_p, ring_n,
-# spine_x, shields, edge, box and area.
+# sd_band, the indices of its bands, gate_tracks and sd_tracks, its own
+# dicts of net and track y, and pad_y, gate_x, contact_x and tap_x),
+# bands (each a list of net and track y, in which a fence net comes
+# twice), ring_p, ring_n, spine_x, shields, strap, fences, edge, box and
+# area.  strap {y x1 x2} is the metal 2 that ties the shields to the vss
+# spine along the top side of the p ring; fences holds {net y x2} for
+# each track of a fence net, which runs on to x2.
 proc gilbert_plan {rows} {
     set geometry [gilbert_geometry]
     dict with geometry {}
@@ -373,10 +407,11 @@ proc gilbert_plan {rows} {
         set offset [expr {0.005 * round($pitch / 0.02)}]
         set gap [expr {min(2.0 * $offset, $pitch - 2.0 * $offset)}]
         set shared [expr {[dict get $counts $group] > 1 && $gap >= $share_gap - 1e-9}]
-        set flip [expr {$shared && [dict get $seen $group] % 2 == 0}]
+        set first_flip [expr {[dict exists $row face] && [dict get $row face] eq "gates"}]
+        set flip [expr {$shared && ([dict get $seen $group] % 2 == 1) == $first_flip}]
         set x [expr {$shared ? ($flip ? $offset : -$offset) : 0.0}]
-        set gate_nets [gilbert_unique [dict get $row gates]]
-        set sd_nets [gilbert_unique [dict get $row contacts]]
+        set gate_nets [gilbert_track_order $row [gilbert_unique [dict get $row gates]]]
+        set sd_nets [gilbert_track_order $row [gilbert_unique [dict get $row contacts]]]
         lappend placed [dict merge $row [dict create pitch $pitch shared $shared flip $flip x $x \
             upper [expr {$flip ? $sd_nets : $gate_nets}] \
             lower [expr {$flip ? $gate_nets : $sd_nets}]]]
@@ -386,6 +421,8 @@ proc gilbert_plan {rows} {
     set bands {}
     set y [expr {$top - $ring_top + $track_pitch}]
     set last {}
+    set shared_tracks {}
+    set fenced {}
     set count [llength $placed]
     for {set i 0} {$i < $count} {incr i} {
         set row [lindex $placed $i]
@@ -397,17 +434,19 @@ proc gilbert_plan {rows} {
             && [dict get $after group] eq [dict get $row group]}]
 
         # own band above, its first net not that of the track just above
-        if {!$joined_above} {
+        if {$joined_above} {
+            set upper_tracks $shared_tracks
+        } else {
             set nets [dict get $row upper]
             if {[lindex $nets 0] eq $last && [llength $nets] > 1} {
                 set nets [concat [lrange $nets 1 end] [lrange $nets 0 0]]
             }
-            set tracks [dict create]
+            set upper_tracks [dict create]
             foreach net $nets {
                 set y [expr {$y - $track_pitch}]
-                dict set tracks $net $y
+                dict set upper_tracks $net $y
             }
-            lappend bands $tracks
+            lappend bands $upper_tracks
         }
         set upper_band [expr {[llength $bands] - 1}]
 
@@ -418,7 +457,10 @@ proc gilbert_plan {rows} {
             : ($joined_above ? $facing_sd : $sd_clearance)}]
         set yc [expr {$y - $clearance - $w / 2.0}]
 
-        # band below, shared with the next row of the group
+        # band below, shared with the next row of the group.  A shared
+        # gate band of a row with a fence key gets a second track of that
+        # net at its bottom, so that each row faces the fence net with its
+        # gates and the lower row takes its fence net from there.
         set nets [dict get $row lower]
         if {$joined_below} {
             set nets [gilbert_unique [concat $nets [dict get $after upper]]]
@@ -427,21 +469,56 @@ proc gilbert_plan {rows} {
             ? ($joined_below ? $facing_sd : $sd_clearance)
             : ($joined_below ? $facing_gates : $gate_clearance)}]
         set y [expr {$yc - $w / 2.0 - $clearance + $track_pitch}]
-        set tracks [dict create]
+        set band {}
+        set lower_tracks [dict create]
         foreach net $nets {
             set y [expr {$y - $track_pitch}]
-            dict set tracks $net $y
+            lappend band $net $y
+            dict set lower_tracks $net $y
         }
-        lappend bands $tracks
+        set shared_tracks $lower_tracks
+        if {$joined_below && !$gates_up && [dict exists $row fence]} {
+            set fence [dict get $row fence]
+            set y [expr {$y - $track_pitch}]
+            lappend band $fence $y
+            dict set shared_tracks $fence $y
+            set nets [concat $nets [list $fence]]
+            lappend fenced [llength $bands] $fence
+        }
+        lappend bands $band
         set last [lindex $nets end]
         set lower_band [expr {[llength $bands] - 1}]
 
         dict set row yc $yc
         dict set row gate_band [expr {$gates_up ? $upper_band : $lower_band}]
         dict set row sd_band [expr {$gates_up ? $lower_band : $upper_band}]
+        dict set row gate_tracks [expr {$gates_up ? $upper_tracks : $lower_tracks}]
+        dict set row sd_tracks [expr {$gates_up ? $lower_tracks : $upper_tracks}]
+        dict set row pad_y [expr {$gates_up ? $yc + $w / 2.0 + $pad_offset : $yc - $w / 2.0 - $pad_offset}]
         lset placed $i $row
     }
     set lowest $y
+
+    # gates, contacts and substrate taps of each row from left to right
+    for {set i 0} {$i < $count} {incr i} {
+        set row [lindex $placed $i]
+        set xc [dict get $row x]
+        set pitch [dict get $row pitch]
+        set nf [llength [dict get $row gates]]
+        set gate_x {}
+        for {set g 0} {$g < $nf} {incr g} {
+            lappend gate_x [expr {$xc + ($g - ($nf - 1) / 2.0) * $pitch}]
+        }
+        set contact_x {}
+        for {set c 0} {$c <= $nf} {incr c} {
+            lappend contact_x [expr {$xc + ($c - $nf / 2.0) * $pitch}]
+        }
+        set ends [expr {$nf / 2.0 * $pitch + $tap_offset}]
+        dict set row gate_x $gate_x
+        dict set row contact_x $contact_x
+        dict set row tap_x [list [expr {$xc - $ends}] [expr {$xc + $ends}]]
+        lset placed $i $row
+    }
 
     # horizontal plan
     set left 0.0
@@ -467,6 +544,18 @@ proc gilbert_plan {rows} {
         incr i
     }
 
+    # Both fence tracks of a band run on past their own spine as far as
+    # the band's farthest track, so that its other tracks face no track
+    # of another band beyond the rows either
+    set fences {}
+    foreach {index net} $fenced {
+        set band [lindex $bands $index]
+        set reach [tcl::mathfunc::max {*}[lmap {other y} $band {dict get $spine_x $other}]]
+        foreach {other y} $band {
+            if {$other eq $net} {lappend fences [list $net $y $reach]}
+        }
+    }
+
     # rings and box
     set ring_p [list [expr {$left - $ring_left}] [expr {$lowest - $ring_bottom}] \
         [expr {$spine_x0 + ([llength $spines] - 1) * $spine_pitch + $ring_right}] $top]
@@ -478,8 +567,13 @@ proc gilbert_plan {rows} {
     set box [list [expr {$x1 - $ring_half}] [expr {$y1 - $ring_half}] [expr {$x2 + $ring_half}] $edge]
     lassign $box x1 y1 x2 y2
 
+    # The ring's metal covers the middle of each side only (layout.tcl
+    # draws its contacts over 90 % of a side), so the shields near the
+    # right corner reach vss through a strap along the top side.
+    set strap [list $top [dict get $spine_x vss] [tcl::mathfunc::max [dict get $spine_x vss] {*}$shields]]
+
     dict create rows $placed bands $bands ring_p $ring_p ring_n $ring_n \
-        spine_x $spine_x shields $shields edge $edge box $box \
+        spine_x $spine_x shields $shields strap $strap fences $fences edge $edge box $box \
         area [expr {($x2 - $x1) * ($y2 - $y1)}]
 }
 
@@ -540,53 +634,53 @@ proc gilbert_far_rows {plan} {
 # ----------------------------------------------------------------------------
 
 # Wires of every net as layout.tcl draws them from the plan: metal 1
-# stubs from each gate pad or strip to its track {x y1 y2}, metal 2
-# tracks {y x1 x2} from the net's first tap on a band to its spine, the
-# via1 places on each track (y and the sorted x of its taps), and the
-# metal 3 spine {x y1 y2}.  Returns a dict net -> {stubs tracks vias
-# spine}.
+# stubs {x y1 y2 kind row index} from a gate pad, a contact strip or a
+# substrate tap (kind gate, contact or tap; index counts from the left
+# of the row) to the via1 on its track at y2, metal 2 tracks {y x1 x2}
+# from the net's first tap on a band to its spine (a fence track runs
+# on to its reach), the via1 places on each track (y and the sorted x
+# of its taps), and the metal 3 spine {x y1 y2}.  Returns a dict
+# net -> {stubs tracks vias spine}.
 proc gilbert_wires {plan ports} {
-    set geometry [gilbert_geometry]
-    dict with geometry {}
-    set bands [dict get $plan bands]
     set taps [dict create]
     set stubs [dict create]
     foreach row [dict get $plan rows] {
-        set gates [dict get $row gates]
-        set nf [llength $gates]
-        set xc [dict get $row x]
+        set name [dict get $row name]
+        set gate_track [dict get $row gate_tracks]
+        set sd_track [dict get $row sd_tracks]
+        set pad_y [dict get $row pad_y]
         set yc [dict get $row yc]
-        set w [dict get $row w]
-        set pitch [dict get $row pitch]
-        set gate_track [lindex $bands [dict get $row gate_band]]
-        set sd_track [lindex $bands [dict get $row sd_band]]
-        set pad_y [expr {[dict get $row flip] ? $yc - $w / 2.0 - $pad_offset : $yc + $w / 2.0 + $pad_offset}]
-        for {set g 0} {$g < $nf} {incr g} {
-            set net [lindex $gates $g]
-            set x [expr {$xc + ($g - ($nf - 1) / 2.0) * $pitch}]
+        set index 0
+        foreach net [dict get $row gates] x [dict get $row gate_x] {
             set ty [dict get $gate_track $net]
-            dict lappend stubs $net [list $x $pad_y $ty]
+            dict lappend stubs $net [list $x $pad_y $ty gate $name $index]
             dict lappend taps $net [list $x $ty]
+            incr index
         }
-        set ends [expr {$nf / 2.0 * $pitch + $tap_offset}]
-        foreach x [list [expr {$xc - $ends}] [expr {$xc + $ends}]] {
+        set index 0
+        foreach x [dict get $row tap_x] {
             set ty [dict get $gate_track vss]
-            dict lappend stubs vss [list $x $yc $ty]
+            dict lappend stubs vss [list $x $yc $ty tap $name $index]
             dict lappend taps vss [list $x $ty]
+            incr index
         }
-        set contacts [dict get $row contacts]
-        for {set c 0} {$c <= $nf} {incr c} {
-            set net [lindex $contacts $c]
-            set x [expr {$xc + ($c - $nf / 2.0) * $pitch}]
+        set index 0
+        foreach net [dict get $row contacts] x [dict get $row contact_x] {
             set ty [dict get $sd_track $net]
-            dict lappend stubs $net [list $x $yc $ty]
+            dict lappend stubs $net [list $x $yc $ty contact $name $index]
             dict lappend taps $net [list $x $ty]
+            incr index
         }
     }
 
     # tracks from the first tap on each y to the spine; the spine spans
     # its tracks, and a port's spine runs up to the pin at the edge
     set spine_x [dict get $plan spine_x]
+    set reach [dict create]
+    foreach fence [dict get $plan fences] {
+        lassign $fence net y x
+        dict set reach $net [format %.4f $y] $x
+    }
     set wires [dict create]
     dict for {net points} $taps {
         set sx [dict get $spine_x $net]
@@ -600,7 +694,8 @@ proc gilbert_wires {plan ports} {
         set vias {}
         dict for {ty xs} $by_y {
             set xs [lsort -real -unique $xs]
-            lappend tracks [list $ty [lindex $xs 0] $sx]
+            set x2 [expr {[dict exists $reach $net $ty] ? max($sx, [dict get $reach $net $ty]) : $sx}]
+            lappend tracks [list $ty [lindex $xs 0] $x2]
             lappend vias $ty $xs
             lappend ys $ty
         }
@@ -610,4 +705,82 @@ proc gilbert_wires {plan ports} {
             vias $vias spine [list $sx [tcl::mathfunc::min {*}$ys] $y2]]
     }
     return $wires
+}
+
+# ----------------------------------------------------------------------------
+# Gate balance
+# ----------------------------------------------------------------------------
+
+# Summed length (um) from the pin down the spine, along the track and up
+# the stub to each gate pad of the X pairs, for each gate track of xp
+# and xn.  A finger belongs to X pair 1 if one of its contacts is s1 and
+# to X pair 2 if one is s2.  Returns a dict net -> track y -> {1 L1 2 L2}.
+proc gilbert_gate_lengths {plan wires} {
+    if {![dict exists $plan rows]} {
+        error "rows: the plan holds no rows"
+    }
+    set contacts [dict create]
+    foreach row [dict get $plan rows] {
+        dict set contacts [dict get $row name] [dict get $row contacts]
+    }
+    set lengths [dict create]
+    foreach net {xp xn} {
+        if {![dict exists $wires $net]} {
+            error "rows: the wires hold no $net"
+        }
+        lassign [dict get $wires $net spine] sx - pin
+        foreach stub [dict get $wires $net stubs] {
+            lassign $stub x pad track kind name index
+            if {$kind ne "gate"} continue
+            if {![dict exists $contacts $name]} {
+                error "rows: a $net stub names row '$name', which the plan does not hold"
+            }
+            set ends [lrange [dict get $contacts $name] $index [expr {$index + 1}]]
+            if {"s1" in $ends} {
+                set pair 1
+            } elseif {"s2" in $ends} {
+                set pair 2
+            } else {
+                continue
+            }
+            set length [expr {($pin - $track) + ($sx - $x) + abs($track - $pad)}]
+            set key [format %.4f $track]
+            if {![dict exists $lengths $net $key]} {
+                dict set lengths $net $key {1 0.0 2 0.0}
+            }
+            dict set lengths $net $key $pair [expr {[dict get $lengths $net $key $pair] + $length}]
+        }
+    }
+    return $lengths
+}
+
+# Tracks whose two X pairs differ by more than the tolerance (um), as
+# {net y L1 L2}
+proc gilbert_gate_imbalance {lengths {tolerance 1e-6}} {
+    set out {}
+    dict for {net tracks} $lengths {
+        dict for {y pairs} $tracks {
+            foreach pair {1 2} {
+                if {![dict exists $pairs $pair]
+                        || ![string is double -strict [dict get $pairs $pair]]} {
+                    error "rows: the $net track at y = $y has no length for X pair $pair"
+                }
+            }
+            set one [dict get $pairs 1]
+            set two [dict get $pairs 2]
+            if {abs($one - $two) > $tolerance} {
+                lappend out [list $net $y $one $two]
+            }
+        }
+    }
+    return $out
+}
+
+proc gilbert_check_gates {plan wires} {
+    set uneven [gilbert_gate_imbalance [gilbert_gate_lengths $plan $wires]]
+    if {[llength $uneven]} {
+        lassign [lindex $uneven 0] net y one two
+        error [format "rows: X pair 1 and X pair 2 lie %.4f and %.4f um from the %s pin on the track at y = %s" \
+            $one $two $net $y]
+    }
 }

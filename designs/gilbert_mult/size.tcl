@@ -32,6 +32,11 @@ set device   nfet_01v8
 set iref     10e-6
 set corner   tt
 
+# margin on the mismatch term of the estimates, and the samples of the
+# study's Monte Carlo on the schematic (seeds 1 to samples)
+set margin   1.3
+set samples  40
+
 # bias of the first sizing pass (V); the second pass takes each device's
 # VDS and VSB from the predicted operating point at balance
 set guesses {
@@ -43,7 +48,9 @@ set guesses {
 # Points tried, in the order they were tried.  Each gives gm/ID (S/A)
 # and L (um) of the tail, the Y pair and the quad, the tail current (A),
 # the input common modes (V) and why it was kept or left; the reasons
-# quote the study's own figures (section 2 of its record).
+# quote the study's own figures (section 2 of its record).  An attempt
+# at the row under mismatch gives its number, lever and why it fails,
+# for its record.
 set points {
     first {
         tail  {gm_id 12 l 1 current 100e-6}
@@ -57,7 +64,7 @@ set points {
         ypair {gm_id 8  l 0.5}
         quad  {gm_id 12 l 2}
         vcmx 1.39  vcmy 1.15
-        why "kept: full scale 43.3 mV at ss_hot and nonlinearity 4.94 % FS at ff_cold, the only point that meets both; every device in saturation over the grid at every corner and crossing"
+        why "left for ypair_area_current_quad: full scale 43.3 mV at ss_hot and nonlinearity 4.94 % FS at ff_cold, but the Y pair of 2 um2 a device leaves the nonlinearity under mismatch at 11.56 % FS at ff_cold (signoff, drawn cell of commit 52e6a85)"
     }
     tail_14 {
         tail  {gm_id 14 l 1 current 100e-6}
@@ -115,8 +122,68 @@ set points {
         vcmx 1.39  vcmy 1.15
         why "left: nonlinearity 3.27 % FS at ff_cold, but the quad's source capacitance puts the Y bandwidth at 150 MHz at ss_hot"
     }
+    ypair_area {
+        tail  {gm_id 12   l 1 current 100e-6}
+        ypair {gm_id 7.5  l 2}
+        quad  {gm_id 12   l 2}
+        vcmx 1.39  vcmy 1.08
+        attempt {
+            number 1
+            lever  "the Y pair's area: 14 fingers of 1/2 um a device in A B B A order (28 um2 against 2 um2) at about the gm/ID of quad_12's Y pair, with VCMY lowered from 1.15 to 1.08 V for the longer device's VDSAT; tail and quad as in quad_12"
+            fails  "the larger Y pair takes the X feedthrough of its offset down and the row to about 4 % FS at tt, ss_hot, sf and fs, but a Y device of 2 um length is less linear at ff_cold than one of 0.5 um at the same gm/ID: the nominal nonlinearity there rises to the 5 % limit, and the row under mismatch stays above 7 % FS"
+        }
+        why "left: attempt 1, the row under mismatch about 4 % FS at four corners but above 7 % at ff_cold, where the nominal nonlinearity reaches the 5 % limit"
+    }
+    ypair_area_current {
+        tail  {gm_id 13.5 l 1 current 110e-6}
+        ypair {gm_id 7.5  l 2}
+        quad  {gm_id 12   l 2}
+        vcmx 1.39  vcmy 1.06
+        attempt {
+            number 2
+            lever  "the current left under the supply row: a tail of 110 uA (ratio 11) with a Y pair of 16 fingers of 1/2 um a device, which lowers the quad's gm/ID at ff_cold at the same 20 quad fingers; VCMY 1.06 V"
+            fails  "the quad's lower gm/ID takes the nominal nonlinearity at ff_cold down to about 4.5 % FS, but the offsets of the Y pair and the quad still add about 2 % FS there, so the row stays above 6.5 % FS at ff_cold; the offset row comes to within a few tenths of its 5 % limit at ss_hot, and a Y pair of fewer fingers at a lower gm/ID puts it over (current_ypair_12)"
+        }
+        why "left: attempt 2, the row under mismatch above 6.5 % FS at ff_cold and the offset near its limit at ss_hot"
+    }
+    current_ypair_12 {
+        tail  {gm_id 13.5 l 1 current 110e-6}
+        ypair {gm_id 6.25 l 2}
+        quad  {gm_id 12   l 2}
+        vcmx 1.39  vcmy 1.07
+        monte 1
+        why "left: a Y pair of 12 fingers at the lower gm/ID with 20 quad fingers puts the offset over 5 % FS at ss_hot"
+    }
+    quad_24_ypair_10 {
+        tail  {gm_id 13.5 l 1 current 110e-6}
+        ypair {gm_id 5.75 l 2}
+        quad  {gm_id 12.75 l 2}
+        vcmx 1.39  vcmy 1.07
+        monte 1
+        why "left: a Y pair of 10 fingers at the lower gm/ID puts the offset over 5 % FS at ss_hot, even with 24 quad fingers"
+    }
+    quad_24_ypair_16 {
+        tail  {gm_id 13.5 l 1 current 110e-6}
+        ypair {gm_id 7.5  l 2}
+        quad  {gm_id 12.75 l 2}
+        vcmx 1.39  vcmy 1.07
+        monte 1
+        why "left: a Y pair of 16 fingers at the higher gm/ID puts the nominal nonlinearity at ff_cold over 5 % FS"
+    }
+    ypair_area_current_quad {
+        tail  {gm_id 13.5 l 1 current 110e-6}
+        ypair {gm_id 6.25 l 2}
+        quad  {gm_id 12.75 l 2}
+        vcmx 1.39  vcmy 1.07
+        attempt {
+            number 3
+            lever  "the quad's area: 24 fingers of 1/2 um a device, which holds the offset row while the Y pair goes to 12 fingers of 1/2 um at a lower gm/ID, with the tail of attempt 2"
+            fails  "the row is met at tt, ss_hot, sf and fs on the extracted cell but not at ff_cold, where the nominal nonlinearity of about 4.6 % FS leaves under 0.4 % FS for the offsets; every way found to lower it costs another row: fewer quad fingers or a lower quad gm/ID put the full scale at ss_hot under 40 mV (first, quad_11_7), a longer quad puts the Y bandwidth under 200 MHz (quad_long; this point keeps 206.6 MHz at ss_hot after extraction), a Y pair of more fingers at a higher gm/ID raises the nominal nonlinearity at ff_cold over 5 % FS (quad_24_ypair_16), and one of fewer fingers at a lower gm/ID puts the offset over 5 % FS at ss_hot (quad_24_ypair_10)"
+        }
+        why "kept: attempt 3, every binding row but the row under mismatch met after extraction, and that row met at four of the five corners; the best of the three attempts at ff_cold"
+    }
 }
-set kept quad_12
+set kept ypair_area_current_quad
 
 # ----------------------------------------------------------------------------
 # Sizing
@@ -248,6 +315,45 @@ proc mismatch_slope {pdk device} {
     return $value
 }
 
+# Geometry terms of the threshold mismatch, from the delvto expression of
+# the device's subcircuit in the kit's FET models: three factors of the
+# form (a b / l + c), (a b / w + c) and (a b / (w l) + c), as a list of
+# the nine numbers
+proc mismatch_geometry {pdk device} {
+    set path [file join $pdk sky130A libs.tech combined continuous models_fet.spice]
+    if {![file readable $path]} {
+        error "size: the kit's FET models $path are missing or unreadable"
+    }
+    set chan [open $path]
+    set text [read $chan]
+    close $chan
+    set start [string first ".subckt  sky130_fd_pr__${device}  " $text]
+    if {$start < 0} {
+        error "size: $path has no subcircuit sky130_fd_pr__$device"
+    }
+    set end [string first ".ends" $text $start]
+    set section [string range $text $start $end]
+    set n {([0-9.eE+-]+)}
+    set pattern "delvto = \\{swx_vth\\*\\($n\\*$n/l\\+$n\\)\\*\\($n\\*$n/w\\+$n\\)\\*\\($n\\*$n/\\(w\\*l\\)\\+$n\\)\\}"
+    if {![regexp $pattern $section -> a1 b1 c1 a2 b2 c2 a3 b3 c3]} {
+        error "size: $path gives no threshold mismatch geometry for $device"
+    }
+    foreach v [list $a1 $b1 $c1 $a2 $b2 $c2 $a3 $b3 $c3] {
+        if {![::ranfet::fit::is_number $v]} {
+            error "size: $path gives a garbled threshold mismatch geometry for $device"
+        }
+    }
+    return [list $a1 $b1 $c1 $a2 $b2 $c2 $a3 $b3 $c3]
+}
+
+# Threshold sigma (V) of a device of fingers of w by l um, each finger
+# drawn on its own as the kit's Monte Carlo models do
+proc vth_sigma {slope geometry w l fingers} {
+    lassign $geometry a1 b1 c1 a2 b2 c2 a3 b3 c3
+    set factor [expr {($a1 * $b1 / $l + $c1) * ($a2 * $b2 / $w + $c2) * ($a3 * $b3 / ($w * $l) + $c3)}]
+    return [expr {$slope * $factor / sqrt($fingers * $w * $l)}]
+}
+
 # Slope of the least-squares line through (xs, vs)
 proc fitted_slope {xs vs} {
     set n [llength $xs]
@@ -302,7 +408,7 @@ proc log_measure {text name log} {
 }
 
 # Schematic figures of one run folder
-proc schematic_figures {folder sizes probes slope} {
+proc schematic_figures {folder sizes probes kit} {
     set log [file join $folder ngspice.log]
     set table [headroom_corner [file tail $folder] $folder]
     set chan [open $log]
@@ -316,21 +422,26 @@ proc schematic_figures {folder sizes probes slope} {
         dict set margins $key [headroom_margins $table $key]
     }
 
-    # Pelgrom: one finger of w by l has sigma(VT) = slope / sqrt(w l)
+    # Pelgrom with the kit's geometry terms, each finger drawn on its own
     set q [dict get $sizes quad]
     set y [dict get $sizes ypair]
-    set sigma_q [expr {$slope / sqrt([dict get $q fingers] * [dict get $q w] * [dict get $q l])}]
-    set sigma_y [expr {$slope / sqrt([dict get $y fingers] * [dict get $y w] * [dict get $y l])}]
+    set sigma_q [vth_sigma [dict get $kit slope] [dict get $kit geometry] \
+        [dict get $q w] [dict get $q l] [dict get $q fingers]]
+    set sigma_y [vth_sigma [dict get $kit slope] [dict get $kit geometry] \
+        [dict get $y w] [dict get $y l] [dict get $y fingers]]
     set gm_q [expr {abs([at_balance $table q1_gm]) * [dict get $q fingers]}]
     set load [dict get [::gilbert::predict::harness [file join [file dirname $folder] harness.spice]] load]
     set r [split_ratio $table]
     set s_x [expr {100.0 * $r * sqrt(2.0) * $sigma_y / $::ranfet::fit::full_scale_input}]
     set s_y [expr {100.0 * $sigma_q / $::ranfet::fit::full_scale_input}]
     set nonlin [dict get $surface nonlin_pct]
+    set spread [expr {2.6 * sqrt($s_x ** 2 + $s_y ** 2)}]
+    set offset [expr {100.0 * 3.0 * $load * 2.0 * $gm_q * $sigma_q / $full_scale}]
     return [dict create \
         full_scale $full_scale nonlin $nonlin r $r s_x $s_x s_y $s_y \
-        mismatch [expr {$nonlin + $::margin * 2.6 * sqrt($s_x ** 2 + $s_y ** 2)}] \
-        offset [expr {100.0 * $::margin * 3.0 * $load * 2.0 * $gm_q * $sigma_q / $full_scale}] \
+        mismatch [expr {$nonlin + $spread}] \
+        mismatch_budget [expr {$nonlin + $::margin * $spread}] \
+        offset $offset offset_budget [expr {$::margin * $offset}] \
         bw_x [log_measure $text bw_x $log] bw_y [log_measure $text bw_y $log] \
         margins $margins]
 }
@@ -347,6 +458,40 @@ proc signoff_value {values row corner} {
     return [format %.2f [tcl::mathfunc::max {*}$found]]
 }
 
+# Mean plus three sample sigma of a list, as signoff forms a 3sigma row
+proc upper_3sigma {values} {
+    set n [llength $values]
+    if {$n < 2} {
+        error "size: 3 sigma of $n samples"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set sum 0.0
+    foreach v $values {
+        set sum [expr {$sum + ($v - $mean) ** 2}]
+    }
+    return [expr {$mean + 3.0 * sqrt($sum / ($n - 1))}]
+}
+
+# Rows of one corner's Monte Carlo: mean + 3 sigma of the nonlinearity
+# and of the offset over the sample folders, each read as the dc bench
+# reads its grid
+proc monte_figures {folders} {
+    set nonlins {}
+    set offsets {}
+    foreach dir $folders {
+        set table [headroom_corner [file tail $dir] $dir]
+        set surface [::ranfet::fit::surface_figures [::ranfet::fit::column $table xin] \
+            [::ranfet::fit::column $table yin] [::ranfet::fit::column $table vout]]
+        lappend nonlins [dict get $surface nonlin_pct]
+        lappend offsets [dict get $surface offset_pct]
+    }
+    return [dict create nonlin [upper_3sigma $nonlins] offset [upper_3sigma $offsets] \
+        samples [llength $folders]]
+}
+
+set headroom_library 1
+source [file join $here study headroom.tcl]
+
 # the tests source this file for the procedures alone
 if {[info exists size_library]} return
 
@@ -355,6 +500,7 @@ if {[info exists size_library]} return
 # ----------------------------------------------------------------------------
 
 set study 0
+set attempts_dir ""
 set tables [file join $root build tables]
 set path [file join $here sizes.tcl]
 set args $argv
@@ -370,11 +516,19 @@ while {[llength $args]} {
             if {![llength $args]} {puts stderr "size: --sizes needs a file"; exit 2}
             set args [lassign $args path]
         }
+        --attempts {
+            if {![llength $args]} {puts stderr "size: --attempts needs a folder"; exit 2}
+            set args [lassign $args attempts_dir]
+        }
         default {
-            puts stderr "size: unknown option '$option'; the options are --study, --tables DIR and --sizes FILE"
+            puts stderr "size: unknown option '$option'; the options are --study, --tables DIR, --sizes FILE and --attempts DIR"
             exit 2
         }
     }
+}
+if {$attempts_dir ne "" && !$study} {
+    puts stderr "size: --attempts needs --study"
+    exit 2
 }
 set sizes_path $path
 ::ranfet::lookup::folder $tables
@@ -396,12 +550,10 @@ if {[catch {
 puts stderr "size: point $kept written to $sizes_path"
 if {!$study} return
 
-set headroom_library 1
-source [file join $here study headroom.tcl]
 set pdk    [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set lib    [file join $pdk sky130A libs.tech combined sky130.lib.spice]
 set slope  [mismatch_slope $pdk $device]
-set margin 1.3
+set kit    [dict create slope $slope geometry [mismatch_geometry $pdk $device]]
 set out    [file join $root build study sizing]
 
 set corners [::ranfet::corners::read [file join $root signoff gilbert_mult.limits.toml]]
@@ -411,10 +563,20 @@ set table_corners [lmap c $corners {dict get $c name}]
 set chan [open [file join $here study sizing.sp]]
 set template [read $chan]
 close $chan
+set chan [open [file join $here study monte.sp]]
+set monte_template [read $chan]
+close $chan
+
+# points whose row under mismatch is also simulated, sample by sample:
+# the attempts at it, the kept point and those marked monte
+proc monte_point {name point} {
+    expr {[dict exists $point attempt] || [dict exists $point monte] || $name eq $::kept}
+}
 
 # every point: sizes, schematic, decks
 set results {}
 set folders {}
+set monte_folders {}
 foreach {name point} $points {
     puts stderr "size: sizing point $name"
     set record [size_point $point]
@@ -437,6 +599,19 @@ foreach {name point} $points {
         close $chan
         lappend folders $dir
     }
+    if {[monte_point $name $point]} {
+        foreach entry $corners {
+            for {set seed 1} {$seed <= $samples} {incr seed} {
+                set dir [file join $folder monte [dict get $entry name] $seed]
+                file mkdir $dir
+                set deck [string map [list @SEED@ $seed] [headroom_deck $monte_template $entry $folder {}]]
+                set chan [open [file join $dir monte.sp] w]
+                puts -nonewline $chan $deck
+                close $chan
+                lappend monte_folders $dir
+            }
+        }
+    }
     puts stderr "size: predicting point $name from the tables"
     foreach c $table_corners {
         dict set record predicted $c [::gilbert::predict::corner [dict get $record sizes] $c]
@@ -445,6 +620,8 @@ foreach {name point} $points {
 }
 puts stderr "size: running [llength $folders] schematic decks"
 set statuses [::headroom::run $folders sizing.sp]
+puts stderr "size: running [llength $monte_folders] mismatch samples"
+set monte_statuses [::headroom::run $monte_folders monte.sp]
 set failures {}
 foreach {name point} $points {
     foreach entry [concat $corners $crossings] {
@@ -454,11 +631,27 @@ foreach {name point} $points {
             continue
         }
         if {[catch {schematic_figures $dir [dict get $results $name sizes] \
-                [dict get $results $name probes] $slope} figures]} {
+                [dict get $results $name probes] $kit} figures]} {
             lappend failures "size: point $name at [dict get $entry name]: $figures"
             continue
         }
         dict set results $name schematic [dict get $entry name] $figures
+    }
+    if {![monte_point $name $point]} continue
+    foreach entry $corners {
+        set c [dict get $entry name]
+        set dirs [lmap seed [lsort -integer [glob -nocomplain -tails -directory [file join $out $name monte $c] *]] {
+            file join $out $name monte $c $seed}]
+        set bad [lmap dir $dirs {expr {[dict get $monte_statuses $dir] eq "ok" ? [continue] : $dir}}]
+        if {[llength $bad]} {
+            lappend failures "size: point $name at $c: [llength $bad] mismatch samples failed, first [lindex $bad 0]: [dict get $monte_statuses [lindex $bad 0]]"
+            continue
+        }
+        if {[catch {monte_figures $dirs} figures]} {
+            lappend failures "size: point $name at $c, mismatch samples: $figures"
+            continue
+        }
+        dict set results $name monte $c $figures
     }
 }
 if {[llength $failures]} {
@@ -528,18 +721,26 @@ proc least_margin {record} {
 
 puts ""
 puts "Each point's worst figure over the five corners and both crossings is"
-puts "given below against its budget (full scale at ss_hot; nonlinearity,"
-puts "both estimates and the bandwidths from the schematic; area from the"
-puts "layout plan of designs/gilbert_mult/rows.tcl). The mismatch estimate is"
-puts "over its 5 % budget at every point (section 2)."
+puts "given below against its limit (full scale at ss_hot; nonlinearity, the"
+puts "budgets and the bandwidths from the schematic; the Monte Carlo over the"
+puts "five corners, for the points that have one; area from the layout plan of"
+puts "designs/gilbert_mult/rows.tcl). A budget is the estimate with the $margin"
+puts "margin on its mismatch term (section 2)."
 puts ""
-puts [row {point {FS at ss_hot (mV), at least 40} {NL (% FS), at most 5} {offset estimate (% FS), at most 5} {NL under mismatch, estimate (% FS), at most 5} {bw X, bw Y (MHz), at least 200} {least VDS - VDSAT (mV)} {area (um2), at most 3000}}]
+proc monte_worst {record key} {
+    if {![dict exists $record monte]} {return "-"}
+    set values {}
+    dict for {c figures} [dict get $record monte] {lappend values [dict get $figures $key]}
+    format %.2f [tcl::mathfunc::max {*}$values]
+}
+puts [row {point {FS at ss_hot (mV), at least 40} {NL (% FS), at most 5} {offset budget / Monte Carlo (% FS), at most 5} {NL under mismatch, budget / Monte Carlo (% FS), at most 5} {bw X, bw Y (MHz), at least 200} {least VDS - VDSAT (mV)} {area (um2), at most 3000}}]
 puts [row {--- --- --- --- --- --- --- ---}]
 foreach {name point} $points {
     set record [dict get $results $name]
     puts [row [list $name [mv [dict get $record schematic ss_hot full_scale]] \
-        [format %.2f [worst $record nonlin max]] [format %.2f [worst $record offset max]] \
-        [format %.2f [worst $record mismatch max]] \
+        [format %.2f [worst $record nonlin max]] \
+        "[format %.2f [worst $record offset_budget max]] / [monte_worst $record offset]" \
+        "[format %.2f [worst $record mismatch_budget max]] / [monte_worst $record nonlin]" \
         "[mhz [worst $record bw_x min]], [mhz [worst $record bw_y min]]" \
         [mv [least_margin $record]] [format %.1f [gilbert_area [dict get $record sizes]]]]]
 }
@@ -585,13 +786,17 @@ foreach {name point} $points {
     puts ""
     puts "### Figures by corner and crossing"
     puts ""
-    puts "FS, NL and r come from the schematic over the 13 by 13 grid. The mismatch"
-    puts "estimate is NL + $margin x 2.6 sqrt(s_x^2 + s_y^2) and the offset is"
-    puts "$margin x 3 sigma from the Pelgrom slope of the kit ([format %.3f [expr {$slope * 1e3}]] mV um) and the"
-    puts "quad's gm at balance. Bandwidths are given from the schematic and, at the"
-    puts "five corners, as predicted from the tables."
+    puts "FS, NL and r come from the schematic over the 13 by 13 grid. The estimate"
+    puts "of the nonlinearity under mismatch is NL + 2.6 sqrt(s_x^2 + s_y^2), its"
+    puts "budget NL + $margin x 2.6 sqrt(s_x^2 + s_y^2); the offset estimate is 3 sigma"
+    puts "from the quad's gm at balance, its budget $margin times that. The threshold"
+    puts "sigma of each device is the kit's slope ([format %.3f [expr {$slope * 1e3}]] mV um, global model"
+    puts "parameters) times the geometry terms of the delvto expression in the"
+    puts "kit's nfet_01v8 subcircuit, over the root of the fingers' gate area."
+    puts "Bandwidths are given from the schematic and, at the five corners, as"
+    puts "predicted from the tables."
     puts ""
-    puts [row {corner {FS (mV)} {NL (% FS)} r {s_x (% FS)} {s_y (% FS)} {NL under mismatch, estimate (% FS)} {offset 3 sigma, estimate (% FS)} {bw X, schematic / tables (MHz)} {bw Y, schematic / tables (MHz)}}]
+    puts [row {corner {FS (mV)} {NL (% FS)} r {s_x (% FS)} {s_y (% FS)} {NL under mismatch, estimate / budget (% FS)} {offset, estimate / budget (% FS)} {bw X, schematic / tables (MHz)} {bw Y, schematic / tables (MHz)}}]
     puts [row {--- --- --- --- --- --- --- --- --- ---}]
     foreach entry [concat $corners $crossings] {
         set c [dict get $entry name]
@@ -603,26 +808,41 @@ foreach {name point} $points {
         }
         puts [row [list $c [mv [dict get $s full_scale]] [format %.2f [dict get $s nonlin]] \
             [format %.2f [dict get $s r]] [format %.2f [dict get $s s_x]] [format %.2f [dict get $s s_y]] \
-            [format %.2f [dict get $s mismatch]] [format %.2f [dict get $s offset]] \
+            "[format %.2f [dict get $s mismatch]] / [format %.2f [dict get $s mismatch_budget]]" \
+            "[format %.2f [dict get $s offset]] / [format %.2f [dict get $s offset_budget]]" \
             "[mhz [dict get $s bw_x]] / $px" "[mhz [dict get $s bw_y]] / $py"]]
     }
-    if {$name eq $kept} {
+    if {[dict exists $record monte]} {
         puts ""
-        if {[llength $values]} {
-            set written [clock format [file mtime $values_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-            puts "Signoff's figures (build/signoff/gilbert_mult/spec/values.csv of the run"
-            puts "that ended $written) beside the estimates: 3 sigma of the offset bench's"
-            puts "samples, and mean plus 3 sigma for the nonlinearity."
+        puts "The rows under mismatch from the estimates above (no margin), from the study's"
+        puts "Monte Carlo on the schematic ($samples fixed seeds a corner, the kit's"
+        puts "mismatch models, each sample's grid read as the dc bench reads it) and,"
+        puts "for the kept point, from signoff on the extracted cell. Each is mean"
+        puts "plus 3 sigma of the samples."
+        if {$name eq $kept} {
             puts ""
-            puts [row {corner {offset 3 sigma, estimate / signoff (% FS)} {NL under mismatch, estimate / signoff (% FS)}}]
-            puts [row {--- --- ---}]
-            foreach c $table_corners {
-                set s [dict get $record schematic $c]
-                puts [row [list $c "[format %.2f [dict get $s offset]] / [signoff_value $values offset_3sigma $c]" \
-                    "[format %.2f [dict get $s mismatch]] / [signoff_value $values nonlinearity_mismatch $c]"]]
+            if {[llength $values]} {
+                set written [clock format [file mtime $values_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+                puts "Signoff's figures are those of build/signoff/gilbert_mult/spec/values.csv"
+                puts "of the run that ended $written."
+            } else {
+                puts "No signoff figures were found in build/signoff to print beside them."
             }
-        } else {
-            puts "No signoff figures were found in build/signoff to print beside the estimates."
+        }
+        puts ""
+        puts [row {corner {offset, estimate / Monte Carlo / signoff (% FS)} {NL under mismatch, estimate / Monte Carlo / signoff (% FS)}}]
+        puts [row {--- --- ---}]
+        foreach c $table_corners {
+            set s [dict get $record schematic $c]
+            set m [dict get $record monte $c]
+            set off_signoff "-"; set nl_signoff "-"
+            if {$name eq $kept && [llength $values]} {
+                set off_signoff [signoff_value $values offset_3sigma $c]
+                set nl_signoff  [signoff_value $values nonlinearity_mismatch $c]
+            }
+            puts [row [list $c \
+                "[format %.2f [dict get $s offset]] / [format %.2f [dict get $m offset]] / $off_signoff" \
+                "[format %.2f [dict get $s mismatch]] / [format %.2f [dict get $m nonlin]] / $nl_signoff"]]
         }
     }
 
@@ -656,5 +876,81 @@ foreach {name point} $points {
             puts [row [concat [list $c $about [mv [dict get $m least]] [grid_name [dict get $m x] [dict get $m y]]] \
                 [lmap v [dict get $m margins] {mv $v}]]]
         }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Attempt records
+# ----------------------------------------------------------------------------
+
+# One record for each attempt at the row under mismatch, for the row's
+# out_of_reach list; written only with --attempts
+proc attempt_text {name point record} {
+    global corners table_corners kept samples values values_path commit
+    set attempt [dict get $point attempt]
+    set sizes [dict get $record sizes]
+    set lines {}
+    lappend lines "# gilbert_mult nonlinearity under mismatch: attempt [dict get $attempt number]"
+    lappend lines ""
+    lappend lines "Generated by designs/gilbert_mult/size.tcl --study --attempts (make"
+    lappend lines "size-study) from the device tables of commit $commit; edit the script,"
+    lappend lines "not this file. Point $name of the sizing study (doc/gilbert_mult_sizing.md)."
+    lappend lines ""
+    lappend lines "Lever: [dict get $attempt lever]"
+    lappend lines ""
+    set parts {}
+    foreach group {mirror tail ypair quad} {
+        set g [dict get $sizes $group]
+        lappend parts [format "%s %d fingers of %g/%g um" $group [dict get $g fingers] [dict get $g w] [dict get $g l]]
+    }
+    lappend lines "Point: [join $parts {, }] (fingers a device), ratio [dict get $sizes ratio],"
+    lappend lines "VCMX [dict get $sizes vcmx] V, VCMY [dict get $sizes vcmy] V."
+    lappend lines ""
+    set drawn [expr {$name eq $kept && [llength $values]}]
+    if {$drawn} {
+        set written [clock format [file mtime $values_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+        lappend lines "This point is the drawn cell; signoff's figures come from the run that ended $written."
+    } else {
+        lappend lines "This point is not drawn; its row is measured on the schematic only."
+    }
+    lappend lines ""
+    lappend lines [row {corner {FS (mV)} {NL (% FS)} {NL under mismatch, estimate / budget (% FS)} {NL under mismatch, Monte Carlo (% FS)} {NL under mismatch, signoff (% FS)} {offset, Monte Carlo (% FS)} {offset, signoff (% FS)}}]
+    lappend lines [row {--- --- --- --- --- --- --- ---}]
+    foreach c $table_corners {
+        set s [dict get $record schematic $c]
+        set m [dict get $record monte $c]
+        set nl_signoff "-"; set off_signoff "-"
+        if {$drawn} {
+            set nl_signoff  [signoff_value $values nonlinearity_mismatch $c]
+            set off_signoff [signoff_value $values offset_3sigma $c]
+        }
+        lappend lines [row [list $c [mv [dict get $s full_scale]] [format %.2f [dict get $s nonlin]] \
+            "[format %.2f [dict get $s mismatch]] / [format %.2f [dict get $s mismatch_budget]]" \
+            [format %.2f [dict get $m nonlin]] $nl_signoff \
+            [format %.2f [dict get $m offset]] $off_signoff]]
+    }
+    lappend lines ""
+    lappend lines "The Monte Carlo takes $samples fixed seeds a corner on the schematic with the"
+    lappend lines "kit's mismatch models; each figure is mean plus 3 sigma of the samples."
+    lappend lines "The other binding rows at this point, from the schematic over the five"
+    lappend lines "corners and both crossings: full scale [mv [dict get $record schematic ss_hot full_scale]] mV at ss_hot,"
+    lappend lines "largest nonlinearity [format %.2f [worst $record nonlin max]] % FS, least bandwidths"
+    lappend lines "[mhz [worst $record bw_x min]] MHz from X and [mhz [worst $record bw_y min]] MHz from Y, least VDS - VDSAT"
+    lappend lines "[mv [least_margin $record]] mV, area [format %.1f [gilbert_area $sizes]] um2 from the layout plan."
+    lappend lines ""
+    lappend lines "Why it fails: [dict get $attempt fails]"
+    return [join $lines \n]\n
+}
+
+if {$attempts_dir ne ""} {
+    file mkdir $attempts_dir
+    foreach {name point} $points {
+        if {![dict exists $point attempt]} continue
+        set path [file join $attempts_dir attempt_[dict get $point attempt number].md]
+        set chan [open $path.part w]
+        puts -nonewline $chan [attempt_text $name $point [dict get $results $name]]
+        close $chan
+        file rename -force $path.part $path
+        puts stderr "size: attempt record $path written"
     }
 }
