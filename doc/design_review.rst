@@ -16,8 +16,10 @@ to F6). A row names the failing case, its severity, the fix made here or the rea
 there is none yet, and the test or run that covers it. Where the part it
 concerns is not built, the row names the pending item of signoff/pending
 that holds it. Figures are from make check on 2026-12-25 (signoff 1.6c,
-RC extraction) unless a row names another run. Rows R1, R2, R7 and R8
-give the tool-sized cell, from the signoff run of 2026-12-25 on it. Rows
+RC extraction) unless a row names another run. Rows R1, R2, R7, R8, C1,
+C2, C5 and D1 to D5 give the tool-sized cell of point
+ypair_area_current_quad of the sizing study, from the signoff run on it
+of 2026-12-25 (spec values of 22:31 UTC). Rows
 that name the hand-sizing record refer to the record of the hand-sized
 first cut, which the sizing study's record (doc/gilbert_mult_sizing.md)
 replaced; the first cut and its record stand in the history of the
@@ -52,9 +54,8 @@ The rows are listed in the order of the review.
        tracks and spines included. The -3 dB point is solved from all
        poles together (lib/ranfet/poles.tcl). With a fixed 10 fF a node
        the X bandwidth was predicted 27.3 to 27.9 % high after extraction;
-       with the plan's wiring the predict bench gives 10.6 to 10.8 % (X)
-       and 0.0 to 2.6 % (Y) at the five corners (.ci/run of e2fc35a on
-       2026-12-25). The rest of the X error is the coupling of the
+       with the plan's wiring the predict bench gives 10.6 to 11.0 % (X)
+       and 1.1 to 5.6 % (Y) at the five corners. The rest of the X error is the coupling of the
        interdigitated xp and xn gate stubs and poly, which the estimate
        leaves out (17.6 fF between the two nets against 29.0 fF
        extracted), and the resistance of the gate network.
@@ -66,12 +67,12 @@ The rows are listed in the order of the review.
      - At ss_hot and 1.62 V the on Y device runs out of VDS at the grid
        corners once xp is held to 1.47 V.
      - high
-     - VCMX is 1.39 V and VCMY 1.15 V in the sizes file, which the design
+     - VCMX is 1.39 V and VCMY 1.07 V in the sizes file, which the design
        script (designs/gilbert_mult/size.tcl) writes. Its sizing study
        prints each device's VDS - VDSAT at the four grid corners and the
        least over the grid, at the five corners and both crossings, for
        every point tried; the kept point has every device in saturation
-       over the grid, the least margin 18.9 mV (on Y device at ss_hot,
+       over the grid, the least margin 26.4 mV (on Y device at ss_hot,
        X = 0, Y = +150 mV, schematic).
      - sizing study (make size-study, doc/gilbert_mult_sizing.md);
        headroom study (make study, run by make check); sizes.test
@@ -138,14 +139,18 @@ The rows are listed in the order of the review.
        bandwidth at ss_hot.
      - medium
      - The full scale is budgeted at 40 mV or more at ss_hot and held by the
-       project row full_scale (42.7 mV on the extracted tool-sized cell).
+       project row full_scale (42.8 mV on the extracted tool-sized cell).
        The sizing study prints the 3 sigma offset from the kit's threshold
-       mismatch slope with the 1.3 margin and the Y bandwidth of every point
-       at every corner and crossing. On the kept point the estimate (4.64 %
-       FS at ss_hot) lies below the offset bench's 4.95 %, because the
-       kit's mismatch varies more than the threshold.
-     - offset bench, 40 samples at five corners (4.95 % FS at ss_hot);
-       ac bench (251 MHz at ss_hot); full_scale row; sizing study.
+       mismatch slope times the geometry terms of its delvto expression
+       (1.27 for a finger of 1/2 um), its budget with the 1.3 margin, its
+       Monte Carlo on the schematic and the Y bandwidth of every point at
+       every corner and crossing. On the kept point the estimate is
+       4.69 % FS at ss_hot against 4.53 % from the Monte Carlo and 4.23 %
+       (mean plus 3 sigma; mean minus 3 sigma is -4.97 %) from the offset
+       bench.
+     - offset bench, 40 samples at five corners (4.23 % FS at ss_hot);
+       ac bench (206.6 MHz at ss_hot); full_scale row; sizing study;
+       size_design.test size-geometry-1 to -5.
    * - R9
      - CI on 2 cores overruns the fault budget, and every fault copy carries
        the raw sweeps.
@@ -229,20 +234,25 @@ below. No limit was eased.
        most 5 % FS). The dc post also fits K X Y + a X + b Y + c and prints
        feed_x_pct_fs, feed_y_pct_fs, vos_x_mv and vos_y_mv, so the offset
        bench shows them per sample. The hand-sized cell misses the row with
-       15.36 % FS at fs (Y offset 7.2 to 7.6 mV sigma).
+       15.36 % FS at fs (Y offset 7.2 to 7.6 mV sigma); the tool-sized cell
+       meets it at tt, ss_hot, sf and fs (3.08 to 3.50 % FS) and misses it
+       at ff_cold (6.56 % FS).
      - row nonlinearity_mismatch at five corners; fit.test feed-grid-1 and
        -2 (planted a and b of both signs), feed-asym-1, feed-fewest-1 and
-       post-good-2; pending gilbert_mult:spec:nonlinearity_mismatch until
-       the sizing study of the tool-sized cell meets it.
+       post-good-2; pending gilbert_mult:spec:nonlinearity_mismatch.
    * - C2
      - A nominal nonlinearity of 4.36 % FS at ff_cold leaves no room for
        mismatch.
      - high
-     - Not repaired on the hand-sized cell, whose Y pair the sizer issue
-       re-sizes. Under mismatch the ff_cold residual is 7.42 % FS on average
-       and 14.93 % at 3 sigma.
-     - row nonlinearity_mismatch at ff_cold; pending
-       gilbert_mult:spec:nonlinearity_mismatch.
+     - Not repaired. The tool-sized cell keeps the nominal nonlinearity at
+       4.63 % FS at ff_cold, with its full scale at 42.8 mV at ss_hot, and
+       the row under mismatch there is 6.56 % FS (7.18 % from 300 samples).
+       The study found no point that lowers the ff_cold nonlinearity
+       without putting the full scale, the Y bandwidth or the offset row
+       out of its limit; its three attempts (doc/gilbert_mult_attempts)
+       give 6.60 to 7.70 % FS at ff_cold on the schematic's Monte Carlo.
+     - row nonlinearity_mismatch at ff_cold; sizing study Monte Carlo;
+       pending gilbert_mult:spec:nonlinearity_mismatch.
    * - C3
      - The extraction was capacitance only.
      - medium
@@ -270,11 +280,23 @@ below. No limit was eased.
        of the same kind, with vss shields between the X inputs and the
        outputs. The X imbalance of the extracted coupling fell from -1.863
        to -0.099 fF, and the feedthrough at 1 GHz from 3.50 to 2.42 % at
-       ss_hot. The rest comes from the gate network resistance of the two X
-       pairs (section 10 of the hand-sizing record).
+       ss_hot. Both X pairs now lie at the same summed track length from
+       the xp and xn pins on every gate band, which alone moved the 1 GHz
+       feedthrough of the cell of point quad_12 at tt from 0.950 to
+       0.741 %: setting every xp and xn wire resistance of its extracted
+       netlist near zero moved it only to 0.948 %, while removing the
+       wiring capacitance of xp and xn took it to 0.014 %. The rest came
+       from two shields that the ring's metal did not reach, now tied to
+       the vss spine, and from gate tracks that faced an output track
+       across a row, now fenced by a vss track on both sides of every gate
+       band: 0.0216 % at tt after both. The drawn cell of the re-sized
+       point gives 0.26 to 0.52 % at the five corners (0.33 to 0.85 % with
+       the earlier gate network).
      - ac bench figures feed_x_100mhz_pct and feed_x_1ghz_pct at five
-       corners; coupling study in make check (coupling.test); first cut run
-       in a copy of its commit.
+       corners; coupling study in make check (coupling.test); sizes.test
+       gates-lengths-1, gates-committed-1, gates-plain-1 to -3 (unbalanced
+       plans caught), gates-fence-1 and -2; first cut run in a copy of its
+       commit.
    * - C6
      - The schematic and the layout wrote the port order twice, in
        different orders.
@@ -361,33 +383,51 @@ the sizer issue covers them.
        because the budget counted 3 sigma from zero and ignored the
        compressed slope of the fit.
      - high
-     - No sizing study exists yet. The offset bench already prints the
-       quantities the budget needs per sample (feed_x_pct_fs and vos_y_mv),
-       and the hand-sizing record checks the budget form
-       NL_nom + 2.6 sigma against the measured row at tt (14.8 against
-       15.33 % FS).
-     - pending ranfet:sizer and gilbert_mult:spec:nonlinearity_mismatch.
+     - The sizing study estimates the row per corner as NL_nom + 2.6
+       sqrt(s_x^2 + s_y^2), with NL_nom and the slope ratio r from its DC
+       grid on the schematic and the threshold sigma from the kit's slope
+       and the geometry terms of its delvto expression, and holds points
+       to the budget with the 1.3 margin on the mismatch term. At fs the
+       estimate is within 1.5 % FS of signoff at the hand-sized point
+       (15.36 % FS) and at point quad_12 (9.76 %); at ff_cold it is 2.74 %
+       FS high at quad_12 (14.30 against 11.56 %), a listed miss. On the
+       kept point it gives 7.36 % FS at ff_cold against 7.70 % from the
+       study's Monte Carlo and 6.56 % from signoff.
+     - size_design.test size-estimate-1 to -4 (-4 listed as
+       tests:size-estimate-4), size-geometry-1 to -5; sizing study.
    * - D2
      - A Pelgrom-only prediction passed a point that measured 6.5 to 8.1 %.
      - high
-     - No sizing study exists yet.
-     - pending ranfet:sizer and gilbert_mult:spec:nonlinearity_mismatch.
+     - The study solves the DC grid per corner on the schematic, takes
+       NL_nom and r from it, and prints the estimate beside its own Monte
+       Carlo on the schematic (40 fixed seeds a corner, the kit's mismatch
+       models) and, for the kept point, beside the offset bench's figures.
+     - sizing study (make size-study); size_design.test size-monte-1 to
+       -4 and size-3sigma-1 to -3; offset bench.
    * - D3
      - No point meeting nonlinearity_mismatch with every other row was
        shown.
      - high
-     - The row stays binding and is listed with the hand-sized cell's
-       figure (15.36 % FS) until the tool-sized cell meets it or three
-       recorded attempts show it out of reach.
-     - pending gilbert_mult:spec:nonlinearity_mismatch.
+     - The row stays binding. Three attempts, each with another lever (the
+       Y pair's area; the current left under the supply row; the quad's
+       area), are recorded in doc/gilbert_mult_attempts with the point,
+       the estimate, the Monte Carlo at every corner and why it fails; the
+       third is drawn and misses the row at ff_cold only (6.56 % FS).
+       signoff cannot take the records as the row's out_of_reach list
+       (pending out_of_reach:nonlinearity_mismatch).
+     - pending gilbert_mult:spec:nonlinearity_mismatch; sizing study;
+       offset bench with 300 samples at ff_cold (nonlinearity 7.18 % FS,
+       offset 2.84 % FS, signoff sim of 2026-12-25, sizing study).
    * - D4
      - A Y pair grown at fixed W/L raised the ff_cold nonlinearity and put
        the on Y device in triode.
      - medium
-     - No sizing study exists yet. The headroom study now reports each
-       device's least margin over the whole grid, which the study of a
-       longer Y device needs.
-     - headroom study in make check; pending ranfet:sizer.
+     - The Y pair is set by gm/ID at a table length (2 um) and its finger
+       count, and VCMY is 1.06 to 1.08 V at the attempts (1.15 V with the
+       Y pair of 0.5 um) so that the on Y device keeps VDS - VDSAT over the
+       grid at ss_hot and both crossings; the study reports the least
+       margin of every device over the whole grid for every point.
+     - sizing study; headroom study in make check.
    * - D5
      - The headroom budget named the grid corner while the least margin is
        at X = 0.

@@ -347,5 +347,45 @@ test size-estimate-3 {a run folder without its grid fails} -body {
     schematic_figures $dir {} {} {slope 3.356e-3 geometry {0 0 1 0 0 1 0 0 1}}
 } -returnCodes error -match glob -result {headroom: corner fs failed:*}
 
+# ----------------------------------------------------------------------------
+# Offset bench samples of a signoff run
+# ----------------------------------------------------------------------------
+
+# A sample folder with the dc post's figures
+proc bench_folder {name nonlin offset} {
+    set dir [file join $::scratch bench $name]
+    file mkdir $dir
+    set chan [open [file join $dir post.log] w]
+    puts $chan "idd_ua = 107.8\nfull_scale_mv = 97.9\nnonlin_pct_fs = $nonlin\noffset_pct_fs = $offset"
+    close $chan
+    return $dir
+}
+
+# 4 and 6 % FS: mean 5, sigma 1.41421, so 9.24264; offsets -1 and 3:
+# mean 1, sigma 2.82843, so 9.48528 and -7.48528
+test size-bench-1 {mean plus and minus 3 sigma of the samples, in either order} -body {
+    set a [bench_folder a 4 -1]
+    set b [bench_folder b 6 3]
+    set one [bench_samples [list $a $b]]
+    set two [bench_samples [list $b $a]]
+    list [dict get $one nonlin] [dict get $one offset] [dict get $one offset_low] \
+        [dict get $two nonlin] [dict get $two offset_low] [dict get $one samples]
+} -match near -result {{9.24264 1e-5} {9.48528 1e-5} {-7.48528 1e-5} {9.24264 1e-5} {-7.48528 1e-5} {2 0}}
+
+test size-bench-2 {a sample without its post log fails, naming it} -body {
+    set a [bench_folder c 4 -1]
+    set bad [file join $scratch bench nothing]
+    file mkdir $bad
+    bench_samples [list $a $bad]
+} -returnCodes error -match glob -result {size: */nothing/post.log is missing or unreadable}
+
+test size-bench-3 {a garbled figure fails, naming the figure} -body {
+    bench_samples [list [bench_folder d 4 -1] [bench_folder e nan 3]]
+} -returnCodes error -match glob -result {size: */e/post.log has no value of the measure nonlin_pct_fs}
+
+test size-bench-4 {no sample folders fail} -body {
+    bench_samples {}
+} -returnCodes error -result {size: no sample folders of the offset bench}
+
 cleanupTests
 file delete -force -- $scratch

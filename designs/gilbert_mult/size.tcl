@@ -37,6 +37,12 @@ set corner   tt
 set margin   1.3
 set samples  40
 
+# the offset bench with more samples at the row's worst corner, run once
+# outside CI: signoff sim signoff/gilbert_mult.toml offset --corner
+# ff_cold --samples 300 --out build/signoff/mc300
+set wide_corner ff_cold
+set wide_run    [file join $root build signoff mc300]
+
 # bias of the first sizing pass (V); the second pass takes each device's
 # VDS and VSB from the predicted operating point at balance
 set guesses {
@@ -152,7 +158,7 @@ set points {
         quad  {gm_id 12   l 2}
         vcmx 1.39  vcmy 1.07
         monte 1
-        why "left: a Y pair of 12 fingers at the lower gm/ID with 20 quad fingers puts the offset over 5 % FS at ss_hot"
+        why "left: a Y pair of 12 fingers at the lower gm/ID with 20 quad fingers puts the offset over 5 % FS and the full scale under 40 mV at ss_hot"
     }
     quad_24_ypair_10 {
         tail  {gm_id 13.5 l 1 current 110e-6}
@@ -160,7 +166,7 @@ set points {
         quad  {gm_id 12.75 l 2}
         vcmx 1.39  vcmy 1.07
         monte 1
-        why "left: a Y pair of 10 fingers at the lower gm/ID puts the offset over 5 % FS at ss_hot, even with 24 quad fingers"
+        why "left: a Y pair of 10 fingers at the lower gm/ID puts the full scale at ss_hot under 40 mV, and the offset within a tenth of its 5 % limit"
     }
     quad_24_ypair_16 {
         tail  {gm_id 13.5 l 1 current 110e-6}
@@ -178,7 +184,7 @@ set points {
         attempt {
             number 3
             lever  "the quad's area: 24 fingers of 1/2 um a device, which holds the offset row while the Y pair goes to 12 fingers of 1/2 um at a lower gm/ID, with the tail of attempt 2"
-            fails  "the row is met at tt, ss_hot, sf and fs on the extracted cell but not at ff_cold, where the nominal nonlinearity of about 4.6 % FS leaves under 0.4 % FS for the offsets; every way found to lower it costs another row: fewer quad fingers or a lower quad gm/ID put the full scale at ss_hot under 40 mV (first, quad_11_7), a longer quad puts the Y bandwidth under 200 MHz (quad_long; this point keeps 206.6 MHz at ss_hot after extraction), a Y pair of more fingers at a higher gm/ID raises the nominal nonlinearity at ff_cold over 5 % FS (quad_24_ypair_16), and one of fewer fingers at a lower gm/ID puts the offset over 5 % FS at ss_hot (quad_24_ypair_10)"
+            fails  "the row is met at tt, ss_hot, sf and fs on the extracted cell but not at ff_cold, where the nominal nonlinearity of about 4.6 % FS leaves under 0.4 % FS for the offsets; every way found to lower it costs another row: fewer quad fingers or a lower quad gm/ID put the full scale at ss_hot under 40 mV (first, quad_11_7), a longer quad puts the Y bandwidth under 200 MHz (quad_long; this point keeps 206.6 MHz at ss_hot after extraction), a Y pair of more fingers at a higher gm/ID raises the nominal nonlinearity at ff_cold over 5 % FS (quad_24_ypair_16), and one of fewer fingers at a lower gm/ID puts the full scale at ss_hot under 40 mV (quad_24_ypair_10)"
         }
         why "kept: attempt 3, every binding row but the row under mismatch met after extraction, and that row met at four of the five corners; the best of the three attempts at ff_cold"
     }
@@ -487,6 +493,30 @@ proc monte_figures {folders} {
     }
     return [dict create nonlin [upper_3sigma $nonlins] offset [upper_3sigma $offsets] \
         samples [llength $folders]]
+}
+
+# Rows under mismatch from the offset bench's sample folders of a signoff
+# run (each holds the post.log of the dc post): the samples, and mean
+# plus and minus 3 sigma of the nonlinearity and the offset
+proc bench_samples {folders} {
+    if {![llength $folders]} {
+        error "size: no sample folders of the offset bench"
+    }
+    set nonlins {}
+    set offsets {}
+    foreach dir $folders {
+        set log [file join $dir post.log]
+        if {[catch {open $log} chan]} {
+            error "size: $log is missing or unreadable"
+        }
+        set text [read $chan]
+        close $chan
+        lappend nonlins [log_measure $text nonlin_pct_fs $log]
+        lappend offsets [log_measure $text offset_pct_fs $log]
+    }
+    set negated [lmap v $offsets {expr {-$v}}]
+    return [dict create samples [llength $folders] nonlin [upper_3sigma $nonlins] \
+        offset [upper_3sigma $offsets] offset_low [expr {-[upper_3sigma $negated]}]]
 }
 
 set headroom_library 1
@@ -843,6 +873,28 @@ foreach {name point} $points {
             puts [row [list $c \
                 "[format %.2f [dict get $s offset]] / [format %.2f [dict get $m offset]] / $off_signoff" \
                 "[format %.2f [dict get $s mismatch]] / [format %.2f [dict get $m nonlin]] / $nl_signoff"]]
+        }
+        if {$name eq $kept} {
+            puts ""
+            set folders [lsort -dictionary [glob -nocomplain -types d \
+                -directory [file join $wide_run spec offset] ${wide_corner}_sample_*]]
+            if {[llength $folders]} {
+                set wide [bench_samples $folders]
+                set last [tcl::mathfunc::max {*}[lmap f $folders {file mtime [file join $f post.log]}]]
+                set written [clock format $last -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+                puts "The offset bench run once outside CI with [dict get $wide samples] samples at $wide_corner on"
+                puts "the extracted cell (signoff sim, build/signoff/mc300, last sample"
+                puts "written $written) gives a nonlinearity under mismatch of"
+                puts "[format %.2f [dict get $wide nonlin]] % FS and an offset of [format %.2f [dict get $wide offset]] % FS, mean plus 3 sigma"
+                if {[llength $values]} {
+                    puts "(mean minus 3 sigma [format %.2f [dict get $wide offset_low]] % FS), against"
+                    puts "[signoff_value $values nonlinearity_mismatch $wide_corner] and [signoff_value $values offset_3sigma $wide_corner] % FS from signoff's 40 samples above."
+                } else {
+                    puts "(mean minus 3 sigma [format %.2f [dict get $wide offset_low]] % FS)."
+                }
+            } else {
+                puts "The offset bench with more samples at $wide_corner was not found in build/signoff/mc300."
+            }
         }
     }
 

@@ -18,9 +18,11 @@ cell; signoff checks it after Magic's RC extraction. The predictor
 current and both bandwidths of the cell from the tables alone, and the
 predict bench compares them with the extracted cell. The cell meets every
 binding row but nonlinearity_mismatch, the product fit residual under
-mismatch, which it misses with 11.56 % FS against 5 % at ff_cold (signoff
-run on 2026-12-25). The sizing study (doc/gilbert_mult_sizing.md) records
-the points tried and why the kept one was kept.
+mismatch, which it meets at tt, ss_hot, sf and fs (3.08 to 3.50 % FS) and
+misses at ff_cold with 6.56 % FS against 5 % (signoff run on 2026-12-25).
+The sizing study (doc/gilbert_mult_sizing.md) records the points tried,
+its Monte Carlo on the schematic and why the kept one was kept; the three
+attempts at that row are recorded in doc/gilbert_mult_attempts.
 
 The device tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt are built at
 the five corners of the locked limits file, one ngspice process a corner
@@ -50,7 +52,9 @@ alone. `make size` runs the design script, which sizes the kept point from
 the tables and rewrites designs/gilbert_mult/sizes.tcl (committed; the
 test size-fresh-1 holds it to what the script gives), and `make
 size-study` also simulates every point tried on the schematic at the five
-corners and both crossings and rewrites doc/gilbert_mult_sizing.md. `make
+corners and both crossings, runs a Monte Carlo of 40 fixed seeds a corner
+on the schematic for the attempts and the kept point, and rewrites
+doc/gilbert_mult_sizing.md and the attempt records. `make
 predict` writes build/gilbert_mult/predict.json, which the predict bench
 reads. `make tables` builds the tables alone, with as many ngspice processes
 at once as the machine has cores (`JOBS=N` sets another count, and
@@ -163,4 +167,4 @@ stands in signoff/pending.
 | lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, flicker corners, fT check, lookup, sizer, pole combiner, export, device report and its gnuplot script, direct runs, product fit, noise integration |
 | signoff/ | gilbert_mult.toml, the locked limits files (gilbert_mult.limits.toml, lif_neuron.limits.toml), pending |
 | tests/ | tcltest files, tests/cases for inputs written here, tests/faults for planted-bug patches, the table benchmark |
-| doc/ | the generated sizing study of gilbert_mult (gilbert_mult_sizing.md), the generated device report (devices.md) with its plots (doc/plots), and the project's design review table |
+| doc/ | the generated sizing study of gilbert_mult (gilbert_mult_sizing.md) and the records of its attempts at the row under mismatch (gilbert_mult_attempts), the generated device report (devices.md) with its plots (doc/plots), and the project's design review table |
