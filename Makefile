@@ -33,7 +33,7 @@ $(error PDK_ROOT='$(PDK_ROOT)' holds no sky130A model library ($(MODELS)); set P
 endif
 endif
 
-.PHONY: all tables devices size size-study predict netlist layout views report study test signoff check bench-tables clean
+.PHONY: all tables devices size size-study solver-study predict netlist layout views report study test signoff check bench-tables clean
 
 all: tables netlist layout report predict
 
@@ -71,6 +71,12 @@ size: tables
 size-study: tables
 	tclsh $(DESIGN)/size.tcl --study --attempts doc/gilbert_mult_attempts > doc/gilbert_mult_sizing.md.part
 	mv doc/gilbert_mult_sizing.md.part doc/gilbert_mult_sizing.md
+
+# every bench in the simulator settings signoff/gilbert_mult.toml holds
+# and in the long form before them, at every corner; writes
+# doc/gilbert_mult_solver.md (outside CI, about 20 minutes on 8 cores)
+solver-study: predict
+	tclsh $(DESIGN)/study/solver.tcl --jobs $(JOBS)
 
 # figures of the cell from the tables alone, which the predict bench
 # compares with the extracted cell
@@ -149,6 +155,8 @@ check:
 	echo; echo "== signoff table ($(REPORT)/spec/table.md)"; cat $(REPORT)/spec/table.md || status=1; \
 	echo; echo "== figures by corner ($(REPORT)/spec/values.csv)"; cat $(REPORT)/spec/values.csv || status=1; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
+	echo; echo "== signoff check, bench and fault times ($(REPORT))"; \
+	tclsh bin/ranfet times $(REPORT) || status=1; \
 	echo; echo "== stage times"; \
 	echo "tables   $$((tabled - start)) s"; \
 	echo "build    $$((built - tabled)) s"; \

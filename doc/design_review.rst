@@ -159,8 +159,15 @@ The rows are listed in the order of the review.
        written, and a run folder keeps only its deck and log. The fault
        ss_table_for_ff patches the lookup alone, so its copy needs no table
        rebuild. make check prints the table build among the stage times.
-     - runner.test runner-good-1; stage times in the output of make check;
-       make bench-tables.
+       The benches simulate the extracted cell with KLU and an abstol of
+       100 pA, the transient and noise analyses with Sparse, and the
+       transient with a 50 ps step, which took sign-off from 6289 s to the
+       time given in section 2 of the README on 2 cores; make check prints
+       the time of every signoff check, bench and fault.
+     - runner.test runner-good-1; stage, bench and fault times in the
+       output of make check (runtimes.test); make bench-tables; make
+       solver-study, which compares every bench figure with the long form
+       at five corners (doc/gilbert_mult_solver.md, solver.test).
    * - R10
      - A table cut short makes binary scan return nothing, and the lookup
        returns the previous value.

@@ -20,6 +20,8 @@ foreach {name file} {
     ranfet::settle   settle.tcl
     ranfet::spectrum spectrum.tcl
     ranfet::poles    poles.tcl
+    ranfet::runtimes runtimes.tcl
+    ranfet::solver   solver.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

@@ -20,9 +20,11 @@ let iprod = i(vlp) - i(vln)
 let isup  = -i(vdd)
 wrdata dcgrid.txt xin yin vout iprod isup
 
-* output noise at the full-scale point, X = Y = +150 mV
+* output noise at the full-scale point, X = Y = +150 mV; ngspice runs
+* no noise analysis with KLU, so the solver goes back to Sparse here
 alter vx dc = 0.15
 alter vy dc = 0.15
+option sparse
 noise v(outp, outn) vx dec 50 1k 1G
 setplot noise1
 wrdata noisespec.txt onoise_spectrum

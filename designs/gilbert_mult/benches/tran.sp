@@ -14,8 +14,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* The transient goes back to Sparse.  With KLU, set for every bench, its
+* Newton iterations follow the order of the extracted netlist's lines,
+* which changes from one extraction to the next: the step on X at tt
+* took 5143 iterations on one extraction and 33769 on another, where
+* Sparse took 5078 on both.  The 50 ps step takes 1021 time points
+* where 5 ps took about ten times as many; doc/gilbert_mult_solver.md
+* compares their figures at every corner.
+option sparse
+
 * step on X, Y held at +150 mV
-tran 2p 50n 0 5p
+tran 2p 50n 0 50p
 let vout = v(outp) - v(outn)
 wrdata settle_x.txt vout
 
@@ -23,7 +32,8 @@ wrdata settle_x.txt vout
 alterparam xstep = 0
 alterparam ystep = 1
 reset
-tran 2p 50n 0 5p
+option sparse
+tran 2p 50n 0 50p
 let vout = v(outp) - v(outn)
 wrdata settle_y.txt vout
 .endc

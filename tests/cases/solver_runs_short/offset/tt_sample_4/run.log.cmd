@@ -1,0 +1,1 @@
+cd folder \&\& ngspice -b run.sp

@@ -43,7 +43,7 @@ Two commands are used from the project root.
 | command | what it does |
 |---|---|
 | `make` | builds the device tables under build/tables, writes the schematic netlist, bias file and bench harness and the layout of gilbert_mult (the .mag, and the GDS and LEF under build/), prints a short report and writes the predictions of the cell (build/gilbert_mult/predict.json) |
-| `make check` | builds everything from source, runs the tcltest suite (tests/all.tcl) and the headroom study, runs `signoff run signoff/gilbert_mult.toml` whole, and prints the coupling of the extracted cell, signoff's table, the figures at every corner, signoff/pending and the stage times (tables, build, tests, study, signoff), and last signoff's verdict line again |
+| `make check` | builds everything from source, runs the tcltest suite (tests/all.tcl) and the headroom study, runs `signoff run signoff/gilbert_mult.toml` whole, and prints the coupling of the extracted cell, signoff's table, the figures at every corner, signoff/pending, the time of each signoff check, bench and fault (`bin/ranfet times`, from signoff's report and the command and log files of each run) and the stage times (tables, build, tests, study, signoff), and last signoff's verdict line again |
 
 The layout is drawn into build/ and copied beside the script only after a
 complete draw. `make views` copies the LEF just built beside the .mag for
@@ -63,7 +63,12 @@ at once as the machine has cores (`JOBS=N` sets another count, and
 failed or interrupted build is run again by the next `make`. `make
 bench-tables` prints the build time of the whole set with two jobs, its size
 on disk, the most disk in use, the peak memory of one ngspice process and
-the time of one lookup, against their budgets. `.ci/run` installs what is
+the time of one lookup, against their budgets. `make solver-study` runs
+every bench of the cell with `signoff sim` at the five corners (the
+offset bench with 5 samples a corner) twice, in the simulator settings
+that signoff/gilbert_mult.toml and the benches hold and in the long form
+before them, compares every figure, and writes
+doc/gilbert_mult_solver.md; it is not part of CI. `.ci/run` installs what is
 missing, calls `make check`, and fails if the build leaves the work tree
 changed. tests/all.tcl counts a failing test that signoff/pending lists as
 tests:<name> as a listed miss, which does not fail the run, and fails the
@@ -155,7 +160,11 @@ message naming PDK_ROOT when the kit is not there. signoff checks DRC, LVS, extr
 the LEF and every specification row on the extracted netlist at the five
 corners of signoff/gilbert_mult.limits.toml. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
-stands in signoff/pending.
+stands in signoff/pending. The benches simulate the extracted netlist with
+KLU and a current tolerance of 100 pA, the transient and noise analyses
+with Sparse, and the transient with a 50 ps step. doc/gilbert_mult_solver.md
+compares every figure of these settings with the slower ones before them
+at every corner, and explains where the time of a bench goes.
 
 ## 5 Repository layout
 
@@ -163,8 +172,8 @@ stands in signoff/pending.
 |---|---|
 | bin/ | the ranfet command |
 | decks/ | hand-written SPICE and ngspice control templates of the table and point decks |
-| designs/gilbert_mult/ | design script and the sizes file it writes, predictor, port list, row plan, netlist writer and its output (schematic, bias file, bench harness), Magic layout script, .mag and LEF, benches, headroom, sizing and coupling studies |
-| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, flicker corners, fT check, lookup, sizer, pole combiner, export, device report and its gnuplot script, direct runs, product fit, noise integration |
+| designs/gilbert_mult/ | design script and the sizes file it writes, predictor, port list, row plan, netlist writer and its output (schematic, bias file, bench harness), Magic layout script, .mag and LEF, benches, headroom, sizing, coupling and simulator-setting studies |
+| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, flicker corners, fT check, lookup, sizer, pole combiner, export, device report and its gnuplot script, direct runs, product fit, noise integration, signoff run times, comparison of simulator settings |
 | signoff/ | gilbert_mult.toml, the locked limits files (gilbert_mult.limits.toml, lif_neuron.limits.toml), pending |
 | tests/ | tcltest files, tests/cases for inputs written here, tests/faults for planted-bug patches, the table benchmark |
-| doc/ | the generated sizing study of gilbert_mult (gilbert_mult_sizing.md) and the records of its attempts at the row under mismatch (gilbert_mult_attempts), the generated device report (devices.md) with its plots (doc/plots), and the project's design review table |
+| doc/ | the generated sizing study of gilbert_mult (gilbert_mult_sizing.md) and the records of its attempts at the row under mismatch (gilbert_mult_attempts), the generated comparison of simulator settings (gilbert_mult_solver.md), the generated device report (devices.md) with its plots (doc/plots), and the project's design review table |
