@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 # Usage: tclsh tests/all.tcl ?file.test ...?   (default: every file)
-# Each file runs in its own tclsh, so a crash counts against that file.
+# Each file runs in its own tclsh, so a crash counts against that file,
+# and as many files run at once as there are cores (TEST_JOBS=N sets
+# another count); their outputs are printed in the order of the files.
 # A skipped test counts as failed, because nothing here may be skipped.
 # A failed test listed in signoff/pending as tests:<name> is a listed
 # miss and does not fail the run; a listed test that passes does, so
@@ -31,6 +33,55 @@ if {[llength $argv]} {
     set files [lsort [glob -directory $here *.test]]
 }
 
+# ----------------------------------------------------------------------------
+# Test files at once
+# ----------------------------------------------------------------------------
+
+if {[info exists env(TEST_JOBS)]} {
+    set jobs $env(TEST_JOBS)
+} elseif {[catch {exec nproc} jobs]} {
+    set jobs 1
+}
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts "TEST_JOBS '$jobs' is not a whole number of 1 or more"
+    exit 1
+}
+
+set waiting [lmap path $files {expr {[file readable $path] ? $path : [continue]}}]
+set running 0
+array set outputs {}
+
+proc start_next {} {
+    global waiting running outputs
+    set path [lindex $waiting 0]
+    set waiting [lrange $waiting 1 end]
+    set chan [open |[list [info nameofexecutable] $path -verbose bpe 2>@1] r]
+    fconfigure $chan -blocking 0
+    set outputs($path) ""
+    fileevent $chan readable [list take_output $chan $path]
+    incr running
+}
+
+proc take_output {chan path} {
+    global outputs running
+    append outputs($path) [read $chan]
+    if {![eof $chan]} return
+    fconfigure $chan -blocking 1
+    set code [catch {close $chan}]
+    set outputs($path) [list $code $outputs($path)]
+    incr running -1
+    set ::finished $path
+}
+
+while {[llength $waiting] || $running} {
+    while {[llength $waiting] && $running < $jobs} {start_next}
+    vwait ::finished
+}
+
+# ----------------------------------------------------------------------------
+# Results in the order of the files
+# ----------------------------------------------------------------------------
+
 set ran {}
 foreach path $files {
     set name [file tail $path]
@@ -39,7 +90,8 @@ foreach path $files {
         incr failed
         continue
     }
-    set code [catch {exec [info nameofexecutable] $path -verbose bpe 2>@1} output]
+    lassign $outputs($path) code output
+    set output [string trimright $output \n]
     puts [regsub -all -line {^\+\+\+\+ \S+ PASSED\n} $output {}]
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
             $output -> total pass skip fail]} {

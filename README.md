@@ -70,7 +70,9 @@ that signoff/gilbert_mult.toml and the benches hold and in the long form
 before them, compares every figure, and writes
 doc/gilbert_mult_solver.md; it is not part of CI. `.ci/run` installs what is
 missing, calls `make check`, and fails if the build leaves the work tree
-changed. tests/all.tcl counts a failing test that signoff/pending lists as
+changed. tests/all.tcl runs as many test files at once as the machine has cores
+(`TEST_JOBS=N` sets another count) and prints their outputs in the order
+of the files. It counts a failing test that signoff/pending lists as
 tests:<name> as a listed miss, which does not fail the run, and fails the
 run when a listed test passes.
 
