@@ -41,7 +41,7 @@ set forms [dict create \
 set notes [join {
 {The resistors of over 1 MOhm on vss do not come from the layout. Magic extracts the whole p-substrate inside the n-well ring as one tile of about 132 by 19 um and joins the contacts on it (the 200 device bodies, the contact cuts of the p+ ring and the row-end taps) in order of x, by resistors of at most about 1.2 kOhm. signoff keeps every device body and reduces the rest by star-mesh steps. The ring's contacts between the bodies are also tied to the ring's metal, so eliminating them couples each body to distant ones through that metal, and these couplings are the large resistors. The block of vss that remains makes each factorisation of the extracted netlist about ten times dearer than the schematic's (table above).}
 {More substrate taps would make the network larger, not smaller, since each tap contact is another node on the same chain. A study on a scratch copy of the layout on 2026-12-26 gave 18066 vss resistors, and a dc bench of 23 to 32 s at tt, with a p-tap strip along each row contacted every 0.34 um, and 7910 resistors with a contact every 9.16 um. Fewer contacts shrink it: with the top and bottom sides of the ring contacted every 18.65 um, vss held 613 resistors and the dc bench took 8.4 to 9.7 s against 12.1 to 13.5 s, while no row figure at tt and ss_hot moved by more than 0.01 in its unit. The layout keeps its fully contacted ring, because a ring contacted every 18.65 um collects less well, and a guard ring is not thinned to shorten a simulation.}
-{The time of a dc grid also depends on the order of the netlist's lines, which Magic's extraction changes from run to run. In the same study the dc bench at tt took 10.4 to 19.5 s with KLU over five reshuffled orders of one netlist, since KLU's fill-in follows that order. The transient with KLU at a node tolerance of 10 nV, fast on one extraction and slow on another (Ranfet architecture, section 7), may show the same effect.}
+{The time of a dc grid also depends on the order of the netlist's lines, which Magic's extraction changes from run to run. In the same study the dc bench at tt took 10.4 to 19.5 s with KLU over five reshuffled orders of one netlist, since KLU's fill-in follows that order. The transient fares worse: run by hand on signoff's decks of two extractions (2026-12-26), its step on X at tt took 5143 Newton iterations with KLU on one and 33769 on the other at a node tolerance of 1 uV, where Sparse took 5078 on both. The transient bench therefore goes back to Sparse, and takes the 50 ps step to make up for it.}
 {Each point of a dc sweep costs about 11 Newton iterations because ngspice in HSPICE compatibility, which signoff's start-up file sets for the kit's models, solves every point of a sweep as an operating point from the start. The same deck without that mode needs about a third of the iterations for the same grid (table above). The mode is fixed when the netlist is read, so a deck's control block cannot change it, and the kit's models are read in it. The offset bench, 200 such grids, therefore remains the longest part of sign-off.}
 } "\n\n"]
 
@@ -83,8 +83,18 @@ foreach {form name} [list long ${cell}_long short $cell] {
     }
 }
 
+# the commit the runs are made on, kept for a later --reuse
+proc commit_words {} {
+    set commit [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain --untracked-files=no] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
 set started [clock seconds]
 if {!$reuse} {
+    ::ranfet::solver::write_file $folder/commit.txt "[commit_words]\n"
     foreach {form path} [list long $long_config short $config] {
         foreach {group extra} $groups {
             puts "solver: $form form, [join $group {, }] at every corner [expr {[llength $extra] ? "with $samples samples" : ""}], $jobs jobs"
@@ -185,10 +195,7 @@ foreach {what cells start} [list \
 # Report
 # ----------------------------------------------------------------------------
 
-set commit [exec git rev-parse --short HEAD]
-if {[exec git status --porcelain --untracked-files=no] ne ""} {
-    append commit " with uncommitted changes"
-}
+set commit [string trim [::ranfet::solver::read_file $folder/commit.txt "commit of the runs"]]
 set version [exec signoff --version]
 set stamp [clock format [file mtime $short_job/spec] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set run "The runs were made with `make solver-study` on $commit ([exec nproc] cores, [exec ngspice --version | grep -o {ngspice-[0-9]*} | head -1], $version), the short form's spec folder last written at $stamp: signoff sim of the benches [join $benches {, }] at the corners [join $corners {, }], with samples 1 to $samples of the offset bench. The run folders are [join [concat $jobs_of(long) $jobs_of(short)] {, }]."
