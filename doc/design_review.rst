@@ -161,9 +161,11 @@ The rows are listed in the order of the review.
        rebuild. make check prints the table build among the stage times.
        The benches simulate the extracted cell with KLU and an abstol of
        100 pA, the transient and noise analyses with Sparse, and the
-       transient with a 50 ps step, which took sign-off from 6289 s to the
-       time given in section 2 of the README on 2 cores; make check prints
-       the time of every signoff check, bench and fault.
+       transient with a 50 ps step, which took sign-off on 2 cores from
+       6289 s (5313180) to 1922 s (f927799, README section 2), and the
+       test files run at once; make check prints the time of every
+       signoff check, bench and fault. The benches still miss the plan's
+       10 minutes on 2 cores (signoff/pending, bench:signoff_benches).
      - runner.test runner-good-1; stage, bench and fault times in the
        output of make check (runtimes.test); make bench-tables; make
        solver-study, which compares every bench figure with the long form
