@@ -106,6 +106,10 @@ test solver-runs-4 {a run that printed no figure fails} -body {
     ::ranfet::solver::runs $cases/solver_runs_nothing
 } -returnCodes error -match glob -result {solver: */solver_runs_nothing/dc/tt printed no figure}
 
+test solver-runs-6 {a log cut short of its last newline fails} -body {
+    ::ranfet::solver::runs $cases/solver_runs_cut
+} -returnCodes error -match glob -result {solver: log */solver_runs_cut/dc/tt/run.log: the last line is incomplete*}
+
 test solver-runs-5 {a missing spec folder fails} -body {
     ::ranfet::solver::runs $cases/solver_runs_none
 } -returnCodes error -match glob -result {solver: */solver_runs_none: no spec folder}

@@ -8,6 +8,7 @@
 
 package provide ranfet::runtimes 1.0
 package require json
+package require ranfet::fit
 
 namespace eval ::ranfet::runtimes {}
 
@@ -97,12 +98,9 @@ proc ::ranfet::runtimes::faults {folder} {
 
 # {check seconds} from signoff's report.json
 proc ::ranfet::runtimes::checks {path} {
-    if {![file readable $path]} {
-        error "runtimes: $path: file missing or unreadable"
+    if {[catch {::ranfet::fit::read_text $path report} text]} {
+        error "runtimes: $text"
     }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
     if {[catch {::json::json2dict $text} data] || ![dict exists $data checks]} {
         error "runtimes: $path is not a signoff report with checks"
     }

@@ -11,6 +11,7 @@
 package provide ranfet::solver 1.0
 package require ranfet::corners
 package require ranfet::fit
+package require ranfet::report
 
 namespace eval ::ranfet::solver {
     # largest move of a row's figure, as a share of its distance to the limit
@@ -21,22 +22,13 @@ namespace eval ::ranfet::solver {
 # Long form
 # ----------------------------------------------------------------------------
 
+# A text file, read by the project's reader, which also refuses an empty
+# file and one cut short of its last newline
 proc ::ranfet::solver::read_file {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "solver: $what $path: file missing or unreadable"
+    if {[catch {::ranfet::fit::read_text $path $what} text]} {
+        error "solver: $text"
     }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
     return $text
-}
-
-proc ::ranfet::solver::write_file {path text} {
-    file mkdir [file dirname $path]
-    set chan [open $path.part w]
-    puts -nonewline $chan $text
-    close $chan
-    file rename -force $path.part $path
 }
 
 # A deck in its long form: the bench's own option lines in the control
@@ -94,7 +86,7 @@ proc ::ranfet::solver::long_config {config folder options edits name} {
     set moved [dict create]
     dict for {copy entry} $copies {
         lassign $entry deck bench_edits
-        write_file $copy [long_deck [read_file $deck deck] $bench_edits "deck $deck"]
+        ::ranfet::report::write $copy [long_deck [read_file $deck deck] $bench_edits "deck $deck"]
         dict set moved $deck $copy
     }
     set lines [lmap line [split $text \n] {
@@ -104,7 +96,7 @@ proc ::ranfet::solver::long_config {config folder options edits name} {
         set line
     }]
     set path [file join $folder $name.toml]
-    write_file $path [join $lines \n]
+    ::ranfet::report::write $path [join $lines \n]
     return $path
 }
 
@@ -299,6 +291,18 @@ proc ::ranfet::solver::compare {rows long short {order {}}} {
                 lassign [spread [lmap pair $pairs {lindex $pair $index}]] mean sigma
                 lappend ends [list [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}]]
             }
+            # the largest move of one sample, judged against each end's distance
+            set largest 0.0
+            set where {}
+            foreach pair $pairs sample $samples {
+                set move [expr {abs([lindex $pair 1] - [lindex $pair 0])}]
+                if {$move > $largest || $where eq ""} {
+                    set largest $move
+                    set where [list $sample {*}$pair]
+                }
+            }
+            lassign $where sample long_value short_value
+
             set judged {}
             foreach {key index what} {min 0 "mean - 3 sigma" max 1 "mean + 3 sigma"} {
                 if {[dict get $row $key] eq ""} continue
@@ -306,18 +310,6 @@ proc ::ranfet::solver::compare {rows long short {order {}}} {
                 lappend judged [judge $one $corner $what \
                     [lindex $ends 0 $index] [lindex $ends 1 $index]]
                 set distance [dict get [lindex $judged end] distance]
-
-                # the largest move of one sample, against the end's distance
-                set largest 0.0
-                set where {}
-                foreach pair $pairs sample $samples {
-                    set move [expr {abs([lindex $pair 1] - [lindex $pair 0])}]
-                    if {$move > $largest || $where eq ""} {
-                        set largest $move
-                        set where [list $sample {*}$pair]
-                    }
-                }
-                lassign $where sample long_value short_value
                 set part [expr {$largest == 0 ? 0.0 : ($distance == 0 ? Inf : $largest / $distance)}]
                 lappend judged [dict create row [dict get $row name] corner $corner \
                     what "sample $sample" long $long_value short $short_value \
@@ -338,7 +330,7 @@ proc ::ranfet::solver::flagged {found} {
     }]
 }
 
-# Largest share of the distance over all comparisons: {part item}
+# The comparison with the largest share of its distance
 proc ::ranfet::solver::worst {found} {
     set worst {}
     foreach item $found {
@@ -533,7 +525,7 @@ proc ::ranfet::solver::tie {netlist net output} {
         }
         lappend lines $line
     }
-    write_file $output [join $lines \n]
+    ::ranfet::report::write $output [join $lines \n]
 }
 
 # Newton iterations and analysis time of a signoff run's deck with other
@@ -552,7 +544,7 @@ proc ::ranfet::solver::iterations {run cells init folder} {
         "\n.endc\n" "\nrusage all\n.endc\n"] $deck]
     file delete -force $folder
     file mkdir $folder
-    write_file [file join $folder run.sp] $deck
+    ::ranfet::report::write [file join $folder run.sp] $deck
     set init [file normalize $init]
     set here [pwd]
     cd $folder

@@ -6,7 +6,8 @@
 #   tclsh designs/gilbert_mult/study/solver.tcl ?--jobs N? ?--reuse?
 # Runs every bench of the cell with signoff sim in both forms at the five
 # corners and writes doc/gilbert_mult_solver.md.  --reuse reads the runs
-# of an earlier call and simulates nothing.
+# of an earlier call and simulates only the four timed dc grids of the
+# report's section 6, which are run whenever the report is written.
 
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 lappend auto_path [file join $root lib]
@@ -94,7 +95,7 @@ proc commit_words {} {
 
 set started [clock seconds]
 if {!$reuse} {
-    ::ranfet::solver::write_file $folder/commit.txt "[commit_words]\n"
+    ::ranfet::report::write $folder/commit.txt "[commit_words]\n"
     foreach {form path} [list long $long_config short $config] {
         foreach {group extra} $groups {
             puts "solver: $form form, [join $group {, }] at every corner [expr {[llength $extra] ? "with $samples samples" : ""}], $jobs jobs"
@@ -176,10 +177,10 @@ set dc_run    [file join $short_job spec dc [lindex $corners 0]]
 set init      [file join $short_job spice]
 set plain     [file join $folder plain]
 file mkdir $plain
-::ranfet::solver::write_file $plain/.spiceinit [join [lsearch -all -inline -not -regexp \
+::ranfet::report::write $plain/.spiceinit [join [lsearch -all -inline -not -regexp \
     [split [::ranfet::solver::read_file $init/.spiceinit "start-up file"] \n] {ngbehavior}] \n]
 ::ranfet::solver::tie $short_job/netlists/$cell.spice vss $folder/tied.spice
-lappend network "" "Newton iterations and analysis time of the dc bench's 13 by 13 grid at [lindex $corners 0], on the short form's deck, by ngspice run on its own with `rusage all` added:" "" \
+lappend network "" "Newton iterations and analysis time of the dc bench's 13 by 13 grid at [lindex $corners 0], on the short form's deck, by ngspice run on its own with `rusage all` added when this report was written:" "" \
     "| cells | start-up file | iterations | analysis time (s) |" "|---|---|---|---|"
 foreach {what cells start} [list \
         "extracted" $dc_run/cells.spice $init \
@@ -202,6 +203,6 @@ set run "The runs were made with `make solver-study` on $commit ([exec nproc] co
 
 set study [dict create generator "designs/gilbert_mult/study/solver.tcl" cell $cell forms $forms \
     run $run times $times network [join $network \n] notes $notes]
-::ranfet::solver::write_file $output [::ranfet::solver::report $study $found $others]
+::ranfet::report::write $output [::ranfet::solver::report $study $found $others]
 set bad [::ranfet::solver::flagged $found]
 puts "solver: wrote $output, [llength $found] comparisons, [llength $bad] flagged"

@@ -200,14 +200,14 @@ Resistors of each port's net in Magic's extraction (rc/flat.spice of the short f
 | vdd | 6710 | 0 | 10 | 0 | 28400 | 5 |
 | vss | 6430 | 0 | 5360 | 1373 | 2.0937e+11 | 470 |
 
-Newton iterations and analysis time of the dc bench's 13 by 13 grid at tt, on the short form's deck, by ngspice run on its own with `rusage all` added:
+Newton iterations and analysis time of the dc bench's 13 by 13 grid at tt, on the short form's deck, by ngspice run on its own with `rusage all` added when this report was written:
 
 | cells | start-up file | iterations | analysis time (s) |
 |---|---|---|---|
-| extracted | signoff's | 1859 | 14.38 |
-| schematic | signoff's | 1859 | 0.70 |
-| extracted, vss pieces joined to vss | signoff's | 1859 | 1.20 |
-| extracted | signoff's without ngbehavior=hsa | 619 | 3.76 |
+| extracted | signoff's | 1859 | 12.24 |
+| schematic | signoff's | 1859 | 0.64 |
+| extracted, vss pieces joined to vss | signoff's | 1859 | 1.14 |
+| extracted | signoff's without ngbehavior=hsa | 619 | 3.07 |
 
 The resistors of over 1 MOhm on vss do not come from the layout. Magic extracts the whole p-substrate inside the n-well ring as one tile of about 132 by 19 um and joins the contacts on it (the 200 device bodies, the contact cuts of the p+ ring and the row-end taps) in order of x, by resistors of at most about 1.2 kOhm. signoff keeps every device body and reduces the rest by star-mesh steps. The ring's contacts between the bodies are also tied to the ring's metal, so eliminating them couples each body to distant ones through that metal, and these couplings are the large resistors. The block of vss that remains makes each factorisation of the extracted netlist about ten times dearer than the schematic's (table above).
 
