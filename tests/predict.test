@@ -174,12 +174,69 @@ test predict-wire-2 {the coupling of xp to xn is that of xn to xp} -body {
     expr {[dict get $w xp coupling xn] > 0 && [dict get $w xp coupling xn] == [dict get $w xn coupling xp]}
 } -result 1
 
+# Worked out for the same sizes: xp and xn run side by side on two bands
+# at the 0.5 um track pitch (0.2 um apart), each over 36.035 um, and
+# their spines at the 0.8 um spine pitch (0.4 um apart) over 13.365 um.
+# Metal 2 gives 50 / (0.2 + 0.3) = 100 aF/um and metal 3
+# 74 / (0.4 + 0.4) = 92.5 aF/um, so 72.07 x 100 + 13.365 x 92.5
+# = 7207.0 + 1236.3 = 8443.3 aF
+test predict-wire-4 {the coupling of xp to xn is the worked value of 8.443 fF, tracks and spines added} -body {
+    source [file join $root tests cases predict_sizes.tcl]
+    set w [::gilbert::predict::wiring $sizes]
+    list [dict get $w xp coupling xn] [dict get $w xn coupling xp]
+} -match near -result {{8.4433e-15 2e-19} {8.4433e-15 2e-19}}
+
 # 10 fF to the substrate, 5 fF to xn swinging against xp, 2 fF to vss:
 # 10 + 5 x 2 + 2 = 22 fF
 test predict-wire-3 {coupling to a net swinging against the node counts twice} -body {
     ::gilbert::predict::wire_capacitance {xp {ground 10e-15 coupling {xn 5e-15 vss 2e-15}}} \
         {xp 0.5 xn -0.5} xp
 } -match near -result {{22e-15 1e-21}}
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+# At tt, X = 0 and Y = +150 mV the sizes of predict_sizes.tcl settle to
+# the 1 uV tolerance in the fifth sweep; the fourth still moves a node by
+# 11.7 uV and the first by 95.8 mV
+proc sweeps_at {limit} {
+    source [file join $::root tests cases predict_sizes.tcl]
+    ::ranfet::lookup::folder [file join $::root build tables]
+    set saved $::gilbert::predict::sweeps
+    set ::gilbert::predict::sweeps $limit
+    set failed [catch {::gilbert::predict::operating $sizes tt 0.0 0.15} result]
+    set ::gilbert::predict::sweeps $saved
+    if {$failed} {error $result}
+    return $result
+}
+
+test predict-sweeps-1 {a limit of five sweeps settles the point at tt, Y 150 mV where the limit of 30 does} -body {
+    set five   [dict get [sweeps_at 5] nodes]
+    set thirty [dict get [sweeps_at 30] nodes]
+    set moved 0.0
+    dict for {node value} $thirty {
+        set moved [expr {max($moved, abs($value - [dict get $five $node]))}]
+    }
+    list [dict size $five] $moved
+} -match near -result {{5 0} {0 0}}
+
+test predict-sweeps-2 {a limit of four sweeps fails, naming the corner, X, Y, the limit and the last move} -body {
+    sweeps_at 4
+} -returnCodes error -result {predict: the operating point at tt, X 0 mV, Y 150 mV did not settle to 1e-06 V within the sweep limit of 4; the last sweep moved a node by 1.17e-05 V}
+
+test predict-sweeps-3 {a limit of one sweep fails with the same message} -body {
+    sweeps_at 1
+} -returnCodes error -result {predict: the operating point at tt, X 0 mV, Y 150 mV did not settle to 1e-06 V within the sweep limit of 1; the last sweep moved a node by 0.0958 V}
+
+test predict-sweeps-4 {a limit of no sweep fails, saying that none was run} -body {
+    sweeps_at 0
+} -returnCodes error -result {predict: the operating point at tt, X 0 mV, Y 150 mV did not settle to 1e-06 V within the sweep limit of 0; no sweep was run}
+
+test predict-sweeps-5 {the limit is left as it was after a failure} -body {
+    catch {sweeps_at 1}
+    set ::gilbert::predict::sweeps
+} -result 30
 
 # ----------------------------------------------------------------------------
 # Root solve
@@ -236,6 +293,55 @@ test predict-command-2 {tables that are not there fail and leave the old output}
 test predict-command-3 {an unknown option fails, naming it} -body {
     run_predict --corner tt
 } -match glob -result {1 {predict: unknown option '--corner'*}}
+
+# The command on predict_sizes.tcl, run once: its output and the JSON
+# it wrote, read back
+proc printed_run {} {
+    global printed
+    if {![info exists printed]} {
+        package require json
+        set output [file join $::scratch printed.json]
+        lassign [run_predict --sizes [file join $::root tests cases predict_sizes.tcl] \
+            --tables [file join $::root build tables] --output $output] code text
+        if {$code != 0} {error $text}
+        set chan [open $output]
+        set written [::json::json2dict [read $chan]]
+        close $chan
+        set printed [list $text $written]
+    }
+    return $printed
+}
+
+# The figures of one printed corner line, in uS, uA and MHz
+proc printed_figures {text corner} {
+    set number {([-+0-9.eE]+)}
+    set pattern "^predict: $corner +gm_x +$number uS +gm_y +$number uS +idd +$number uA +bw_x +$number MHz +bw_y +$number MHz"
+    if {![regexp -line $pattern $text -> gm_x gm_y idd bw_x bw_y]} {
+        return "no line of $corner"
+    }
+    dict create gm_x $gm_x gm_y $gm_y idd $idd bw_x $bw_x bw_y $bw_y
+}
+
+# Each printed figure has one decimal, so it lies within 0.05 of the
+# JSON's figure in the same unit
+test predict-command-4 {every printed figure at every corner is the JSON's} -body {
+    lassign [printed_run] text written
+    set differences {}
+    foreach corner {tt ss_hot ff_cold sf fs} {
+        set shown [printed_figures $text $corner]
+        foreach {name scale} {gm_x 1e6 gm_y 1e6 idd 1e6 bw_x 1e-6 bw_y 1e-6} {
+            lappend differences [expr {[dict get $shown $name] - [dict get $written corners $corner $name] * $scale}]
+        }
+    }
+    return $differences
+} -match near -result [lrepeat 25 {0 0.0501}]
+
+test predict-command-5 {the printed gm_y and bw_x at tt are 169.7 uS and 450.4 MHz} -body {
+    lassign [printed_run] text written
+    set shown [printed_figures $text tt]
+    list [dict get $shown gm_y] [dict get $shown bw_x] \
+        [expr {[dict get $written corners tt gm_y] * 1e6}] [expr {[dict get $written corners tt bw_x] * 1e-6}]
+} -match near -result {{169.7 1e-9} {450.4 1e-9} {169.7 0.05} {450.4 0.05}}
 
 # ----------------------------------------------------------------------------
 # Second simulation

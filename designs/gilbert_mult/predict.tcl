@@ -174,6 +174,8 @@ proc ::gilbert::predict::operating {sizes corner x y} {
         s2 [expr {[dict get $pins xp] - 0.8}] \
         outp [expr {$vdd - $load * $tail_id / 2.0}] outn [expr {$vdd - $load * $tail_id / 2.0}]]
 
+    # a limit of 0 runs no sweep
+    set moved Inf
     for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
         set old $v
 
@@ -221,8 +223,13 @@ proc ::gilbert::predict::operating {sizes corner x y} {
         if {$moved < $tolerance} break
     }
     if {$moved >= $tolerance} {
-        error [format "predict: the operating point at %s, X %g mV, Y %g mV still moved %.3g V after %d sweeps" \
-            $corner [expr {$x * 1e3}] [expr {$y * 1e3}] $moved $sweeps]
+        if {$moved == Inf} {
+            set last "no sweep was run"
+        } else {
+            set last [format "the last sweep moved a node by %.3g V" $moved]
+        }
+        error [format "predict: the operating point at %s, X %g mV, Y %g mV did not settle to %g V within the sweep limit of %s; %s" \
+            $corner [expr {$x * 1e3}] [expr {$y * 1e3}] $tolerance $sweeps $last]
     }
 
     # every device at the final voltages
