@@ -348,6 +348,148 @@ test size-estimate-3 {a run folder without its grid fails} -body {
 } -returnCodes error -match glob -result {headroom: corner fs failed:*}
 
 # ----------------------------------------------------------------------------
+# Budgets of a schematic run
+# ----------------------------------------------------------------------------
+
+# A schematic run folder beside a copy of the harness: the 13 by 13 grid
+# of vout = 2 x y, a quad gm of 25 uS a finger, a straight Y split, and
+# a log with both bandwidths (bw_y left out when asked)
+proc study_folder {name {measures {bw_x bw_y}}} {
+    set folder [file join $::scratch study $name]
+    file mkdir [file join $folder tt]
+    file copy -force [file join $::design harness.spice] [file join $folder harness.spice]
+    set lines [list "xin yin vout q1_gm y1_id y2_id"]
+    for {set i 0} {$i < 13} {incr i} {
+        for {set j 0} {$j < 13} {incr j} {
+            set x [expr {-0.15 + 0.025 * $j}]
+            set y [expr {-0.15 + 0.025 * $i}]
+            lappend lines [format "%.6f %.6f %.9g 2.5e-05 %.9g %.9g" $x $y [expr {2.0 * $x * $y}] \
+                [expr {5e-5 + 1e-4 * $y}] [expr {5e-5 - 1e-4 * $y}]]
+        }
+    }
+    set chan [open [file join $folder tt points.txt] w]
+    puts $chan [join $lines \n]
+    close $chan
+    set chan [open [file join $folder tt ngspice.log] w]
+    puts $chan "No. of Data Rows : 169"
+    foreach measure $measures {
+        puts $chan "$measure                =  3.000000e+08"
+    }
+    close $chan
+    return [file join $folder tt]
+}
+
+# Quad 8 fingers of 1/2 um and Y pair 2 of 1/0.5 um, at a slope of
+# 3.356 mV um and geometry factors of one: sigma_q 0.839 mV and sigma_y
+# 3.356 mV.  FS = 2 x 0.15^2 = 45 mV, so the offset estimate is
+# 100 x 3 x 2 kOhm x 2 x 200 uS x 0.839 mV / 45 mV = 4.47467 % FS, and
+# the spread 2.6 sqrt(3.16407^2 + 0.55933^2) = 8.35413 % FS with r = 1.
+# Each budget takes the 1.3 margin on its mismatch term.
+test size-budget-1 {the offset budget over its estimate, and the spread's budget over the spread, are the 1.3 margin} -body {
+    set sizes {
+        quad  {device sky130_fd_pr__nfet_01v8 w 1.0 l 2.0 fingers 8}
+        ypair {device sky130_fd_pr__nfet_01v8 w 1.0 l 0.5 fingers 2}
+    }
+    set f [schematic_figures [study_folder budget] $sizes {} {slope 3.356e-3 geometry {0 0 1 0 0 1 0 0 1}}]
+    set nonlin [dict get $f nonlin]
+    list [dict get $f offset] [expr {[dict get $f offset_budget] / [dict get $f offset]}] \
+        [expr {[dict get $f mismatch] - $nonlin}] \
+        [expr {([dict get $f mismatch_budget] - $nonlin) / ([dict get $f mismatch] - $nonlin)}]
+} -match near -result {{4.47467 1e-5} {1.3 1e-12} {8.35413 1e-5} {1.3 1e-12}}
+
+test size-budget-2 {a run whose log has no Y bandwidth fails, naming the measure} -body {
+    set sizes {
+        quad  {device sky130_fd_pr__nfet_01v8 w 1.0 l 2.0 fingers 8}
+        ypair {device sky130_fd_pr__nfet_01v8 w 1.0 l 0.5 fingers 2}
+    }
+    schematic_figures [study_folder nobw bw_x] $sizes {} {slope 3.356e-3 geometry {0 0 1 0 0 1 0 0 1}}
+} -returnCodes error -match glob -result {size: */nobw/tt/ngspice.log has no value of the measure bw_y}
+
+# ----------------------------------------------------------------------------
+# Attempt records
+# ----------------------------------------------------------------------------
+
+# A study record over tt, ss_hot and ff_cold in the order given: full
+# scale (V), NL, the estimate and budget under mismatch (% FS), the
+# bandwidths (Hz), the least VDS - VDSAT of two probes (V), and the
+# Monte Carlo's nonlinearity and offset (% FS)
+proc attempt_record {order} {
+    source [file join $::root tests cases predict_sizes.tcl]
+    set figures {
+        tt      {0.050 3.0 4.0 4.3 300e6 220e6 0.120 0.200 4.5 2.1}
+        ss_hot  {0.042 4.0 5.0 5.3 260e6 250e6 0.150 0.090 5.5 3.1}
+        ff_cold {0.055 5.0 6.0 6.3 210e6 240e6 0.060 0.180 6.5 4.1}
+    }
+    set record [dict create sizes $sizes]
+    foreach c $order {
+        lassign [dict get $figures $c] fs nl mismatch budget bw_x bw_y q1 y1 monte_nl monte_off
+        dict set record schematic $c [dict create full_scale $fs nonlin $nl mismatch $mismatch \
+            mismatch_budget $budget bw_x $bw_x bw_y $bw_y \
+            margins [dict create q1 [dict create least $q1] y1 [dict create least $y1]]]
+        dict set record monte $c [dict create nonlin $monte_nl offset $monte_off]
+    }
+    return $record
+}
+
+# The attempt writer's text for a record, with the study's globals set
+# for three table corners and the signoff figures given
+proc attempt_of {name record {signoff {}}} {
+    global table_corners values values_path commit
+    set table_corners {tt ss_hot ff_cold}
+    set values $signoff
+    set values_path [file join $::scratch values.csv]
+    set chan [open $values_path w]
+    puts $chan [join $signoff \n]
+    close $chan
+    set commit 0000000
+    set point {attempt {number 9 lever "a test lever" fails "a test reason"}}
+    set failed [catch {attempt_text $name $point $record} text]
+    unset table_corners values values_path commit
+    if {$failed} {error $text}
+    return $text
+}
+
+# The figures the text gives: full scale at ss_hot, the largest NL, the
+# least bandwidths and VDS - VDSAT, and the NL of the ff_cold row
+proc attempt_figures {text} {
+    if {![regexp {full scale (\S+) mV at ss_hot,\nlargest nonlinearity (\S+) % FS, least bandwidths\n(\S+) MHz from X and (\S+) MHz from Y, least VDS - VDSAT\n(\S+) mV} \
+            $text -> fs nl bw_x bw_y margin]} {
+        return "no summary in the text"
+    }
+    if {![regexp -line {^\| ff_cold \| [^|]+ \| (\S+) \|} $text -> row_nl]} {
+        return "no ff_cold row in the text"
+    }
+    list $fs $nl $bw_x $bw_y $margin $row_nl
+}
+
+test size-attempt-1 {the attempt record gives 5 % at ff_cold as the largest NL over 3 % at tt, with the least bandwidths and VDS - VDSAT} -body {
+    attempt_figures [attempt_of quad_12 [attempt_record {tt ss_hot ff_cold}]]
+} -match near -result {{42.0 0} {5.00 0} {210 0} {220 0} {60.0 0} {5.00 0}}
+
+test size-attempt-2 {the same record in the other order gives the same figures} -body {
+    attempt_figures [attempt_of quad_12 [attempt_record {ff_cold ss_hot tt}]]
+} -match near -result {{42.0 0} {5.00 0} {210 0} {220 0} {60.0 0} {5.00 0}}
+
+test size-attempt-3 {a record without a table corner fails, naming the corner} -body {
+    attempt_of quad_12 [attempt_record {tt ff_cold}]
+} -returnCodes error -match glob -result {*ss_hot*}
+
+# the kept point with signoff's figures: the greater 3 sigma end of
+# each row at ff_cold, given in both orders
+test size-attempt-4 {the kept point's record prints signoff's figures of its rows} -body {
+    set signoff {
+        {nonlinearity_mismatch,"ff_cold, 3sigma of 40 samples",6.56,% FS,layout}
+        {nonlinearity_mismatch,"ff_cold, 3sigma of 40 samples",-0.42,% FS,layout}
+        {offset_3sigma,"ff_cold, 3sigma of 40 samples",-3.90,% FS,layout}
+        {offset_3sigma,"ff_cold, 3sigma of 40 samples",3.20,% FS,layout}
+    }
+    set text [attempt_of $kept [attempt_record {tt ss_hot ff_cold}] $signoff]
+    list [regexp {This point is the drawn cell} $text] \
+        [regexp -line {^\| ff_cold \| 55\.0 \| 5\.00 \| 6\.00 / 6\.30 \| 6\.50 \| 6\.56 \| 4\.10 \| 3\.20 \|$} $text] \
+        [regexp -line {^\| tt \| 50\.0 \| 3\.00 \| 4\.00 / 4\.30 \| 4\.50 \|  \| 2\.10 \|  \|$} $text]
+} -result {1 1 1}
+
+# ----------------------------------------------------------------------------
 # Offset bench samples of a signoff run
 # ----------------------------------------------------------------------------
 
