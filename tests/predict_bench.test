@@ -236,6 +236,22 @@ test predict-post-3 {SIGNOFF_CORNER chooses the corner} -body {
         {*}[lmap name {gm_x gm_y idd bw_x bw_y} {figure $output ${name}_error_pct}]
 } -match near -result {{0 0} {5 1e-4} {0 1e-4} {10 1e-4} {0 1e-4} {0 1e-4}}
 
+# predict_run against predict_good.json at tt, each figure in the unit
+# of its name: gm in uA/V, idd in uA, the bandwidths in MHz
+test predict-post-4 {every printed simulated and predicted figure at tt} -body {
+    lassign [run_post predict_run tt predict_good.json] code output
+    if {$code != 0} {error $output}
+    lmap name {
+        gm_x_simulated_ua_v gm_x_predicted_ua_v gm_y_simulated_ua_v gm_y_predicted_ua_v
+        idd_simulated_ua idd_predicted_ua bw_x_simulated_mhz bw_x_predicted_mhz
+        bw_y_simulated_mhz bw_y_predicted_mhz
+    } {figure $output $name}
+} -match near -result {
+    {200 1e-9} {220 1e-9} {250 1e-9} {200 1e-9}
+    {100 1e-9} {105 1e-9} {400 1e-9} {300 1e-9}
+    {320 1e-9} {336 1e-9}
+}
+
 # predict_sign.json at tt: gm_x -2.0e-4 against 2.0e-4, 200 %
 test predict-post-sign-1 {a sign mismatch is printed as an error of 200 %, a miss} -body {
     lassign [run_post predict_run tt predict_sign.json] code output
