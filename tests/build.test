@@ -47,14 +47,16 @@ test pdk-good-1 {the kit of this machine passes the check} -body {
 # A failed draw keeps the committed view
 # ----------------------------------------------------------------------------
 
-# The design is copied, the deliberate test bug of draw_error.patch is
-# applied to the copy, and make must fail there without touching the
-# copy's committed .mag.
+# The design, the library and the limits file that the layout reads are
+# copied, the deliberate test bug of draw_error.patch is applied to the
+# copy, and make must fail there without touching the copy's committed
+# .mag.
 test draw-fail-1 {a draw that fails leaves the committed .mag as it was} -body {
     set folder [makeDirectory draw_copy]
-    file mkdir [file join $folder designs]
-    file copy [file join $root Makefile] $folder
+    file mkdir [file join $folder designs] [file join $folder signoff]
+    file copy [file join $root Makefile] [file join $root lib] $folder
     file copy [file join $root designs gilbert_mult] [file join $folder designs]
+    file copy [file join $root signoff gilbert_mult.limits.toml] [file join $folder signoff]
     set mag [file join $folder designs gilbert_mult gilbert_mult.mag]
     set before [slurp $mag]
     exec patch -s -p1 -d $folder -i [file join $root tests faults draw_error.patch]

@@ -12,9 +12,17 @@
 
 set design designs/gilbert_mult
 set build  build/gilbert_mult
-source $design/sizes.tcl
+lappend auto_path [file normalize lib]
+package require ranfet::sizes
 source $design/rows.tcl
 source $design/ports.tcl
+
+# A refused sizes file ends Magic with a non-zero code before anything
+# is drawn.  An error alone would leave Magic waiting on its input.
+if {[catch {gilbert_read_sizes $design/sizes.tcl signoff/gilbert_mult.limits.toml} sizes]} {
+    puts stderr "layout: $sizes"
+    exit 1
+}
 file mkdir $build
 
 # ----------------------------------------------------------------------------

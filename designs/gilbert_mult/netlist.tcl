@@ -10,21 +10,38 @@
 # harness.spice; every bench includes both.
 
 set here [file dirname [file normalize [info script]]]
-lappend auto_path [file join [file dirname [file dirname $here]] lib]
+set root [file dirname [file dirname $here]]
+lappend auto_path [file join $root lib]
 package require ranfet::devices
+package require ranfet::sizes
 source [file join $here rows.tcl]
 source [file join $here ports.tcl]
 
+set usage "usage: tclsh designs/gilbert_mult/netlist.tcl ?folder? ?sizes?"
+if {"--help" in $argv || "-h" in $argv} {
+    puts $usage
+    exit 0
+}
+if {[llength $argv] > 2} {
+    puts stderr $usage
+    exit 2
+}
 set folder $here
 set source [file join $here sizes.tcl]
 if {[llength $argv] >= 1} {set folder [lindex $argv 0]}
 if {[llength $argv] >= 2} {set source [lindex $argv 1]}
-if {[llength $argv] > 2} {
-    puts stderr "usage: tclsh netlist.tcl ?folder? ?sizes?"
-    exit 2
+
+# sizes checked before any write
+if {[catch {
+    if {![file isdirectory $folder]} {
+        error "the output folder '$folder' is not a folder"
+    }
+    set sizes [gilbert_read_sizes $source [file join $root signoff gilbert_mult.limits.toml]]
+    set rows [gilbert_rows $sizes]
+} message]} {
+    puts stderr "netlist: $message"
+    exit 1
 }
-source $source
-set rows [gilbert_rows $sizes]
 
 set lines {}
 lappend lines "* gilbert_mult.spice    schematic of the four-quadrant multiplier"

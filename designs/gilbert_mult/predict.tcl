@@ -20,6 +20,8 @@ package require ranfet::corners
 package require ranfet::poles
 package require ranfet::fit
 package require ranfet::size
+package require ranfet::sizes
+package require ranfet::export
 
 source [file join $here rows.tcl]
 source [file join $here ports.tcl]
@@ -94,11 +96,14 @@ proc ::gilbert::predict::harness {path} {
 
 # Table name of a sizes group's device
 proc ::gilbert::predict::table_device {sizes group} {
-    set device [regsub {^sky130_fd_pr__} [dict get $sizes $group device] {}]
+    set device [regsub "^$::ranfet::sizes::prefix" [dict get $sizes $group device] {}]
     ::ranfet::devices::check $device
     set wf $::ranfet::devices::finger_width
     if {abs([dict get $sizes $group w] - $wf) > 1e-9} {
         error "predict: $group fingers are [dict get $sizes $group w] um wide; the tables hold fingers of $wf um"
+    }
+    if {[catch {::ranfet::sizes::table_length $device [dict get $sizes $group l]} reason]} {
+        error "predict: $group $reason"
     }
     return $device
 }
@@ -666,27 +671,51 @@ if {[info exists predict_library]} return
 # ----------------------------------------------------------------------------
 
 set root [file dirname [file dirname $here]]
+set usage "usage: tclsh designs/gilbert_mult/predict.tcl ?--sizes FILE? ?--tables DIR? ?--output FILE?"
 set options [dict create --sizes [file join $here sizes.tcl] \
     --tables [file join $root build tables] \
     --output [file join $root build gilbert_mult predict.json]]
+
+if {"--help" in $argv || "-h" in $argv} {
+    puts $usage
+    puts ""
+    puts "Predicts gm_x, gm_y, the supply current and both bandwidths of gilbert_mult"
+    puts "at every corner of signoff/gilbert_mult.limits.toml from the device tables,"
+    puts "and writes them as JSON."
+    puts ""
+    puts "  --sizes FILE    sizes file (designs/gilbert_mult/sizes.tcl)"
+    puts "  --tables DIR    device tables (build/tables)"
+    puts "  --output FILE   JSON file (build/gilbert_mult/predict.json)"
+    exit 0
+}
 if {[llength $argv] % 2} {
-    puts stderr "usage: tclsh designs/gilbert_mult/predict.tcl ?--sizes FILE? ?--tables DIR? ?--output FILE?"
+    puts stderr $usage
     exit 2
 }
+set given {}
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "predict: unknown option '$key'; the options are [join [dict keys $options] {, }]"
         exit 2
     }
+    if {$key in $given} {
+        puts stderr "predict: $key is given twice"
+        exit 2
+    }
+    lappend given $key
     dict set options $key $value
 }
 
 if {[catch {
+    set output [dict get $options --output]
+    ::ranfet::export::target $output predict
     set sizes_file [dict get $options --sizes]
     if {![file readable $sizes_file]} {
         error "predict: the sizes file $sizes_file is missing or unreadable"
     }
-    source $sizes_file
+    if {[catch {gilbert_read_sizes $sizes_file [file join $root signoff gilbert_mult.limits.toml]} sizes]} {
+        error "predict: $sizes"
+    }
     ::ranfet::lookup::folder [dict get $options --tables]
     set corners [::ranfet::corners::read [file join $root signoff gilbert_mult.limits.toml]]
     set figures {}
@@ -699,7 +728,6 @@ if {[catch {
             [expr {[dict get $figures $name idd] * 1e6}] [expr {[dict get $figures $name bw_x] / 1e6}] \
             [expr {[dict get $figures $name bw_y] / 1e6}] [expr {([clock milliseconds] - $started) / 1e3}]]
     }
-    set output [dict get $options --output]
     file mkdir [file dirname $output]
     set text [::gilbert::predict::json [dict create \
         generator "designs/gilbert_mult/predict.tcl" \
@@ -709,6 +737,7 @@ if {[catch {
     set chan [open $temporary w]
     puts $chan $text
     close $chan
+    ::ranfet::export::target $output predict
     file rename -force $temporary $output
     puts "predict: wrote $output"
 } message]} {

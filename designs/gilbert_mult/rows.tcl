@@ -31,67 +31,92 @@ proc gilbert_finger_rules {} {
 }
 
 # ----------------------------------------------------------------------------
-# Checks on the sizes file
+# Sizes file
 # ----------------------------------------------------------------------------
 
-proc gilbert_check_sizes {sizes} {
+# Fields of the sizes file and their kinds for ::ranfet::sizes.  Every
+# group is an n-channel device.
+proc gilbert_size_fields {} {
+    return {
+        mirror  {group n}
+        tail    {group n}
+        ypair   {group n}
+        quad    {group n}
+        vcmx    voltage
+        vcmy    voltage
+        iref    current
+        ratio   count
+    }
+}
+
+# Sizes that a file sets, every field checked against its kind and the
+# cell's rules, the voltages against the lowest supply of the limits
+# file.  The caller loads the package ranfet::sizes.
+proc gilbert_read_sizes {path limits} {
+    set sizes [::ranfet::sizes::read $path [gilbert_size_fields] [::ranfet::sizes::supply $limits]]
+    gilbert_check_sizes $sizes $path
+    return $sizes
+}
+
+# The cell's rules on a sizes dict; each message starts with the name
+proc gilbert_check_sizes {sizes {name sizes}} {
     foreach group {mirror tail ypair quad} {
         if {![dict exists $sizes $group]} {
-            error "sizes: group '$group' missing"
+            error "$name: group '$group' missing"
         }
         foreach key {device w l fingers} {
             if {![dict exists $sizes $group $key]} {
-                error "sizes: $group has no '$key'"
+                error "$name: $group has no '$key'"
             }
         }
         foreach key {w l} {
             set value [dict get $sizes $group $key]
             if {![string is double -strict $value] || $value <= 0} {
-                error "sizes: $group $key '$value' is not a positive number"
+                error "$name: $group $key '$value' is not a positive number"
             }
         }
     }
     foreach key {vcmx vcmy iref ratio} {
         if {![dict exists $sizes $key]} {
-            error "sizes: '$key' missing"
+            error "$name: '$key' missing"
         }
     }
     dict for {group rule} [gilbert_finger_rules] {
         set count [dict get $sizes $group fingers]
         dict with rule {}
         if {![string is integer -strict $count]} {
-            error "sizes: $group fingers '$count' is not a whole number"
+            error "$name: $group fingers '$count' is not a whole number"
         }
         if {$count < $least} {
-            error "sizes: $group fingers $count is under the least of $least ($reason)"
+            error "$name: $group fingers $count is under the least of $least ($reason)"
         }
         if {$count % $step != 0} {
-            error "sizes: $group fingers $count is not a multiple of $step ($reason)"
+            error "$name: $group fingers $count is not a multiple of $step ($reason)"
         }
     }
     foreach key {device w l} {
         if {[dict get $sizes mirror $key] ne [dict get $sizes tail $key]} {
-            error "sizes: the mirror and tail differ in $key"
+            error "$name: the mirror and tail differ in $key"
         }
     }
     set ratio [expr {double([dict get $sizes tail fingers]) / [dict get $sizes mirror fingers]}]
     if {abs($ratio - [dict get $sizes ratio]) > 1e-9} {
-        error "sizes: ratio [dict get $sizes ratio] differs from the finger ratio $ratio"
+        error "$name: ratio [dict get $sizes ratio] differs from the finger ratio $ratio"
     }
-    gilbert_check_pins $sizes
+    gilbert_check_pins $sizes $name
 }
 
 # Every input pin stays 0.15 V inside the rails at the lowest supply of
 # 1.62 V: at X or Y of +/-150 mV a pin sits 75 mV from its common mode.
-proc gilbert_check_pins {sizes} {
+proc gilbert_check_pins {sizes {name sizes}} {
     set highest [expr {1.62 - 0.15}]
     foreach key {vcmx vcmy} {
         set pin [expr {[dict get $sizes $key] + 0.075}]
         if {$pin > $highest + 1e-9} {
-            error [format "sizes: %s + 75 mV = %.4f V is above %.2f V" $key $pin $highest]
+            error [format "%s: %s + 75 mV = %.4f V is above %.2f V" $name $key $pin $highest]
         }
         if {[dict get $sizes $key] - 0.075 < 0.15 - 1e-9} {
-            error [format "sizes: %s - 75 mV is below 0.15 V" $key]
+            error [format "%s: %s - 75 mV is below 0.15 V" $name $key]
         }
     }
 }

@@ -18,6 +18,8 @@ package require ranfet::size
 package require ranfet::corners
 package require ranfet::fit
 package require ranfet::report
+package require ranfet::sizes
+package require ranfet::export
 source [file join $here rows.tcl]
 set predict_library 1
 source [file join $here predict.tcl]
@@ -222,11 +224,34 @@ proc point_sizes {point fingers} {
     return $sizes
 }
 
+# Each group's L is held to a table length, because neighbouring
+# lengths fall in different model bins of the kit and a lookup between
+# them does not follow the model
+proc check_lengths {point} {
+    global device
+    foreach group {tail ypair quad} {
+        if {[catch {::ranfet::sizes::table_length $device [dict get $point $group l]} reason]} {
+            error "size: $group $reason"
+        }
+    }
+}
+
+# A point's sizes through the checks of a sizes file, before a file is
+# written from them
+proc check_point_sizes {name sizes} {
+    global root
+    set label "size: point $name"
+    set supply [::ranfet::sizes::supply [file join $root signoff gilbert_mult.limits.toml]]
+    ::ranfet::sizes::check $sizes [gilbert_size_fields] $supply $label
+    gilbert_check_sizes $sizes $label
+}
+
 # One pass of the sizer over the three groups at the given biases.
 # The tail is rounded through the mirror: its finger count is the
 # mirror's times the current ratio.
 proc size_pass {point biases} {
     global device corner iref
+    check_lengths $point
     set current [dict get $point tail current]
     set ratio [expr {$current / $iref}]
     if {abs($ratio - round($ratio)) > 1e-9} {
@@ -529,13 +554,34 @@ if {[info exists size_library]} return
 # Command
 # ----------------------------------------------------------------------------
 
+set usage "usage: tclsh designs/gilbert_mult/size.tcl ?--study? ?--tables DIR? ?--sizes FILE? ?--attempts DIR?"
+if {"--help" in $argv || "-h" in $argv} {
+    puts $usage
+    puts ""
+    puts "Sizes the kept point of gilbert_mult from the device tables and writes the"
+    puts "sizes file. With --study it also runs every point tried on the schematic at"
+    puts "every corner and both crossings and prints the sizing study as markdown."
+    puts ""
+    puts "  --study          run and print the sizing study"
+    puts "  --tables DIR     device tables (build/tables)"
+    puts "  --sizes FILE     sizes file written (designs/gilbert_mult/sizes.tcl)"
+    puts "  --attempts DIR   with --study, write the attempt records into DIR"
+    exit 0
+}
+
 set study 0
 set attempts_dir ""
 set tables [file join $root build tables]
-set path [file join $here sizes.tcl]
+set sizes_path [file join $here sizes.tcl]
+set given {}
 set args $argv
 while {[llength $args]} {
     set args [lassign $args option]
+    if {$option in $given} {
+        puts stderr "size: $option is given twice"
+        exit 2
+    }
+    lappend given $option
     switch -- $option {
         --study  {set study 1}
         --tables {
@@ -544,7 +590,7 @@ while {[llength $args]} {
         }
         --sizes {
             if {![llength $args]} {puts stderr "size: --sizes needs a file"; exit 2}
-            set args [lassign $args path]
+            set args [lassign $args sizes_path]
         }
         --attempts {
             if {![llength $args]} {puts stderr "size: --attempts needs a folder"; exit 2}
@@ -560,21 +606,22 @@ if {$attempts_dir ne "" && !$study} {
     puts stderr "size: --attempts needs --study"
     exit 2
 }
-set sizes_path $path
-::ranfet::lookup::folder $tables
 
 # kept point into the sizes file, through a temporary name
 if {[catch {
+    ::ranfet::export::target $sizes_path size
+    ::ranfet::lookup::folder $tables
     set record [size_point [dict get $points $kept]]
-    set path $sizes_path
-    set temporary $path.[pid].part
+    check_point_sizes $kept [dict get $record sizes]
+    set temporary $sizes_path.[pid].part
     set chan [open $temporary w]
     puts -nonewline $chan [sizes_text [dict get $record sizes]]
     close $chan
-    file rename -force $temporary $path
+    ::ranfet::export::target $sizes_path size
+    file rename -force $temporary $sizes_path
 } message]} {
     catch {file delete $temporary}
-    puts stderr "size: $message"
+    puts stderr [expr {[string match "size: *" $message] ? $message : "size: $message"}]
     exit 1
 }
 puts stderr "size: point $kept written to $sizes_path"
@@ -610,6 +657,7 @@ set monte_folders {}
 foreach {name point} $points {
     puts stderr "size: sizing point $name"
     set record [size_point $point]
+    check_point_sizes $name [dict get $record sizes]
     set folder [file join $out $name]
     file delete -force $folder
     file mkdir $folder

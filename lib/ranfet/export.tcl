@@ -80,18 +80,19 @@ proc ::ranfet::export::indices {device all lengths} {
 }
 
 # The path may be missing or a regular file.  A directory, a link or a
-# device node is refused, judged without following links.
-proc ::ranfet::export::target {path} {
+# device node is refused, judged without following links.  The design
+# scripts check their outputs here too, each under its own name.
+proc ::ranfet::export::target {path {command export}} {
     variable kinds
     if {$path eq "" || [string index $path end] eq "/"} {
-        error "export: the output '$path' names no file"
+        error "$command: the output '$path' names no file"
     }
     if {[catch {file lstat $path status}]} {
         return
     }
     if {$status(type) ne "file"} {
         set kind [expr {[dict exists $kinds $status(type)] ? [dict get $kinds $status(type)] : $status(type)}]
-        error "export: $path is $kind, not a regular file; it is left as it is"
+        error "$command: $path is $kind, not a regular file; it is left as it is"
     }
 }
 

@@ -22,6 +22,7 @@ foreach {name file} {
     ranfet::poles    poles.tcl
     ranfet::runtimes runtimes.tcl
     ranfet::solver   solver.tcl
+    ranfet::sizes    sizes.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

@@ -84,6 +84,15 @@ if {[info exists coupling_library]} return
 # Report
 # ----------------------------------------------------------------------------
 
+set usage "usage: tclsh designs/gilbert_mult/study/coupling.tcl ?netlist?"
+if {"--help" in $argv || "-h" in $argv} {
+    puts $usage
+    exit 0
+}
+if {[llength $argv] > 1} {
+    puts stderr $usage
+    exit 2
+}
 set netlist [file join $root build signoff gilbert_mult netlists gilbert_mult.spice]
 if {[llength $argv] == 1} {set netlist [lindex $argv 0]}
 if {[catch {

@@ -55,8 +55,6 @@ proc headroom_probes {sizes} {
 }
 
 source [file join $design rows.tcl]
-source [file join $design sizes.tcl]
-set devices [headroom_probes $sizes]
 
 # ----------------------------------------------------------------------------
 # Margins
@@ -309,6 +307,15 @@ proc ::headroom::finish {folder chan} {
 
 # the tests source this file for the procedures alone
 if {[info exists headroom_library]} return
+
+lappend auto_path [file join $root lib]
+package require ranfet::sizes
+if {[catch {gilbert_read_sizes [file join $design sizes.tcl] \
+        [file join $root signoff gilbert_mult.limits.toml]} sizes]} {
+    puts stderr "headroom: $sizes"
+    exit 1
+}
+set devices [headroom_probes $sizes]
 
 # ----------------------------------------------------------------------------
 # Decks

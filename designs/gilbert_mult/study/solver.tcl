@@ -52,9 +52,15 @@ set notes [join {
 
 set jobs  [exec nproc]
 set reuse 0
+set given {}
 set arguments $argv
 while {[llength $arguments]} {
     set arguments [lassign $arguments option]
+    if {$option in $given} {
+        puts stderr "solver: $option is given twice"
+        exit 2
+    }
+    lappend given $option
     switch -- $option {
         --jobs {
             set arguments [lassign $arguments jobs]
@@ -64,6 +70,10 @@ while {[llength $arguments]} {
             }
         }
         --reuse {set reuse 1}
+        --help - -h {
+            puts "usage: tclsh designs/gilbert_mult/study/solver.tcl ?--jobs N? ?--reuse?"
+            exit 0
+        }
         default {
             puts stderr "solver: unknown option '$option' (--jobs N, --reuse)"
             exit 2
