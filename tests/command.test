@@ -16,7 +16,8 @@ package require ranfet::export
 set tables  [file join $root build tables]
 set command [file join $root bin ranfet]
 set case_folder [file join $root tests cases]
-set scratch [file join /tmp ranfet_command_[pid]]
+set temporary [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary ranfet_command_[pid]]
 ::ranfet::lookup::folder $tables
 file delete -force -- $scratch
 file mkdir $scratch
@@ -572,6 +573,98 @@ test command-extraction-3 {the extraction of nfet_01v8 at L = 1.2 um takes the g
         [expr {[dict get $lengths 1 fit_nodes] < [dict get $lengths 1.5 fit_nodes]}] \
         {*}[extraction_off 1.2 $want]
 } -match near -result [list {0.44966 1e-5} {1 0} {1 0} {*}$each_field]
+
+# ----------------------------------------------------------------------------
+# Model bins between the table lengths
+# ----------------------------------------------------------------------------
+
+# Note lines of a lookup of nfet_01v8 or another device at L
+proc bins_lines {l {device nfet_01v8} {how {--vgs 0.8}}} {
+    lassign [ranfet lookup --device $device --corner tt --l $l {*}$how --vds 0.9 --vsb 0 --tables $::tables] code output
+    list $code [regexp -all -inline -line {^note: .*$} $output]
+}
+
+# At W = 1 um ngspice takes bin 38 (L 0.25 to 0.5 um) at 0.5 um, 37
+# (0.5 to 1 um) at 0.75 and 1 um; bins 33 and 32 of pfet_01v8_lvt at
+# 1.5 and 2 um (lookup-bins-ngspice).
+test command-bins-1 {a lookup between table lengths names the model bins of both, apart or the same} -body {
+    list [bins_lines 0.6] [bins_lines 0.8] [bins_lines 1.7 pfet_01v8_lvt] [bins_lines 0.6 nfet_01v8 {--gmid 10}]
+} -result [list \
+    {0 {{note: L 0.6 um lies between the table lengths 0.5 and 0.75 um, which fall in the neighbouring model bins 38 and 37 of the kit (L 0.25 to 0.5 um and 0.5 to 1 um at W = 1 um).}}} \
+    {0 {{note: L 0.8 um lies between the table lengths 0.75 and 1 um, which both fall in model bin 37 of the kit (L 0.5 to 1 um at W = 1 um).}}} \
+    {0 {{note: L 1.7 um lies between the table lengths 1.5 and 2 um, which fall in the neighbouring model bins 33 and 32 of the kit (L 1 to 1.5 um and 1.5 to 2 um at W = 1 um).}}} \
+    {0 {{note: L 0.6 um lies between the table lengths 0.5 and 0.75 um, which fall in the neighbouring model bins 38 and 37 of the kit (L 0.25 to 0.5 um and 0.5 to 1 um at W = 1 um).}}}]
+
+test command-bins-2 {at the table lengths, the ends among them, there is no note} -body {
+    lmap l {0.15 0.5 1.0 4} {bins_lines $l}
+} -result {{0 {}} {0 {}} {0 {}} {0 {}}}
+
+# Exit code and output of bin/ranfet with PDK_ROOT set to a folder
+proc without_kit {args} {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : {}}]
+    set ::env(PDK_ROOT) [file join $::scratch nokit]
+    try {
+        ranfet {*}$args
+    } finally {
+        if {$saved eq {}} {unset ::env(PDK_ROOT)} else {set ::env(PDK_ROOT) $saved}
+    }
+}
+
+test command-bins-3 {without the kit a lookup between table lengths fails naming PDK_ROOT; one at a table length runs} -body {
+    list [without_kit {*}[lreplace $lookup_good 6 6 0.6]] [lindex [without_kit {*}$lookup_good] 0]
+} -result [list [list 1 "ranfet: lookup: the kit file [file join $scratch nokit sky130A libs.tech combined sky130.lib.spice] is missing; set PDK_ROOT to the folder that holds sky130A"] 0]
+
+# ----------------------------------------------------------------------------
+# Help
+# ----------------------------------------------------------------------------
+
+# Exit code, standard output and standard error of bin/ranfet
+proc streams {args} {
+    set errors [file join $::scratch stderr.txt]
+    set code [catch {exec [info nameofexecutable] $::command {*}$args 2> $errors} output options]
+    if {$code} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "bin/ranfet did not run: $output"
+        }
+        set code [lindex $status 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    set chan [open $errors r]
+    set text [read -nonewline $chan]
+    close $chan
+    return [list $code $output $text]
+}
+
+test command-help-1 {--help and -h print the usage of every command on standard output and exit 0} -body {
+    lmap option {--help -h} {
+        lassign [streams $option] code output errors
+        list $code [regexp -all -line {^  ranfet (tables|lookup|size|export|report|times) } $output] \
+            [regexp -line {^`ranfet COMMAND --help` describes one command\.$} $output] $errors
+    }
+} -result {{0 6 1 {}} {0 6 1 {}}}
+
+test command-help-2 {each command's --help prints its usage line and exits 0} -body {
+    lmap name {tables lookup size export report times} {
+        lassign [streams $name --help] code output errors
+        list $name $code [string match "usage: ranfet $name *" [lindex [split $output \n] 0]] $errors
+    }
+} -result {{tables 0 1 {}} {lookup 0 1 {}} {size 0 1 {}} {export 0 1 {}} {report 0 1 {}} {times 0 1 {}}}
+
+test command-help-3 {size --help, also after an option, gives the finger limit and the table lengths of every device} -body {
+    lassign [streams size --help] code_1 one errors_1
+    lassign [streams size --device nfet_01v8 --help] code_2 two errors_2
+    list $code_1 $code_2 [expr {$one eq $two}] $errors_1 $errors_2 \
+        [regexp -line {^A device holds at most 10000 fingers\.  The table lengths \(um\) are:$} $one] \
+        [regexp -line {^  pfet_01v8_lvt +0\.35 0\.5 0\.75 1 1\.5 2 3 4$} $one]
+} -result {0 0 1 {} {} 1 1}
+
+test command-help-4 {no command, or an unknown one, prints the usage on standard error and exits 2} -body {
+    lmap arguments {{} nocommand --nohelp} {
+        lassign [streams {*}$arguments] code output errors
+        list $code $output [string match "usage:\n  ranfet tables *" $errors]
+    }
+} -result {{2 {} 1} {2 {} 1} {2 {} 1}}
 
 file delete -force -- $scratch
 cleanupTests

@@ -9,7 +9,8 @@ lappend auto_path [file join $root lib]
 package require ranfet::table
 package require ranfet::lookup
 
-set scratch [file join /tmp ranfet_lookup_[pid]]
+set temporary [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary ranfet_lookup_[pid]]
 file delete -force -- $scratch
 file mkdir $scratch
 set quantities $::ranfet::devices::quantities
@@ -40,6 +41,9 @@ customMatch near match_near
 # Small grid: vsb 0 to 1, vds 0.05 to 0.4, vgs 0 to 0.275 V.  A table
 # loads only on the deck's grid, so the deck's grid is made this one.
 set small_axes {vsb {0.0 0.2 6} vds {0.05 0.05 8} vgs {0.0 0.025 12} l {0.5 1 2 4}}
+set kit_lengths [concat {*}[lmap device [::ranfet::devices::names] {
+    list $device [::ranfet::devices::lengths $device]
+}]]
 proc use_grid {axes} {
     set ::ranfet::devices::axes [dict remove $axes l]
     dict set ::ranfet::devices::devices nfet_01v8 lengths [dict get $axes l]
@@ -585,6 +589,137 @@ test lookup-commit-1 {the report names one commit, or each commit with its corne
     set ::ranfet::devices::devices $saved
     ::ranfet::lookup::folder $tables
 } -result {abc1234 {abc1234 (a, c); def5678 (b)}}
+
+# ----------------------------------------------------------------------------
+# Model bins of the kit
+# ----------------------------------------------------------------------------
+
+# tests/cases/kit_bins holds a model library whose section tt gives
+# nfet_01v8 ten bins; W = 1 um lies on a bound of all of them.
+set kit_root [file join $root tests cases kit_bins]
+set kit_library [file join $kit_root $::ranfet::devices::library]
+
+# Bin numbers of a list of bins
+proc numbers {bins} {
+    lmap bin $bins {dict get $bin number}
+}
+
+# Number of the bin that a bins list gives at L and W = 1 um
+proc bin_at {bins l} {
+    dict get [::ranfet::lookup::model_bin $bins $l 1.0] number
+}
+
+test lookup-bins-read {the ten cards of the device's model are read in order, in um, other models left out} -body {
+    set bins [::ranfet::lookup::kit_bins $kit_library tt nfet_01v8]
+    list [expr {[numbers $bins] eq {1 2 3 4 5 6 7 8 9 10}}] {*}[lmap bound {lmin lmax wmin wmax} {
+        dict get [lindex $bins 7] $bound
+    }] {*}[lmap bound {lmin lmax wmin wmax} {
+        dict get [lindex $bins end] $bound
+    }]
+} -match near -result {{1 0} {0.9 1e-12} {1.5 1e-12} {0.5 1e-12} {1.0 1e-12} {1.5 1e-12} {5.0 1e-12} {0.5 1e-12} {1.0 1e-12}}
+
+test lookup-bins-nested {a section that names another section of the library reads the same bins} -body {
+    numbers [::ranfet::lookup::kit_bins $kit_library ss nfet_01v8]
+} -result {1 2 3 4 5 6 7 8 9 10}
+
+# Cards 1 to 5 and 6 to 10 both hold W = 1 um on a bound; the later
+# ones are taken, and of 9 and 10, which both hold L = 2 um, card 10.
+test lookup-bins-last {of the bins that hold a size the last defined is taken} -body {
+    set bins [::ranfet::lookup::kit_bins $kit_library tt nfet_01v8]
+    lmap l {0.5 1 2 4} {bin_at $bins $l}
+} -result {6 8 10 10}
+
+test lookup-bins-order {two bins that both hold L 0.6 um give the later, in either order} -body {
+    set bins [::ranfet::lookup::kit_bins $kit_library tt nfet_01v8]
+    set pair [lrange $bins 5 6]
+    list [bin_at $pair 0.6] [bin_at [lreverse $pair] 0.6]
+} -result {7 6}
+
+# The margin of 1 nm: 0.9 nm outside the least bound is inside the
+# bin, 1.1 nm outside is in none
+test lookup-bins-margin {L 0.9 nm below the least bound lies in the first bin; 1.1 nm below lies in none} -body {
+    set bins [lrange [::ranfet::lookup::kit_bins $kit_library tt nfet_01v8] 5 5]
+    list [bin_at $bins 0.2991] [catch {bin_at $bins 0.2989} message] $message
+} -result {6 1 {lookup: no model bin of the kit holds L = 0.2989 um, W = 1.0 um}}
+
+foreach {name section message} {
+    section nokit   {lookup: the kit file @KIT@ has no section 'nokit'}
+    subckt  sf      {lookup: no subcircuit sky130_fd_pr__nfet_01v8 in @KIT@, section sf, or the files it includes}
+    garbled fs      {lookup: model card nbin.1 of @FOLDER@/continuous/garbled.spice has no number for lmax}
+    include ff      {lookup: the kit file @FOLDER@/continuous/absent.spice is missing; set PDK_ROOT to the folder that holds sky130A}
+    loop    ll      {lookup: the kit file @KIT@ includes itself (section ll)}
+} {
+    test lookup-bins-$name "a kit that fails to give the bins is refused, naming the file: $name" -body {
+        ::ranfet::lookup::kit_bins $kit_library $section nfet_01v8
+    } -returnCodes error -result [string map [list @KIT@ $kit_library @FOLDER@ [file dirname $kit_library]] $message]
+}
+
+test lookup-bins-kit {a missing model library names PDK_ROOT} -body {
+    ::ranfet::lookup::kit_bins [file join $scratch nokit sky130.lib.spice] tt nfet_01v8
+} -returnCodes error -result "lookup: the kit file [file join $scratch nokit sky130.lib.spice] is missing; set PDK_ROOT to the folder that holds sky130A"
+
+# Notes of the synthetic table (lengths 0.5, 1, 2 and 4 um) with the
+# kit of the test cases
+proc bins_notes {lengths} {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : {}}]
+    set ::env(PDK_ROOT) $::kit_root
+    ::ranfet::lookup::folder $::tables
+    try {
+        lmap l $lengths {::ranfet::lookup::bins_note nfet_01v8 tt $l}
+    } finally {
+        if {$saved eq {}} {unset ::env(PDK_ROOT)} else {set ::env(PDK_ROOT) $saved}
+        ::ranfet::lookup::folder $::tables
+    }
+}
+
+test lookup-bins-note {between the table lengths the note names both bins and how far apart they are} -body {
+    bins_notes {0.7 1.5 3}
+} -result [list \
+    {L 0.7 um lies between the table lengths 0.5 and 1 um, which fall in model bins 6 and 8 of the kit, 2 bins apart in L (L 0.3 to 0.6 um and 0.9 to 1.5 um at W = 1 um)} \
+    {L 1.5 um lies between the table lengths 1 and 2 um, which fall in the neighbouring model bins 8 and 10 of the kit (L 0.9 to 1.5 um and 1.5 to 5 um at W = 1 um)} \
+    {L 3 um lies between the table lengths 2 and 4 um, which both fall in model bin 10 of the kit (L 1.5 to 5 um at W = 1 um)}]
+
+test lookup-bins-none {at a table length, within 1e-9 of one, or at the ends there is no note} -body {
+    bins_notes {0.5 1.0000000005 2 4 3.9999999995}
+} -result {{} {} {} {} {}}
+
+# One ngspice process names the bin of every table length of the
+# kit's devices, and of L 0.99, 1.1 and 2 nm past a bound, by showmod.
+test lookup-bins-ngspice {the bin read from the kit is the one ngspice takes at every table length} -body {
+    set library [file join [::ranfet::deck::pdk_root] $::ranfet::devices::library]
+    set instances {}
+    set expected {}
+    set lines [list "* model bins of the table lengths" ".lib \"$library\" tt"]
+    dict for {device lengths} $kit_lengths {
+        set bins [::ranfet::lookup::kit_bins $library tt $device]
+        if {$device eq "nfet_01v8"} {lappend lengths 4.00099 4.0011 4.002 0.1491}
+        foreach l $lengths {
+            set name x[llength $instances]
+            lappend instances $name
+            lappend lines "$name d g 0 0 sky130_fd_pr__$device l=$l w=1"
+            dict set expected $name [list $device $l [bin_at $bins $l]]
+        }
+    }
+    lappend lines "vd d 0 0.9" "vg g 0 0.9" ".control" "set num_threads=1" "op" "showmod all : lmin" ".endc" ".end"
+    set folder [file join $scratch ngspice_bins]
+    file mkdir $folder
+    set chan [open [file join $folder bins.sp] w]
+    puts $chan [join $lines \n]
+    close $chan
+    set output [exec sh -c {cd "$0" && exec ngspice -b bins.sp 2>&1} $folder]
+    set taken {}
+    foreach {- name number} [regexp -all -inline {\m(x[0-9]+):[a-z_]+\.([0-9]+)} $output] {
+        dict set taken $name $number
+    }
+    set off {}
+    dict for {name entry} $expected {
+        lassign $entry device l number
+        if {![dict exists $taken $name] || [dict get $taken $name] != $number} {
+            lappend off "$device L $l um: read $number, ngspice [expr {[dict exists $taken $name] ? [dict get $taken $name] : {none}}]"
+        }
+    }
+    list [dict size $taken] $off
+} -result {34 {}}
 
 file delete -force -- $scratch
 cleanupTests

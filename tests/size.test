@@ -16,9 +16,15 @@ package require ranfet::direct
 
 set tables  [file join $root build tables]
 set command [file join $root bin ranfet]
+set case_folder [file join $root tests cases]
 set scratch [file join $root build runs size]
 set limit   2.0
 ::ranfet::lookup::folder $tables
+
+# folders of edited tables
+set temporary [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set edited [file join $temporary ranfet_size_[pid]]
+file delete -force -- $edited
 
 # -match near: expected is a list of {value tolerance} pairs, one for each
 # number of the result; a failure prints each number that is off
@@ -129,7 +135,7 @@ test size-direct-pfet {pfet_01v8 sized at tt for gm/ID 10, L 1 um, 50 uA: ID and
 
 test size-keys-1 {a sized device gives every field in order} -body {
     dict keys [::ranfet::size::size nfet_01v8 tt 12 1 100e-6 0.4 0]
-} -result {device corner l wf fingers w vgs id gm_id_asked gm_id gm gds gmbs cgg cgs cgd css cdd cbs cbd vth vdsat ft gain ic nodes}
+} -result {device corner l wf fingers w vgs id gm_id_asked fingers_nearest gm_id gm gds gmbs cgg cgs cgd css cdd cbs cbd vth vdsat id_w cgg_id ft gain ic nodes}
 
 test size-current-1 {the sized devices carry the asked current within 1e-6} -body {
     lmap {name case} $cases {
@@ -177,9 +183,11 @@ test size-whole-1 {the figures of the whole device follow from the finger's poin
         [expr {[dict get $sized ft] * 2.0 * acos(-1.0) * [dict get $sized cgg] / [dict get $sized gm]}] \
         [expr {[dict get $sized gain] * [dict get $sized gds] / [dict get $sized gm]}] \
         [expr {[dict get $sized ic] * $is * [dict get $sized w] / [dict get $sized id]}] \
-        [expr {[dict get $sized gm_id] * [dict get $sized id] / [dict get $sized gm]}]
+        [expr {[dict get $sized gm_id] * [dict get $sized id] / [dict get $sized gm]}] \
+        [expr {[dict get $sized id_w] * [dict get $sized w] / [dict get $sized id]}] \
+        [expr {[dict get $sized cgg_id] * [dict get $sized id] / [dict get $sized cgg]}]
     list [expr {[dict get $sized nodes] eq [dict get $point nodes]}] {*}$result
-} -match near -result [list {1 0} {*}[lrepeat 18 {1.0 1e-12}]]
+} -match near -result [list {1 0} {*}[lrepeat 20 {1.0 1e-12}]]
 
 # ----------------------------------------------------------------------------
 # Operate
@@ -196,10 +204,10 @@ test size-operate-1 {operate at the fingers that size returned gives the same VG
 } -match near -result {{0 1e-9} {1 0} {0 1e-9} {1 0}}
 
 test size-operate-2 {VGS is solved to 1e-9 V: the current 1 nV either side lies either side of the asked} -body {
-    set operated [::ranfet::size::operate pfet_01v8 tt 1.2 7 23e-6 0.9 0.3]
+    set operated [::ranfet::size::operate pfet_01v8 tt 1.5 7 23e-6 0.9 0.3]
     set vgs [dict get $operated vgs]
-    set below [dict get [::ranfet::lookup::point pfet_01v8 tt 1.2 [expr {$vgs - 1e-9}] 0.9 0.3] id]
-    set above [dict get [::ranfet::lookup::point pfet_01v8 tt 1.2 [expr {$vgs + 1e-9}] 0.9 0.3] id]
+    set below [dict get [::ranfet::lookup::point pfet_01v8 tt 1.5 [expr {$vgs - 1e-9}] 0.9 0.3] id]
+    set above [dict get [::ranfet::lookup::point pfet_01v8 tt 1.5 [expr {$vgs + 1e-9}] 0.9 0.3] id]
     list [expr {7 * $below < 23e-6}] [expr {7 * $above > 23e-6}] [expr {[dict get $operated id] / 23e-6}]
 } -match near -result {{1 0} {1 0} {1.0 1e-6}}
 
@@ -435,6 +443,107 @@ foreach {name arguments message} {
 }
 
 # ----------------------------------------------------------------------------
+# Table lengths
+# ----------------------------------------------------------------------------
+
+# Messages of size and operate at an L, or their finger counts
+proc at_length {device l} {
+    lmap script [list \
+        [list ::ranfet::size::size $device tt 10 $l 1e-5 0.4 0] \
+        [list ::ranfet::size::operate $device tt $l 2 1e-5 0.4 0]] {
+        if {[catch $script result]} {
+            set result
+        } else {
+            dict get $result fingers
+        }
+    }
+}
+
+foreach {name device l below above} {
+    first  nfet_01v8     0.16 0.15 0.18
+    middle nfet_01v8     0.6  0.5  0.75
+    last   pfet_01v8     3.9  3    4
+    lvt    pfet_01v8_lvt 0.4  0.35 0.5
+} {
+    test size-length-$name "size and operate refuse $device at L $l um, naming $below and $above um" -body {
+        at_length $device $l
+    } -result [lrepeat 2 "size: L $l um is not a table length of $device; the nearest are $below and $above um, and a device is sized at a table length only"]
+}
+
+test size-length-edge {an L within 1e-9 of the table length 1 um is sized; 2e-9 off is refused} -body {
+    list [at_length nfet_01v8 1.0000000005] [at_length nfet_01v8 0.9999999995] \
+        [lindex [at_length nfet_01v8 1.000000002] 0] [lindex [at_length nfet_01v8 0.999999998] 0]
+} -result [list {3 2} {3 2} \
+    {size: L 1.000000002 um is not a table length of nfet_01v8; the nearest are 1 and 1.5 um, and a device is sized at a table length only} \
+    {size: L 0.999999998 um is not a table length of nfet_01v8; the nearest are 0.75 and 1 um, and a device is sized at a table length only}]
+
+test size-length-outside {an L outside the table lengths or garbled is left to the lookup's message} -body {
+    list [at_length nfet_01v8 4.5] [lindex [at_length nfet_01v8 abc] 0]
+} -result [list [lrepeat 2 {lookup: L 4.5 um is outside the measured lengths of nfet_01v8, 0.15 to 4 um}] \
+    {lookup: L abc um is outside the measured lengths of nfet_01v8, 0.15 to 4 um}]
+
+# ----------------------------------------------------------------------------
+# Finger limit
+# ----------------------------------------------------------------------------
+
+test size-limit-1 {a current of 10000.2 fingers is sized on 10000; one of 10000.6 fingers is refused as 10001} -body {
+    set finger [finger_current nfet_01v8 1 12 0.4 0]
+    set sized [::ranfet::size::size nfet_01v8 tt 12 1 [expr {10000.2 * $finger}] 0.4 0]
+    catch {::ranfet::size::size nfet_01v8 tt 12 1 [expr {10000.6 * $finger}] 0.4 0} message
+    list [dict get $sized fingers] \
+        [string match "size: ID * A at gm/ID 12 S/A takes 10001 fingers of W = 1 um, which cannot be drawn; the limit is 10000 fingers" $message]
+} -result {10000 1}
+
+test size-limit-2 {operate takes 10000 fingers and refuses 10001} -body {
+    set sized [::ranfet::size::operate nfet_01v8 tt 1 10000 1e-2 0.4 0]
+    catch {::ranfet::size::operate nfet_01v8 tt 1 10001 1e-2 0.4 0} message
+    list [dict get $sized fingers] $message
+} -result {10000 {size: a device of 10001 fingers cannot be drawn; the limit is 10000 fingers}}
+
+test size-limit-3 {a width of 10000 fingers is taken; 10001 is refused with the count and the limit} -body {
+    list [::ranfet::size::finger_count 10000] [catch {::ranfet::size::finger_count 10001} message] $message
+} -result {10000 1 {W 10001 um is 10001 fingers of Wf = 1 um, which cannot be drawn; the limit is 10000 fingers}}
+
+# ----------------------------------------------------------------------------
+# Counts the table reaches
+# ----------------------------------------------------------------------------
+
+# Current of fingers of nfet_01v8 at L 1 um, VDS 0.4 V at the last VGS
+# node, and of pfet_01v8_lvt at L 0.5 um, VSD 0.9 V at the first
+proc end_current {device l vds end} {
+    set vgs [lindex [::ranfet::size::vgs_nodes $device tt] $end]
+    dict get [::ranfet::lookup::point $device tt $l $vgs $vds 0] id
+}
+
+# At 0.57 S/A one finger carries 85.5 uA at VGS 1.97 V and at most
+# 86.0 uA at the last node (2 V), so 100 uA needs 2 fingers.
+test size-top-1 {gm/ID 0.57 S/A at 100 uA, beyond 1 finger at the last VGS node, is sized on 2 fingers} -body {
+    set sized [::ranfet::size::size nfet_01v8 tt 0.57 1 100e-6 0.4 0]
+    list [dict get $sized fingers] [dict get $sized fingers_nearest] [expr {[dict get $sized id] / 100e-6}]
+} -match near -result {{2 0} {1 0} {1.0 1e-6}}
+
+test size-top-2 {0.1 % below what 1 finger carries at the last VGS node stays on 1 finger; 0.1 % above takes 2} -body {
+    set top [end_current nfet_01v8 1 0.4 end]
+    lmap ratio {0.999 1.001} {
+        set sized [::ranfet::size::size nfet_01v8 tt 0.57 1 [expr {$ratio * $top}] 0.4 0]
+        list [dict get $sized fingers_nearest] [dict get $sized fingers]
+    }
+} -result {{1 1} {1 2}}
+
+# The greatest gm/ID of pfet_01v8_lvt lies at VSG 0, where one finger
+# carries 0.6 % less than at that gm/ID: 3 fingers at the nearest count
+# can fall below the first node.
+test size-bottom-1 {3 fingers 0.1 % above the current at the first VSG node stay on 3; 0.1 % below take 2} -body {
+    set bottom [end_current pfet_01v8_lvt 0.5 0.9 0]
+    catch {::ranfet::lookup::at_gm_id pfet_01v8_lvt tt 0.5 1000 0.9 0} message
+    regexp {the reachable range is \S+ to (\S+) S/A} $message -> most
+    lmap ratio {1.001 0.999} {
+        set sized [::ranfet::size::size pfet_01v8_lvt tt $most 0.5 [expr {3 * $ratio * $bottom}] 0.9 0]
+        list [dict get $sized fingers_nearest] [dict get $sized fingers]
+    }
+} -result {{3 3} {3 2}}
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
@@ -557,4 +666,119 @@ test size-command-9 {a gm/ID out of reach and a current out of reach fail with t
         $code_2 [string match {ranfet: size: ID 1 A is out of reach of 41 fingers of nfet_01v8 at tt, L 1 um, VDS 0.4 V, VSB 0 V; the table gives * to * A at W = 41 um (VGS 0 to 2 V)} $two]
 } -result {1 1 1 1}
 
+test size-command-10 {--l between table lengths is refused naming --l and the nearest lengths, at a gm/ID and at a width} -body {
+    set at_l [lsearch -exact $size_good --l]
+    set message "ranfet: option --l: L 0.6 um is not a table length of nfet_01v8; the nearest are 0.5 and 0.75 um, and a device is sized at a table length only"
+    list [refusals [list [lreplace $size_good $at_l+1 $at_l+1 0.6] $message \
+        [lreplace $width_good $at_l+1 $at_l+1 0.6] $message]] \
+        [lindex [ranfet {*}[lreplace $size_good $at_l+1 $at_l+1 1.0]] 0]
+} -result {{} 0}
+
+test size-command-11 {an ID of 1e14, 1e300 or 1 A and a --w of 10001 fingers are refused with the count and the limit} -body {
+    set at_id [lsearch -exact $size_good --id]
+    refusals [list \
+        [lreplace $size_good $at_id+1 $at_id+1 1e14] \
+        "ranfet: size: ID 1e+14 A at gm/ID 12 S/A takes 4.08835e+19 fingers of W = 1 um, which cannot be drawn; the limit is 10000 fingers" \
+        [lreplace $size_good $at_id+1 $at_id+1 1e300] \
+        "ranfet: size: ID 1e+300 A at gm/ID 12 S/A takes 4.08835e+305 fingers of W = 1 um, which cannot be drawn; the limit is 10000 fingers" \
+        [lreplace $size_good $at_id+1 $at_id+1 1] \
+        "ranfet: size: ID 1 A at gm/ID 12 S/A takes 408835 fingers of W = 1 um, which cannot be drawn; the limit is 10000 fingers" \
+        [lreplace $width_good 8 8 10001] \
+        "ranfet: option --w: W 10001.0 um is 10001 fingers of Wf = 1 um, which cannot be drawn; the limit is 10000 fingers"]
+} -result {}
+
+# Note lines of an output
+proc notes {output} {
+    regexp -all -inline -line {^note: .*$} $output
+}
+
+# The finger current of a gm/ID 9.9 and 10.1 % above and below 12 S/A
+# is carried by 1 finger, which then runs at that gm/ID.
+test size-note-1 {whole fingers that move gm/ID by 9.9 % give no note; 10.1 % gives one with the figures} -body {
+    set at_id [lsearch -exact $size_good --id]
+    lmap ratio {1.099 1.101 0.901 0.899} {
+        set id [format %.17g [finger_current nfet_01v8 1 [expr {12 * $ratio}] 0.4 0]]
+        lassign [ranfet {*}[lreplace $size_good $at_id+1 $at_id+1 $id]] code output
+        list $code [printed $output fingers] [notes $output]
+    }
+} -result [list {0 1 {}} \
+    {0 1 {{note: whole fingers move gm/ID from the asked 12 S/A to 13.21 S/A (+10.1 %), more than 10 %.}}} \
+    {0 1 {}} \
+    {0 1 {{note: whole fingers move gm/ID from the asked 12 S/A to 10.79 S/A (-10.1 %), more than 10 %.}}}]
+
+test size-note-2 {gm/ID 0.57 S/A at 100 uA notes the count past the last VGS node and the moved gm/ID} -body {
+    lassign [ranfet {*}[lreplace $size_good 8 8 0.57]] code output
+    list $code [printed $output fingers] [notes $output]
+} -result {0 2 {{note: 1 finger, the nearest count, would carry ID only at VGS above the table's last node (2 V); 2 fingers are taken.} {note: whole fingers move gm/ID from the asked 0.57 S/A to 1.525 S/A (+167.5 %), more than 10 %.}}}
+
+test size-note-3 {a PMOS count below the first VSG node is noted with VSG} -body {
+    set bottom [end_current pfet_01v8_lvt 0.5 0.9 0]
+    catch {::ranfet::lookup::at_gm_id pfet_01v8_lvt tt 0.5 1000 0.9 0} message
+    regexp {the reachable range is \S+ to (\S+) S/A} $message -> most
+    lassign [ranfet size --device pfet_01v8_lvt --corner tt --l 0.5 --gmid $most \
+        --id [format %.17g [expr {3 * 0.999 * $bottom}]] --vds 0.9 --vsb 0 --tables $tables] code output
+    list $code [lindex [notes $output] 0]
+} -result {0 {note: 3 fingers, the nearest count, would carry ID only at VSG below the table's first node (0 V); 2 fingers are taken.}}
+
+test size-command-12 {the figures id_w and cgg_id are ID over W and Cgg over ID of the whole device} -body {
+    lassign [ranfet {*}$size_good] code output
+    list $code [expr {[printed $output id_w] * [printed $output w] / [printed $output id]}] \
+        [expr {[printed $output cgg_id] * [printed $output id] / [printed $output cgg]}]
+} -match near -result {{0 0} {1.0 2e-6} {1.0 2e-6}}
+
+# Whether an output holds the note of an approximate IC, as the lookup
+# prints it
+proc ic_noted {output} {
+    regexp -line {^  IC at this point is approximate: the EKV fit's worst error is over 20 %\.$} $output
+}
+
+test size-ic-1 {pfet_01v8 at L 1 um, tt, fit_worst over 20 %, is noted; nfet_01v8 at L 1 um is not} -body {
+    lmap device {pfet_01v8 nfet_01v8} {
+        set worst [dict get [::ranfet::lookup::thresholds tt $device] lengths 1 fit_worst]
+        lassign [ranfet {*}[lreplace $width_good 2 2 $device]] code output
+        list [expr {$worst > 20.0}] $code [ic_noted $output]
+    }
+} -result {{1 0 1} {0 0 0}}
+
+# A folder of the tt tables of nfet_01v8 with the extraction file of a
+# test case: tests/cases/thresholds_fit_edge.txt holds fit_worst 20 %
+# at L 0.5 um and 20.001 % at L 1 um.
+proc edge_folder {name thresholds} {
+    set folder [file join $::edited $name]
+    file mkdir [file join $folder tt]
+    foreach kind {tbl flicker} {
+        file copy -force [file join $::tables tt nfet_01v8.$kind] [file join $folder tt]
+    }
+    file copy -force [file join $::case_folder $thresholds] [file join $folder tt nfet_01v8.thresholds]
+    return $folder
+}
+
+test size-ic-2 {fit_worst of exactly 20 % gives no IC note; 20.001 % gives it} -body {
+    set folder [edge_folder edge thresholds_fit_edge.txt]
+    lmap l {0.5 1} {
+        lassign [ranfet {*}[lreplace [lreplace $size_good end end $folder] 6 6 $l]] code output
+        list $code [ic_noted $output]
+    }
+} -result {{0 0} {0 1}}
+
+test size-ic-3 {an extraction file with a garbled fit_worst fails the size, naming the file} -body {
+    set folder [edge_folder garbled thresholds_fit_garbled.txt]
+    lassign [ranfet {*}[lreplace [lreplace $size_good end end $folder] 6 6 0.5]] code output
+    list $code [string match "ranfet: *[file join $folder tt nfet_01v8.thresholds]*fit_worst*" $output]
+} -result {1 1}
+
+test size-vds-1 {VDS at the supply of tt or ss_hot gives no note; 1 mV above gives one, with VSD for a PMOS} -body {
+    set result {}
+    foreach {device corner vds} {
+        nfet_01v8 tt 1.8    nfet_01v8 tt 1.801
+        pfet_01v8 ss_hot 1.62    pfet_01v8 ss_hot 1.621
+    } {
+        lassign [ranfet size --device $device --corner $corner --l 1 --w 41 --id 100e-6 \
+            --vds $vds --vsb 0 --tables $tables] code output
+        lappend result [list $code [notes $output]]
+    }
+    set result
+} -result {{0 {}} {0 {{note: VDS 1.801 V is above the supply of corner tt, 1.8 V.}}} {0 {}} {0 {{note: VSD 1.621 V is above the supply of corner ss_hot, 1.62 V.}}}}
+
+file delete -force -- $edited
 cleanupTests

@@ -8,12 +8,15 @@
 #   dict get $point nodes vgs       ;# 0.7 (on a node) or the two nodes around it
 #   dict get [::ranfet::lookup::figures nfet_01v8 tt 0.5 0.7 0.9 0.0] ft
 #   dict get [::ranfet::lookup::at_gm_id nfet_01v8 tt 0.5 10 0.9 0.0] vgs
+#   ::ranfet::lookup::bins_note nfet_01v8 tt 0.6   ;# the kit's model bins of 0.5 and 0.75 um
 
 package provide ranfet::lookup 1.0
 package require ranfet::devices
 package require ranfet::table
 package require ranfet::extract
 package require ranfet::flicker
+package require ranfet::deck
+package require ranfet::fit
 
 namespace eval ::ranfet::lookup {
     variable folder [file join [file dirname [file dirname [file dirname \
@@ -40,6 +43,16 @@ namespace eval ::ranfet::lookup {
 
     # the least length of pfet_01v8_lvt; the kit has no model bin below it
     variable lvt_least 0.35
+
+    # Distance within which ngspice counts a size on a bin bound as
+    # inside the bin (um).  Of two bins that hold a device it takes the
+    # last one defined, so a table length on a bin edge falls in the bin
+    # of the shorter lengths.  Both were seen with showmod on ngspice-45.
+    variable bin_margin 1e-3
+
+    # kit files read for the model bins, by path
+    variable kit_files
+    array set kit_files {}
 
     set width [llength $::ranfet::devices::quantities]
     foreach offset [list 0 $width] {
@@ -537,4 +550,206 @@ proc ::ranfet::lookup::flicker {device corner l gm_id} {
         error "lookup: flicker corners stand at gm/ID [join $targets {, }] S/A only, not at $gm_id"
     }
     return [dict get $found $gm_id]
+}
+
+# ----------------------------------------------------------------------------
+# Model bins of the kit
+# ----------------------------------------------------------------------------
+
+# Text of a kit file, read once
+proc ::ranfet::lookup::kit_text {path} {
+    variable kit_files
+    if {![info exists kit_files($path)]} {
+        if {![file readable $path]} {
+            error "lookup: the kit file $path is missing; set PDK_ROOT to the folder that holds sky130A"
+        }
+        set chan [open $path r]
+        set kit_files($path) [read $chan]
+        close $chan
+    }
+    return $kit_files($path)
+}
+
+# Lines of the subcircuit name, continuations joined, as {path lines},
+# from the file at path (its .lib section if one is named) and the
+# files it includes, in order; empty where none holds it.  visited holds
+# the files and sections on the way there.
+proc ::ranfet::lookup::find_subckt {path section name {visited {}}} {
+    set path [file normalize $path]
+    if {[list $path $section] in $visited} {
+        error "lookup: the kit file $path includes itself[expr {$section eq "" ? "" : " (section $section)"}]"
+    }
+    lappend visited [list $path $section]
+    set text [kit_text $path]
+    if {$section ne ""} {
+        set text [block $text "^\\.lib\\s+[quoted $section]\\s*$" {^\.endl\M}]
+        if {$text eq ""} {
+            error "lookup: the kit file $path has no section '$section'"
+        }
+    }
+    set folder [file dirname $path]
+    foreach line [regexp -all -inline -line -nocase {^\.(?:include|inc|lib|subckt)\s.*$} $text] {
+        set words [string map {\" {}} [regexp -all -inline {\S+} $line]]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            if {[string equal -nocase [lindex $words 1] $name]} {
+                return [list $path [subckt_lines $text $name]]
+            }
+            continue
+        }
+        if {$keyword eq ".lib" && [llength $words] != 3} continue
+        set found [find_subckt [file join $folder [lindex $words 1]] \
+            [expr {$keyword eq ".lib" ? [lindex $words 2] : ""}] $name $visited]
+        if {[llength $found]} {
+            return $found
+        }
+    }
+    return {}
+}
+
+# Lines of a text from the first line that matches start to the next
+# line that matches end, both taken in; empty where start matches none
+proc ::ranfet::lookup::block {text start end} {
+    if {![regexp -nocase -line -indices $start $text from]} {
+        return ""
+    }
+    set first [lindex $from 0]
+    if {![regexp -nocase -line -indices -start [lindex $from 1] $end $text to]} {
+        return [string range $text $first end]
+    }
+    return [string range $text $first [lindex $to 1]]
+}
+
+# A name with the characters that a regular expression reads escaped
+proc ::ranfet::lookup::quoted {name} {
+    regsub -all {[][\\.*+?(){}^$|]} $name {\\&}
+}
+
+# Lines of a subcircuit in a text, comments left out and continuation
+# lines joined to the line they continue
+proc ::ranfet::lookup::subckt_lines {text name} {
+    set lines {}
+    foreach line [split [block $text "^\\.subckt\\s+[quoted $name]\\s" {^\.ends\M}] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Model bins of a device at a corner, read from the model library and
+# process of the device's table
+proc ::ranfet::lookup::model_bins {corner device} {
+    variable besides
+    set key bins/$corner/$device
+    if {![info exists besides($key)]} {
+        set header [::ranfet::table::header_of [table $corner $device]]
+        set besides($key) [kit_bins [file join [::ranfet::deck::pdk_root] [dict get $header library]] \
+            [dict get $header corner process] $device]
+    }
+    return $besides($key)
+}
+
+# Model bins of a device in a section of a model library, in the order
+# the kit defines them: a list of {number N lmin L lmax L wmin W wmax W}
+# in um
+proc ::ranfet::lookup::kit_bins {library process device} {
+    set subckt sky130_fd_pr__$device
+    set found [find_subckt $library $process $subckt]
+    if {![llength $found]} {
+        error "lookup: no subcircuit $subckt in $library, section $process, or the files it includes"
+    }
+    lassign $found path lines
+
+    # the instance's model name, then its numbered cards
+    set model {}
+    foreach line $lines {
+        if {[string match -nocase m* $line]} {
+            set model [lindex [regexp -all -inline {\S+} $line] 5]
+            break
+        }
+    }
+    set bins {}
+    foreach line $lines {
+        if {![regexp -nocase {^\.model\s+(\S+)\.([0-9]+)\s} $line -> base number]
+                || ![string equal -nocase $base $model]} continue
+        set bin [dict create number $number]
+        foreach bound {lmin lmax wmin wmax} {
+            if {![regexp -nocase "\\m$bound\\s*=\\s*(\[^\\s\]+)" $line -> value]
+                    || ![::ranfet::fit::is_number $value]} {
+                error "lookup: model card $model.$number of $path has no number for $bound"
+            }
+            dict set bin $bound [expr {[scan $value %g] * 1e6}]
+        }
+        lappend bins $bin
+    }
+    if {![llength $bins]} {
+        error "lookup: $subckt in $path has no model bins of its model '$model'"
+    }
+    return $bins
+}
+
+# Whether a size (um) lies in a bin's range, a bound within the margin
+# counted in
+proc ::ranfet::lookup::in_bin {value least most} {
+    variable bin_margin
+    expr {abs($value - $least) < $bin_margin || abs($value - $most) < $bin_margin
+        || ($least < $value && $value < $most)}
+}
+
+# The bin ngspice takes for a finger of width w and length l (um)
+proc ::ranfet::lookup::model_bin {bins l w} {
+    set chosen {}
+    foreach bin $bins {
+        if {[in_bin $l [dict get $bin lmin] [dict get $bin lmax]]
+                && [in_bin $w [dict get $bin wmin] [dict get $bin wmax]]} {
+            set chosen $bin
+        }
+    }
+    if {$chosen eq {}} {
+        error "lookup: no model bin of the kit holds L = $l um, W = $w um"
+    }
+    return $chosen
+}
+
+# Note on the model bins of the table lengths around an L between two
+# of them; empty at a table length or outside the table lengths
+proc ::ranfet::lookup::bins_note {device corner l} {
+    set lengths [::ranfet::devices::lengths $device]
+    if {$l <= [lindex $lengths 0] * (1 + 1e-9) || $l >= [lindex $lengths end] * (1 - 1e-9)
+            || [has_length $lengths $l]} {
+        return ""
+    }
+    for {set i 0} {[lindex $lengths $i+1] < $l} {incr i} {}
+    set low  [lindex $lengths $i]
+    set high [lindex $lengths $i+1]
+    set w $::ranfet::devices::finger_width
+    set bins [model_bins $corner $device]
+    set at_low  [model_bin $bins $low $w]
+    set at_high [model_bin $bins $high $w]
+    set range {{bin} {format "%g to %g um" [dict get $bin lmin] [dict get $bin lmax]}}
+    set text [format "L %g um lies between the table lengths %g and %g um" $l $low $high]
+    if {[dict get $at_low number] == [dict get $at_high number]} {
+        return [format "%s, which both fall in model bin %s of the kit (L %s at W = %g um)" \
+            $text [dict get $at_low number] [apply $range $at_low] $w]
+    }
+
+    # bins apart: distinct L ranges that hold W, counted from one to the other
+    set starts {}
+    foreach bin $bins {
+        if {[in_bin $w [dict get $bin wmin] [dict get $bin wmax]]
+                && [dict get $bin lmin] ni $starts} {
+            lappend starts [dict get $bin lmin]
+        }
+    }
+    set starts [lsort -real $starts]
+    set apart [expr {[lsearch -exact $starts [dict get $at_high lmin]] - [lsearch -exact $starts [dict get $at_low lmin]]}]
+    set named [format "model bins %s and %s of the kit" [dict get $at_low number] [dict get $at_high number]]
+    set named [expr {$apart == 1 ? "the neighbouring $named" : "$named, $apart bins apart in L"}]
+    return [format "%s, which fall in %s (L %s and %s at W = %g um)" \
+        $text $named [apply $range $at_low] [apply $range $at_high] $w]
 }

@@ -8,6 +8,7 @@
 #   dict get $sized gm_id           ;# S/A after rounding to whole fingers
 #   set point [::ranfet::size::operate nfet_01v8 tt 1 41 100e-6 0.4 0.0]
 #   dict get $point gm              ;# S, all 41 fingers
+#   ::ranfet::size::check_length nfet_01v8 0.6   ;# error: between 0.5 and 0.75 um
 
 package provide ranfet::size 1.0
 package require ranfet::devices
@@ -19,6 +20,9 @@ namespace eval ::ranfet::size {
 
     # width of a VGS bracket that ends the solve (V)
     variable resolution 1e-9
+
+    # most fingers of one device that can be drawn
+    variable finger_limit 10000
 
     # quantities of one finger that scale with the finger count, after ID
     variable scaled {gm gds gmbs cgg cgs cgd css cdd cbs cbd}
@@ -38,13 +42,18 @@ proc ::ranfet::size::check_current {id} {
 }
 
 proc ::ranfet::size::check_fingers {fingers} {
+    variable finger_limit
     if {![regexp {^[1-9][0-9]*$} $fingers]} {
         error "size: the finger count must be a whole number of 1 or more, not '$fingers'"
+    }
+    if {$fingers > $finger_limit} {
+        error "size: a device of $fingers fingers cannot be drawn; the limit is $finger_limit fingers"
     }
 }
 
 # Whole fingers of Wf in a width w (um), within 1e-9 of a finger
 proc ::ranfet::size::finger_count {w} {
+    variable finger_limit
     set wf $::ranfet::devices::finger_width
     if {![::ranfet::fit::is_number $w]} {
         error "W '$w' is not a number of um"
@@ -53,7 +62,28 @@ proc ::ranfet::size::finger_count {w} {
     if {abs($w / $wf - $count) > 1e-9 || $count < 1} {
         error "W $w um is not a whole number (1 or more) of fingers of Wf = [format %g $wf] um"
     }
+    if {$count > $finger_limit} {
+        error "W $w um is $count fingers of Wf = [format %g $wf] um, which cannot be drawn; the limit is $finger_limit fingers"
+    }
     return $count
+}
+
+# An L between two table lengths is refused, naming both.  An L that
+# is not a number or lies outside the table lengths is left to the
+# lookup, which gives the measured range.
+proc ::ranfet::size::check_length {device l} {
+    if {![::ranfet::fit::is_number $l]} return
+    set lengths [::ranfet::devices::lengths $device]
+    if {$l < [lindex $lengths 0] * (1 - 1e-9) || $l > [lindex $lengths end] * (1 + 1e-9)} return
+    set below {}
+    foreach length $lengths {
+        if {abs($length - $l) <= 1e-9 * $length} return
+        if {$length < $l} {
+            set below $length
+        } else {
+            error "L $l um is not a table length of $device; the nearest are $below and $length um, and a device is sized at a table length only"
+        }
+    }
 }
 
 # Nearest whole finger count to a current over the current of one
@@ -153,6 +183,7 @@ proc ::ranfet::size::whole {device corner l fingers vgs point} {
         fingers $fingers w [expr {$fingers * $wf}] vgs $vgs]
     dict set result id [expr {$fingers * [dict get $point id]}]
     dict set result gm_id_asked {}
+    dict set result fingers_nearest {}
     dict set result gm_id [dict get $figures gm_id]
     foreach quantity $scaled {
         dict set result $quantity [expr {$fingers * [dict get $point $quantity]}]
@@ -160,6 +191,8 @@ proc ::ranfet::size::whole {device corner l fingers vgs point} {
     foreach quantity $kept {
         dict set result $quantity [dict get $point $quantity]
     }
+    dict set result id_w   [dict get $figures id_w]
+    dict set result cgg_id [dict get $figures cgg_id]
     dict set result ft   [dict get $figures ft]
     dict set result gain [dict get $figures gm_gds]
     dict set result ic   [dict get $figures ic]
@@ -180,6 +213,11 @@ proc ::ranfet::size::operate {device corner l fingers id vds vsb {kit sky130}} {
     ::ranfet::lookup::check $kit $device
     check_fingers $fingers
     check_current $id
+    try {
+        check_length $device $l
+    } on error message {
+        error "size: $message"
+    }
 
     # the first node's lookup checks L and the bias
     set nodes [vgs_nodes $device $corner]
@@ -205,16 +243,42 @@ proc ::ranfet::size::operate {device corner l fingers id vds vsb {kit sky130}} {
 # A device sized for drain current id (A) at gm/ID (S/A), L (um), vds
 # and vsb (V): the current of one finger at the gm/ID sets the nearest
 # whole finger count, and VGS is then solved for id on those fingers.
+# Where the nearest count would need a finger current past the table's
+# first or last VGS node, the nearest count inside them is taken; the
+# result keeps the nearest count under fingers_nearest.
 proc ::ranfet::size::size {device corner gm_id l id vds vsb {kit sky130}} {
+    variable finger_limit
     ::ranfet::lookup::check $kit $device
     check_current $id
+    try {
+        check_length $device $l
+    } on error message {
+        error "size: $message"
+    }
 
     # L and the bias checked by one lookup, then gm/ID
-    ::ranfet::lookup::point $device $corner $l [lindex [vgs_nodes $device $corner] 0] $vds $vsb $kit
+    set nodes [vgs_nodes $device $corner]
+    set first [::ranfet::lookup::point $device $corner $l [lindex $nodes 0] $vds $vsb $kit]
+    set last  [::ranfet::lookup::point $device $corner $l [lindex $nodes end] $vds $vsb $kit]
     set at [::ranfet::lookup::at_gm_id $device $corner $l $gm_id $vds $vsb $kit]
-    set fingers [whole_fingers $id [dict get $at id]]
+    set nearest [whole_fingers $id [dict get $at id]]
+    if {$nearest > $finger_limit} {
+        error [format "size: ID %g A at gm/ID %g S/A takes %.6g fingers of W = %g um, which cannot be drawn; the limit is %d fingers" \
+            $id $gm_id $nearest $::ranfet::devices::finger_width $finger_limit]
+    }
 
+    # the nearest count whose finger current the table reaches
+    set fingers $nearest
+    if {double($id) / $fingers > [dict get $last id]} {
+        set fingers [expr {int(ceil(double($id) / [dict get $last id]))}]
+        while {double($id) / $fingers > [dict get $last id]} {
+            incr fingers
+        }
+    } elseif {double($id) / $fingers < [dict get $first id] && $fingers > 1} {
+        set fingers [expr {max(1, int(floor(double($id) / [dict get $first id])))}]
+    }
     set result [operate $device $corner $l $fingers $id $vds $vsb $kit]
     dict set result gm_id_asked $gm_id
+    dict set result fingers_nearest $nearest
     return $result
 }

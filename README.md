@@ -106,7 +106,7 @@ serve the tables.
 | `bin/ranfet tables ?--device D ...? ?--corner C ...? ?--jobs N?` | builds the tables and extractions of the devices and corners named (default: all), one ngspice process at a time unless --jobs is given, and prints a line per corner and device with the time since the start |
 | `bin/ranfet lookup --device D --corner C --l L --vgs V --vds V --vsb V` | prints every stored quantity and every figure at one point, the extraction at that L, and the table nodes the values came from |
 | `bin/ranfet lookup --device D --corner C --l L --gmid G --vds V --vsb V` | the same at the VGS where gm/ID equals G (S/A), solved on the strong-inversion side |
-| `bin/ranfet size --device D --corner C --l L (--gmid G \| --w W) --id I --vds V --vsb V` | sizes a device of whole fingers of Wf for the drain current I: at gm/ID G with the nearest whole number (at least one) of fingers to I over the current of one finger, or with the fingers of the width W given; solves VGS for I on those fingers and prints the fingers, W, VGS, the asked and the resulting gm/ID, every figure of the whole device and the table nodes |
+| `bin/ranfet size --device D --corner C --l L (--gmid G \| --w W) --id I --vds V --vsb V` | sizes a device of whole fingers of Wf at a table length L for the drain current I: at gm/ID G with the nearest whole number (at least one) of fingers to I over the current of one finger, or with the fingers of the width W given; solves VGS for I on those fingers and prints the fingers, W, VGS, the asked and the resulting gm/ID, the stored quantities of the whole device with ID/W, Cgg/ID, fT, gm/gds and IC, and the table nodes |
 | `bin/ranfet export --device D --corner C ?--l L ...? ?--output FILE?` | writes the table as CSV, one row a node with the axes, the stored quantities and the figures with 9 significant digits, after comment lines (#) with the corner and the fit of each length (default build/export/C/D.csv) |
 | `bin/ranfet report` (or `make devices`) | writes doc/devices.md and its plots (doc/plots, drawn by gnuplot) from the tables, names the commit the tables were built from, runs the fT check of its section 5, and prints a line per corner and device |
 
@@ -134,22 +134,43 @@ The sizer (lib/ranfet/size.tcl) takes the current of one finger at the
 asked gm/ID from the lookup, rounds the finger count to the nearest whole
 number, at least one, and solves VGS again to 1e-9 V so that the fingers
 carry exactly the asked current. The resulting gm/ID therefore differs
-from the asked one by what the rounding allows. `::ranfet::size::operate`
-gives the same figures for a given number of fingers and a current with
-about ten table lookups, for the design scripts that predict a circuit
-from the tables. A current that the fingers cannot carry between the
-first and the last VGS node is refused with the range the table gives,
-and a --w that is not a whole number of fingers of Wf (within 1e-9) is
-refused. Every check of lookup applies, with its messages.
+from the asked one by what the rounding allows. Where the nearest count
+would need a finger current past the first or the last VGS node (a gm/ID
+near the ends of its reachable range), the nearest count inside the
+nodes is taken. `::ranfet::size::operate` gives the same figures for a
+given number of fingers and a current with about ten table lookups, for
+the design scripts that predict a circuit from the tables. Both refuse
+an L between two table lengths, naming the nearest ones, and a device of
+more than 10,000 fingers, which cannot be drawn. A current that the
+fingers cannot carry between the first and the last VGS node is refused
+with the range the table gives, and a --w that is not a whole number of
+fingers of Wf (within 1e-9) is refused. Every check of lookup applies,
+with its messages.
+
+The size command prints a line beginning with "note:" where VDS (VSD of
+a PMOS) is above the corner's supply, where the count was moved off the
+nearest one to stay inside the VGS nodes, and where whole fingers move
+gm/ID by more than 10 % from the asked value (`--gmid 12 --id 1e-9` gives
+one finger at 28.0 S/A). It notes an approximate IC as the lookup does.
+`bin/ranfet --help` and `bin/ranfet COMMAND --help` print the usage on
+standard output. Without a known command the usage goes to standard
+error with exit code 2.
 
 The lookup prints the corner's supply and temperature, the VDS of the
 extraction and the fit's errors. It refuses a point outside the measured
 ranges, an unknown device, a kit other than sky130 and pfet_01v8_lvt
 below L = 0.35 um. A gm/ID that the device does not reach at the point is
 refused with the reachable range, whose printed ends are rounded inwards
-so that each is accepted. Between the table lengths below 1 um its values
-follow no model bin of the kit (design review row T2), so sizes keep L on
-the table lengths. Every number given to the command must be a finite
+so that each is accepted. Between two table lengths the lookup
+interpolates and prints a note that names the model bins of the kit in
+which the two lengths fall at W = 1 um (for L = 0.6 um of nfet_01v8, bins
+38 and 37, L 0.25 to 0.5 um and 0.5 to 1 um). The bins are read from the
+model library of the table's header under PDK_ROOT and chosen as
+ngspice-45 chooses them: a bound within 1 nm counts as inside, and of two
+bins that hold a size the last defined is taken, so a table length on a
+bin edge falls in the bin below it. Below 1 um the interpolated values
+follow no model bin (design review row T2), which is why the sizer takes
+table lengths only. Every number given to the command must be a finite
 decimal, lengths are compared as numbers (`--l 1.0` is the table length
 1 um), and an option given twice is refused. export refuses an output
 that is a directory, a link or a device node, and writes through a
