@@ -102,8 +102,8 @@ proc ::gilbert::predict::table_device {sizes group} {
     if {abs([dict get $sizes $group w] - $wf) > 1e-9} {
         error "predict: $group fingers are [dict get $sizes $group w] um wide; the tables hold fingers of $wf um"
     }
-    if {[catch {::ranfet::sizes::table_length $device [dict get $sizes $group l]} reason]} {
-        error "predict: $group $reason"
+    if {[catch {::ranfet::devices::table_length $device [dict get $sizes $group l]} reason]} {
+        error "predict: $group l $reason"
     }
     return $device
 }

@@ -230,8 +230,8 @@ proc point_sizes {point fingers} {
 proc check_lengths {point} {
     global device
     foreach group {tail ypair quad} {
-        if {[catch {::ranfet::sizes::table_length $device [dict get $point $group l]} reason]} {
-            error "size: $group $reason"
+        if {[catch {::ranfet::devices::table_length $device [dict get $point $group l]} reason]} {
+            error "size: $group l $reason"
         }
     }
 }

@@ -98,6 +98,30 @@ proc ::ranfet::devices::lengths {device} {
     return [dict get $devices $device lengths]
 }
 
+# Returns when l (um) is a table length of the device, within a part in
+# 1e9; otherwise fails, naming the table lengths on either side of it
+proc ::ranfet::devices::table_length {device l} {
+    set below {}
+    set above {}
+    foreach length [lengths $device] {
+        if {abs($length - $l) <= 1e-9 * $length} {
+            return
+        }
+        if {$length < $l} {
+            set below $length
+        } elseif {$above eq {}} {
+            set above $length
+        }
+    }
+    set nearest [lmap length [list $below $above] {expr {$length eq {} ? [continue] : $length}}]
+    if {[llength $nearest] == 2} {
+        set which "the nearest are [join $nearest { and }] um"
+    } else {
+        set which "the nearest is $nearest um"
+    }
+    error "$l um is not a table length of $device; $which"
+}
+
 # Values of a first node, step and count, rounded to the step's last
 # digit
 proc ::ranfet::devices::series {first step count} {

@@ -75,14 +75,8 @@ proc ::ranfet::size::check_length {device l} {
     if {![::ranfet::fit::is_number $l]} return
     set lengths [::ranfet::devices::lengths $device]
     if {$l < [lindex $lengths 0] * (1 - 1e-9) || $l > [lindex $lengths end] * (1 + 1e-9)} return
-    set below {}
-    foreach length $lengths {
-        if {abs($length - $l) <= 1e-9 * $length} return
-        if {$length < $l} {
-            set below $length
-        } else {
-            error "L $l um is not a table length of $device; the nearest are $below and $length um, and a device is sized at a table length only"
-        }
+    if {[catch {::ranfet::devices::table_length $device $l} reason]} {
+        error "L $reason, and a device is sized at a table length only"
     }
 }
 

@@ -4,7 +4,6 @@
 
 #   set supply [::ranfet::sizes::supply signoff/gilbert_mult.limits.toml]   ;# 1.62
 #   set sizes  [::ranfet::sizes::read designs/gilbert_mult/sizes.tcl [gilbert_size_fields] $supply]
-#   ::ranfet::sizes::table_length nfet_01v8 0.6   ;# error: ... the nearest are 0.5 and 0.75 um
 
 package provide ranfet::sizes 1.0
 package require ranfet::devices
@@ -27,7 +26,7 @@ namespace eval ::ranfet::sizes {
 }
 
 # ----------------------------------------------------------------------------
-# Rails and table lengths
+# Rails
 # ----------------------------------------------------------------------------
 
 # Lowest supply (V) of the corners of a limits file: the upper rail that
@@ -35,32 +34,6 @@ namespace eval ::ranfet::sizes {
 proc ::ranfet::sizes::supply {limits} {
     set corners [::ranfet::corners::read $limits]
     tcl::mathfunc::min {*}[lmap corner $corners {dict get $corner vdd}]
-}
-
-# Returns when l (um) is a table length of the device; otherwise fails,
-# naming the table lengths on either side of it
-proc ::ranfet::sizes::table_length {device l} {
-    variable tolerance
-    set lengths [::ranfet::devices::lengths $device]
-    set below {}
-    set above {}
-    foreach length $lengths {
-        if {abs($length - $l) <= $tolerance * $length} {
-            return
-        }
-        if {$length < $l} {
-            set below $length
-        } elseif {$above eq {}} {
-            set above $length
-        }
-    }
-    set nearest [lmap length [list $below $above] {expr {$length eq {} ? [continue] : $length}}]
-    if {[llength $nearest] == 2} {
-        set which "the nearest are [join $nearest { and }] um"
-    } else {
-        set which "the nearest is $nearest um"
-    }
-    error "l $l um is not a table length of $device; $which"
 }
 
 # ----------------------------------------------------------------------------
@@ -136,8 +109,8 @@ proc ::ranfet::sizes::group {value name field polarity} {
     # length on the tables
     set l [dict get $group l]
     number $l $name "$field l" um
-    if {[catch {table_length $table $l} reason]} {
-        error "$name: $field $reason"
+    if {[catch {::ranfet::devices::table_length $table $l} reason]} {
+        error "$name: $field l $reason"
     }
 
     whole [dict get $group fingers] $name "$field fingers"
