@@ -16,7 +16,8 @@ package require ranfet::export
 set tables  [file join $root build tables]
 set command [file join $root bin ranfet]
 set case_folder [file join $root tests cases]
-set scratch [file join /tmp ranfet_command_[pid]]
+set temporary_folder [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary_folder ranfet_command_[pid]]
 ::ranfet::lookup::folder $tables
 file delete -force -- $scratch
 file mkdir $scratch

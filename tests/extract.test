@@ -8,7 +8,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require ranfet::extract
 
-set scratch [file join /tmp ranfet_extract_[pid]]
+set temporary_folder [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary_folder ranfet_extract_[pid]]
 file delete -force -- $scratch
 file mkdir $scratch
 

@@ -5,7 +5,8 @@
 package require tcltest
 namespace import ::tcltest::*
 set root    [file dirname [file dirname [file normalize [info script]]]]
-set scratch [file join /tmp ranfet_listed_[pid]]
+set temporary_folder [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary_folder ranfet_listed_[pid]]
 
 # A copy of the runner beside its own tests/ and signoff/pending
 proc run_suite {pending files} {

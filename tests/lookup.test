@@ -9,7 +9,8 @@ lappend auto_path [file join $root lib]
 package require ranfet::table
 package require ranfet::lookup
 
-set scratch [file join /tmp ranfet_lookup_[pid]]
+set temporary_folder [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary_folder ranfet_lookup_[pid]]
 file delete -force -- $scratch
 file mkdir $scratch
 set quantities $::ranfet::devices::quantities

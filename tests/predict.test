@@ -9,7 +9,8 @@ set design [file join $root designs gilbert_mult]
 set predict_library 1
 source [file join $design predict.tcl]
 
-set scratch [file join /tmp ranfet_predict_[pid]]
+set temporary_folder [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary_folder ranfet_predict_[pid]]
 file delete -force -- $scratch
 file mkdir $scratch
 

@@ -10,7 +10,8 @@ package require ranfet::runner
 package require ranfet::lookup
 
 set fake    [file join $root tests cases fake_ngspice.tcl]
-set scratch [file join /tmp ranfet_runner_[pid]]
+set temporary_folder [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary_folder ranfet_runner_[pid]]
 source [file join $root tests cases runner_grid.tcl]
 
 # A build of corner tt into scratch, emptied first unless fresh is 0

@@ -9,7 +9,8 @@ set design [file join $root designs gilbert_mult]
 set size_library 1
 source [file join $design size.tcl]
 
-set scratch [file join /tmp ranfet_size_design_[pid]]
+set temporary_folder [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary_folder ranfet_size_design_[pid]]
 file delete -force -- $scratch
 file mkdir $scratch
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]

@@ -15,7 +15,8 @@ package require ranfet::runner
 package require ranfet::lookup
 
 set fake    [file join $root tests cases fake_ngspice.tcl]
-set scratch [file join /tmp ranfet_store_[pid]]
+set temporary_folder [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary_folder ranfet_store_[pid]]
 source [file join $root tests cases runner_grid.tcl]
 
 set tables [file join $scratch tables]
