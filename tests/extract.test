@@ -425,54 +425,121 @@ set values {n 1.3 is 2e-7 fit_rms 5.1 fit_worst 12.3 fit_nodes 120 vt_cc 0.42 vt
 proc write_file {name text} {
     global scratch
     set path [file join $scratch $name]
-    set chan [open $path w]
+    set chan [open $path wb]
     puts -nonewline $chan $text
     close $chan
     return $path
 }
 
+# text of a file of the current format with a true trailer
+proc sealed {text} {
+    set text "ranfet-thresholds 2\n$text"
+    return $text[::ranfet::table::trailer [zlib crc32 $text]]
+}
+
+# a written file's bytes with one change
+proc changed {path from to} {
+    set chan [open $path rb]
+    set bytes [read $chan]
+    close $chan
+    if {[string first $from $bytes] < 0} {
+        error "'$from' is not in $path"
+    }
+    return [string map [list $from $to] $bytes]
+}
+
+set hint "rebuild with: make -B tables"
+
 test extract-file-1 {a written file reads back with every length} -body {
     set path [file join $scratch tt nfet_01v8.thresholds]
     ::ranfet::extract::write $path [::ranfet::extract::header nfet_01v8 $corner ngspice-45] \
-        [dict create 0.5 $values 2 [dict replace $values n 1.4]]
+        [dict create 0.5 $values 2 [dict replace $values n 1.46]]
     set data [::ranfet::extract::read $path]
     list [dict keys [dict get $data lengths]] [dict get $data lengths 2 n] \
         [dict get $data vds_half] [format %.6f [dict get $data ut]] [file exists $path.part]
-} -result {{0.5 2} 1.4 0.9 0.025865 0}
+} -result {{0.5 2} 1.46 0.9 0.025865 0}
 
 test extract-file-2 {a missing file fails} -body {
     ::ranfet::extract::read [file join $scratch none.thresholds]
-} -returnCodes error -match glob -result {thresholds */none.thresholds: file missing or unreadable}
+} -returnCodes error -match glob -result "thresholds */none.thresholds: file missing or unreadable; $hint"
 
 test extract-file-3 {a file of another kind fails} -body {
     ::ranfet::extract::read [write_file other.thresholds "ranfet-table 12\n{}\n"]
 } -returnCodes error -match glob -result {*not a Ranfet thresholds file*}
 
 test extract-file-4 {a file without its lengths fails} -body {
-    ::ranfet::extract::read [write_file nolengths.thresholds "ranfet-thresholds 1\nkit sky130\n"]
-} -returnCodes error -match glob -result {*: no 'device'}
+    ::ranfet::extract::read [write_file nolengths.thresholds [sealed "kit sky130\n"]]
+} -returnCodes error -match glob -result "*: no 'device'; $hint"
 
 test extract-file-5 {a length with a garbled figure fails} -body {
     set header [::ranfet::extract::header nfet_01v8 $corner ngspice-45]
-    set text "ranfet-thresholds 1\n$header\nlengths {0.5 {[dict replace $values vt_gm x0.45]}}\n"
+    set text [sealed "$header\nlengths {0.5 {[dict replace $values vt_gm x0.45]}}\n"]
     ::ranfet::extract::read [write_file garbled.thresholds $text]
-} -returnCodes error -match glob -result {*length 0.5 has no number for 'vt_gm'}
+} -returnCodes error -match glob -result "*length 0.5 has no number for 'vt_gm'; $hint"
 
-test extract-file-7 {a length without the fit errors, as an earlier build wrote it, fails} -body {
+test extract-file-7 {a length without the fit errors fails} -body {
     set header [::ranfet::extract::header nfet_01v8 $corner ngspice-45]
-    set text "ranfet-thresholds 1\n$header\nlengths {0.5 {[dict remove $values fit_rms fit_worst fit_nodes]}}\n"
+    set text [sealed "$header\nlengths {0.5 {[dict remove $values fit_rms fit_worst fit_nodes]}}\n"]
     ::ranfet::extract::read [write_file old.thresholds $text]
-} -returnCodes error -match glob -result {*length 0.5 has no number for 'fit_rms'}
+} -returnCodes error -match glob -result {*length 0.5 has no number for 'fit_rms'*}
 
 test extract-file-8 {a header without the fit window fails} -body {
     set header [dict remove [::ranfet::extract::header nfet_01v8 $corner ngspice-45] fit_window]
-    set text "ranfet-thresholds 1\n$header\nlengths {0.5 {$values}}\n"
+    set text [sealed "$header\nlengths {0.5 {$values}}\n"]
     ::ranfet::extract::read [write_file nowindow.thresholds $text]
-} -returnCodes error -match glob -result {*: no 'fit_window'}
+} -returnCodes error -match glob -result {*: no 'fit_window'*}
 
 test extract-file-6 {a body that is not a dict fails} -body {
-    ::ranfet::extract::read [write_file cut.thresholds "ranfet-thresholds 1\nkit sky130 device \{nfet\n"]
-} -returnCodes error -match glob -result {*the body is not a Tcl dict}
+    ::ranfet::extract::read [write_file cut.thresholds [sealed "kit sky130 device \{nfet\n"]]
+} -returnCodes error -match glob -result {*the body is not a Tcl dict*}
+
+# ----------------------------------------------------------------------------
+# Trailer
+# ----------------------------------------------------------------------------
+
+# the good file of extract-file-1 with n 1.46 at L = 2 um, and its
+# trailer with the CRC-32 one higher
+set good [file join $scratch tt nfet_01v8.thresholds]
+set chan [open $good rb]
+set good_bytes [read $chan]
+close $chan
+set wrong [format %08x [expr {([scan [string range $good_bytes end-8 end-1] %x] + 1) & 0xffffffff}]]
+
+test extract-crc-1 {the trailer holds the CRC-32 of every byte in front of it} -body {
+    set front [string range $good_bytes 0 end-22]
+    list [string range $good_bytes 0 [string first \n $good_bytes]] \
+        [expr {[string range $good_bytes end-21 end] eq [format "ranfet-crc32 %08x\n" [zlib crc32 $front]]}]
+} -result [list "ranfet-thresholds 2\n" 1]
+
+test extract-crc-2 {n changed from 1.46 to 9.46 fails, naming the file and the rebuild} -body {
+    set path [write_file crc_n.thresholds [changed $good {n 1.46} {n 9.46}]]
+    list [catch {::ranfet::extract::read $path} message] $message
+} -match glob -result [list 1 "thresholds [file join $scratch crc_n.thresholds]: the header and values give CRC-32 * where the trailer holds *; the file is damaged; $hint"]
+
+test extract-crc-3 {one character of the header changed fails} -body {
+    ::ranfet::extract::read [write_file crc_header.thresholds [changed $good ngspice-45 ngspice-46]]
+} -returnCodes error -match glob -result "thresholds [file join $scratch crc_header.thresholds]: *the file is damaged; $hint"
+
+test extract-crc-4 {a file without its trailer fails} -body {
+    ::ranfet::extract::read [write_file crc_none.thresholds [string range $good_bytes 0 end-22]]
+} -returnCodes error -result "thresholds [file join $scratch crc_none.thresholds]: the trailer is not a CRC-32 line (last line '\}'); $hint"
+
+test extract-crc-5 {a trailer with a wrong CRC-32 fails} -body {
+    ::ranfet::extract::read [write_file crc_wrong.thresholds "[string range $good_bytes 0 end-9]$wrong\n"]
+} -returnCodes error -match glob -result "thresholds [file join $scratch crc_wrong.thresholds]: the header and values give CRC-32 * where the trailer holds $wrong; the file is damaged; $hint"
+
+test extract-crc-6 {a trailer cut short of its newline fails} -body {
+    ::ranfet::extract::read [write_file crc_cut.thresholds [string range $good_bytes 0 end-1]]
+} -returnCodes error -match glob -result "*crc_cut.thresholds: the trailer is not a CRC-32 line*; $hint"
+
+test extract-crc-7 {a file of format 1, as an earlier build wrote it, fails} -body {
+    set bytes [changed $good "ranfet-thresholds 2" "ranfet-thresholds 1"]
+    ::ranfet::extract::read [write_file crc_old.thresholds [string range $bytes 0 end-22]]
+} -returnCodes error -result "thresholds [file join $scratch crc_old.thresholds]: format 1 is not format 2; $hint"
+
+test extract-crc-8 {an empty file fails} -body {
+    ::ranfet::extract::read [write_file crc_empty.thresholds ""]
+} -returnCodes error -result "thresholds [file join $scratch crc_empty.thresholds]: not a Ranfet thresholds file (first line ''); $hint"
 
 file delete -force -- $scratch
 cleanupTests

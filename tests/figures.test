@@ -309,7 +309,7 @@ test figures-files-2 {a table without its extraction file fails at the figures} 
     } finally {
         ::ranfet::lookup::folder $tables
     }
-} -returnCodes error -match glob -result {thresholds */copy/tt/nfet_01v8.thresholds: file missing or unreadable}
+} -returnCodes error -match glob -result {thresholds */copy/tt/nfet_01v8.thresholds: file missing or unreadable; rebuild with: make -B tables}
 
 # ----------------------------------------------------------------------------
 # Export

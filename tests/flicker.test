@@ -175,6 +175,66 @@ test flicker-entry-3 {a spectrum without a VGS fails} -body {
 } -returnCodes error -match glob -result {noise */good.txt: no VGS printed for it}
 
 # ----------------------------------------------------------------------------
+# Files beside a table
+# ----------------------------------------------------------------------------
+
+set hint        "rebuild with: make -B tables"
+set file_corner {name tt process tt vdd 1.8 temp 27}
+set entries {}
+foreach gm_id $::ranfet::devices::flicker_gm_id {
+    dict set entries $gm_id {status found vgs 0.5 corner 1.46e5 floor 1e-24 flat {1e8 1e12}}
+}
+set good [file join $scratch files tt nfet_01v8.flicker]
+::ranfet::flicker::write $good [::ranfet::flicker::header nfet_01v8 $file_corner ngspice-45] \
+    [dict create 0.5 $entries 1 $entries]
+set chan [open $good rb]
+set good_bytes [read $chan]
+close $chan
+
+proc flicker_file {name bytes} {
+    set path [file join $::scratch files $name]
+    set chan [open $path wb]
+    puts -nonewline $chan $bytes
+    close $chan
+    return $path
+}
+
+test flicker-file-1 {a written file reads back with its trailer} -body {
+    set data [::ranfet::flicker::read_file $good]
+    list [dict keys [dict get $data lengths]] [dict get $data lengths 1 10 corner] \
+        [string range $good_bytes 0 [string first \n $good_bytes]-1] \
+        [expr {[string range $good_bytes end-21 end] eq [format "ranfet-crc32 %08x\n" [zlib crc32 [string range $good_bytes 0 end-22]]]}]
+} -result {{0.5 1} 1.46e5 {ranfet-flicker 2} 1}
+
+test flicker-file-2 {one character changed fails, naming the file and the rebuild} -body {
+    if {[string first 1.46e5 $good_bytes] < 0} {error "no corner 1.46e5 in the good file"}
+    ::ranfet::flicker::read_file [flicker_file changed.flicker [string map {1.46e5 9.46e5} $good_bytes]]
+} -returnCodes error -match glob \
+    -result "flicker [file join $scratch files changed.flicker]: the header and values give CRC-32 * where the trailer holds *; the file is damaged; $hint"
+
+test flicker-file-3 {a file without its trailer fails} -body {
+    ::ranfet::flicker::read_file [flicker_file bare.flicker [string range $good_bytes 0 end-22]]
+} -returnCodes error \
+    -result "flicker [file join $scratch files bare.flicker]: the trailer is not a CRC-32 line (last line '\}'); $hint"
+
+test flicker-file-4 {a trailer with a wrong CRC-32 fails} -body {
+    set wrong [format %08x [expr {([scan [string range $good_bytes end-8 end-1] %x] ^ 1)}]]
+    set path [flicker_file wrong.flicker "[string range $good_bytes 0 end-9]$wrong\n"]
+    list [catch {::ranfet::flicker::read_file $path} message] \
+        [string match "flicker $path: the header and values give CRC-32 * where the trailer holds $wrong; the file is damaged; $hint" $message]
+} -result {1 1}
+
+test flicker-file-5 {a sealed file with an entry that has no reason fails} -body {
+    set bytes [string range $good_bytes 0 end-22]
+    set bytes [string map {"status found vgs 0.5 corner 1.46e5 floor 1e-24 flat {1e8 1e12}" "status failed"} $bytes]
+    ::ranfet::flicker::read_file [flicker_file noreason.flicker $bytes[::ranfet::table::trailer [zlib crc32 $bytes]]]
+} -returnCodes error -match glob -result "flicker *noreason.flicker: length 0.5, gm/ID 5 gives no reason; $hint"
+
+test flicker-file-6 {a missing file fails} -body {
+    ::ranfet::flicker::read_file [file join $scratch files none.flicker]
+} -returnCodes error -result "flicker [file join $scratch files none.flicker]: file missing or unreadable; $hint"
+
+# ----------------------------------------------------------------------------
 # Flicker corners of the tables
 # ----------------------------------------------------------------------------
 

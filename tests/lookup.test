@@ -311,7 +311,7 @@ foreach {name bytes message} [list \
     set path [bad_table $name $bytes]
     test lookup-load-$name "a table that fails: $name" -body {
         ::ranfet::table::load $path
-    } -returnCodes error -match glob -result "table $path: $message"
+    } -returnCodes error -match glob -result "table $path: $message; rebuild with: make -B tables"
 }
 
 test lookup-load-missing {a missing table file} -body {
@@ -413,12 +413,12 @@ foreach {name bytes message} [list \
     trailer    "[string range $good_bytes 0 end-9]zzzzzzzz\n" \
         {the trailer is not a CRC-32 line (last line 'ranfet-crc32 zzzzzzzz')} \
     format-1   "[preamble [changed {format 2} {format 1}]]$good_values" \
-        {format 1 is not format 2; rebuild the tables (make tables)} \
+        {format 1 is not format 2} \
 ] {
     set path [bad_table $name $bytes]
     test lookup-damaged-$name "a damaged table or one of another grid is refused: $name" -body {
         ::ranfet::table::load $path
-    } -returnCodes error -match glob -result "table $path: $message"
+    } -returnCodes error -match glob -result "table $path: $message; rebuild with: make -B tables"
 }
 
 # the same numbers written otherwise, and a step just inside 1e-9
@@ -453,7 +453,7 @@ test lookup-damaged-lookup {a lookup of a damaged table fails, naming the file} 
     ::ranfet::lookup::point nfet_01v8 tt 1 0.1 0.2 0.4
 } -cleanup {
     ::ranfet::lookup::folder $tables
-} -returnCodes error -match glob -result "table [file join $scratch flipped tt nfet_01v8.tbl]: the header and values give CRC-32 *; the file is damaged"
+} -returnCodes error -match glob -result "table [file join $scratch flipped tt nfet_01v8.tbl]: the header and values give CRC-32 *; the file is damaged; rebuild with: make -B tables"
 
 # ----------------------------------------------------------------------------
 # Files beside a table

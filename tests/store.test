@@ -222,6 +222,29 @@ test store-failed-2 {a stand-in that exits with an error keeps the old files and
 } -result [list 1 1 0 1 $old_values]
 
 # ----------------------------------------------------------------------------
+# A damaged file under the marker
+# ----------------------------------------------------------------------------
+
+# make tables alone does nothing while the marker is newer than the
+# sources; the hint of the error must name a command that rebuilds
+test store-damaged-1 {a damaged thresholds file is refused with a rebuild that make would run} -body {
+    old_build
+    set path [file join $tables tt pfet_01v8_lvt.thresholds]
+    set chan [open $path rb]
+    set bytes [read $chan]
+    close $chan
+    set chan [open $path wb]
+    puts -nonewline $chan [string map {"kit sky130" "kit sky131"} $bytes]
+    close $chan
+    set code [catch {read_back} message]
+    regexp {rebuild with: (.*)$} $message -> hint
+    set dry [exec make -n --no-print-directory -C $root {*}[lrange $hint 1 end] \
+        TABLES_DIR=$tables RUNS_DIR=$runs < /dev/null 2>@1]
+    list $code [string match "thresholds $path: *the file is damaged; rebuild with: *" $message] \
+        [lindex $hint 0] [make_quiet] [string match "*bin/ranfet tables *--tables $tables *" $dry]
+} -result {1 1 make 0 1}
+
+# ----------------------------------------------------------------------------
 # Refused builds touch nothing
 # ----------------------------------------------------------------------------
 

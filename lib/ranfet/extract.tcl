@@ -11,9 +11,11 @@
 package provide ranfet::extract 1.0
 package require ranfet::devices
 package require ranfet::fit
+package require ranfet::table
 
 namespace eval ::ranfet::extract {
-    variable magic ranfet-thresholds
+    variable magic  ranfet-thresholds
+    variable format 2
 
     # Boltzmann constant over the elementary charge (V/K)
     variable k_over_q 8.617333262e-5
@@ -316,53 +318,68 @@ proc ::ranfet::extract::header {device corner ngspice} {
         fit_window $::ranfet::extract::window]
 }
 
-# A file of figures by length: a first line "<kind> 1", the header's
-# keys, and "lengths" with a dict of figures by L.  Written under a
-# temporary name and renamed, like a table.
+# A file of figures by length: a first line "<kind> 2", the header's
+# keys, "lengths" with a dict of figures by L, and the trailer of a
+# table.  Written under a temporary name and renamed, like a table.
 proc ::ranfet::extract::write_file {path kind header lengths} {
-    file mkdir [file dirname $path]
-    set chan [open $path.part w]
-    puts $chan "$kind 1"
+    variable format
+    set lines [list "$kind $format"]
     dict for {key value} $header {
-        puts $chan [list $key $value]
+        lappend lines [list $key $value]
     }
-    puts $chan "lengths \{"
+    lappend lines "lengths \{"
     dict for {l values} $lengths {
-        puts $chan "    [list $l $values]"
+        lappend lines "    [list $l $values]"
     }
-    puts $chan "\}"
+    lappend lines "\}"
+    set bytes [encoding convertto utf-8 "[join $lines \n]\n"]
+
+    file mkdir [file dirname $path]
+    set chan [open $path.part wb]
+    puts -nonewline $chan $bytes[::ranfet::table::trailer [zlib crc32 $bytes]]
     close $chan
     file rename -force -- $path.part $path
 }
 
 # Such a file as a dict, with the header's keys and at least one length
-# whose figures form a dict
+# whose figures form a dict.  The kind and format are checked first, so
+# that a file of another kind is named as such, then the trailer.
 proc ::ranfet::extract::read_file {path kind what} {
     variable required
+    variable format
     if {![file readable $path]} {
-        error "$what $path: file missing or unreadable"
+        ::ranfet::table::damaged $what $path "file missing or unreadable"
     }
-    set chan [open $path r]
-    set first [gets $chan]
-    set text [::read $chan]
+    set chan [open $path rb]
+    set bytes [::read $chan]
     close $chan
-    if {$first ne "$kind 1"} {
-        error "$what $path: not a Ranfet $what file (first line '[string range $first 0 40]')"
+    set first [string range $bytes 0 [string first \n $bytes]-1]
+    if {![regexp "^$kind (\\d+)\$" $first -> number]} {
+        ::ranfet::table::damaged $what $path "not a Ranfet $what file (first line '[string range $first 0 40]')"
     }
+    if {$number ne $format} {
+        ::ranfet::table::damaged $what $path "format $number is not format $format"
+    }
+    set cut [string last \n $bytes end-1]
+    set tail [string range $bytes $cut+1 end]
+    set body [string range $bytes 0 $cut]
+    ::ranfet::table::check $what $path [zlib crc32 $body] $tail
+
+    set text [encoding convertfrom utf-8 [string range $body [string length $first]+1 end]]
     if {[catch {dict size $text}]} {
-        error "$what $path: the body is not a Tcl dict"
+        ::ranfet::table::damaged $what $path "the body is not a Tcl dict"
     }
     foreach key $required {
         if {![dict exists $text $key]} {
-            error "$what $path: no '$key'"
+            ::ranfet::table::damaged $what $path "no '$key'"
         }
     }
     if {[catch {dict size [dict get $text lengths]}] || ![dict size [dict get $text lengths]]} {
-        error "$what $path: the lengths are garbled or empty"
+        ::ranfet::table::damaged $what $path "the lengths are garbled or empty"
     }
     dict for {l values} [dict get $text lengths] {
         if {![::ranfet::fit::is_number $l] || [catch {dict size $values}]} {
-            error "$what $path: length '$l' is garbled"
+            ::ranfet::table::damaged $what $path "length '$l' is garbled"
         }
     }
     return $text
@@ -382,7 +399,7 @@ proc ::ranfet::extract::read {path} {
     dict for {l values} [dict get $text lengths] {
         foreach field $fields {
             if {![dict exists $values $field] || ![::ranfet::fit::is_number [dict get $values $field]]} {
-                error "thresholds $path: length $l has no number for '$field'"
+                ::ranfet::table::damaged thresholds $path "length $l has no number for '$field'"
             }
         }
     }

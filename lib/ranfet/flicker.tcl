@@ -9,6 +9,7 @@
 package provide ranfet::flicker 1.0
 package require ranfet::fit
 package require ranfet::extract
+package require ranfet::table
 
 namespace eval ::ranfet::flicker {
     # a decade counts as flat below this slope magnitude (decade/decade)
@@ -145,29 +146,29 @@ proc ::ranfet::flicker::write {path header lengths} {
 proc ::ranfet::flicker::read_file {path} {
     set text [::ranfet::extract::read_file $path ranfet-flicker flicker]
     if {![dict exists $text gm_id]} {
-        error "flicker $path: no 'gm_id'"
+        ::ranfet::table::damaged flicker $path "no 'gm_id'"
     }
     dict for {l entries} [dict get $text lengths] {
         foreach gm_id [dict get $text gm_id] {
             if {![dict exists $entries $gm_id] || [catch {dict get $entries $gm_id status} status]} {
-                error "flicker $path: length $l has no entry for gm/ID $gm_id"
+                ::ranfet::table::damaged flicker $path "length $l has no entry for gm/ID $gm_id"
             }
             set entry [dict get $entries $gm_id]
             switch -- $status {
                 found {
                     foreach field {vgs corner floor} {
                         if {![dict exists $entry $field] || ![::ranfet::fit::is_number [dict get $entry $field]]} {
-                            error "flicker $path: length $l, gm/ID $gm_id has no number for '$field'"
+                            ::ranfet::table::damaged flicker $path "length $l, gm/ID $gm_id has no number for '$field'"
                         }
                     }
                 }
                 unreached - failed {
                     if {![dict exists $entry reason]} {
-                        error "flicker $path: length $l, gm/ID $gm_id gives no reason"
+                        ::ranfet::table::damaged flicker $path "length $l, gm/ID $gm_id gives no reason"
                     }
                 }
                 default {
-                    error "flicker $path: length $l, gm/ID $gm_id has status '$status'"
+                    ::ranfet::table::damaged flicker $path "length $l, gm/ID $gm_id has status '$status'"
                 }
             }
         }

@@ -23,6 +23,10 @@ namespace eval ::ranfet::table {
     # trailer bytes, newline included
     variable trailer_length 22
 
+    # A damaged file stays in place while the build marker is newer than
+    # the sources, and make tables alone then does nothing.
+    variable rebuild "rebuild with: make -B tables"
+
     # loaded tables: header, values and strides by handle
     variable headers
     variable values
@@ -97,6 +101,25 @@ proc ::ranfet::table::trailer {crc} {
     return [format "ranfet-crc32 %08x\n" $crc]
 }
 
+# Error of a damaged file of a kind (table, thresholds, flicker), with
+# the way to rebuild it
+proc ::ranfet::table::damaged {kind path message} {
+    variable rebuild
+    error "$kind $path: $message; $rebuild"
+}
+
+# The trailer line tail must hold crc, the CRC-32 of every byte in
+# front of it
+proc ::ranfet::table::check {kind path crc tail} {
+    if {![regexp {^ranfet-crc32 ([0-9a-f]{8})\n$} $tail -> written]} {
+        damaged $kind $path "the trailer is not a CRC-32 line (last line '[string trim [string range $tail 0 40]]')"
+    }
+    set crc [format %08x $crc]
+    if {$crc ne $written} {
+        damaged $kind $path "the header and values give CRC-32 $crc where the trailer holds $written; the file is damaged"
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Writing
 # ----------------------------------------------------------------------------
@@ -155,24 +178,24 @@ proc ::ranfet::table::same_numbers {got due} {
 proc ::ranfet::table::check_grid {path header} {
     variable order
     if {[dict get $header order] ne $order} {
-        error "table $path: the header's order {[dict get $header order]} is not {$order}"
+        damaged table $path "the header's order {[dict get $header order]} is not {$order}"
     }
     if {[dict get $header quantities] ne $::ranfet::devices::quantities} {
-        error "table $path: the header's quantities {[dict get $header quantities]} are not {$::ranfet::devices::quantities}"
+        damaged table $path "the header's quantities {[dict get $header quantities]} are not {$::ranfet::devices::quantities}"
     }
     set device [dict get $header device]
     if {[catch {::ranfet::devices::lengths $device} lengths]} {
-        error "table $path: $lengths"
+        damaged table $path $lengths
     }
     set got [dict get $header axes l]
     if {![same_numbers $got $lengths]} {
-        error "table $path: the header's lengths of $device, {$got} um, are not the deck's, {$lengths} um"
+        damaged table $path "the header's lengths of $device, {$got} um, are not the deck's, {$lengths} um"
     }
     foreach axis {vgs vds vsb} {
         set got [dict get $header axes $axis]
         set due [::ranfet::devices::axis $axis]
         if {![same_numbers $got $due]} {
-            error "table $path: the header's [string toupper $axis] axis (first, step, count) {$got} is not the deck's {$due}"
+            damaged table $path "the header's [string toupper $axis] axis (first, step, count) {$got} is not the deck's {$due}"
         }
     }
 }
@@ -191,32 +214,32 @@ proc ::ranfet::table::load {path} {
     variable paths
     variable next
     if {![file readable $path]} {
-        error "table $path: file missing or unreadable"
+        damaged table $path "file missing or unreadable"
     }
     set chan [open $path rb]
     try {
         set first [gets $chan]
         if {![regexp "^$magic (\\d+)\$" $first -> length] || $length > 100000} {
-            error "table $path: not a Ranfet table (first line '[string range $first 0 40]')"
+            damaged table $path "not a Ranfet table (first line '[string range $first 0 40]')"
         }
         set text [read $chan $length]
         if {[string length $text] != $length} {
-            error "table $path: the header is cut short"
+            damaged table $path "the header is cut short"
         }
         if {[catch {dict size $text}]} {
-            error "table $path: the header is not a Tcl dict"
+            damaged table $path "the header is not a Tcl dict"
         }
         foreach key $required {
             if {![dict exists $text $key]} {
-                error "table $path: the header has no '$key'"
+                damaged table $path "the header has no '$key'"
             }
         }
         set header $text
         if {[dict get $header format] ne $format} {
-            error "table $path: format [dict get $header format] is not format $format; rebuild the tables (make tables)"
+            damaged table $path "format [dict get $header format] is not format $format"
         }
         if {[catch {value_count $header} count] || ![string is integer -strict $count]} {
-            error "table $path: the header's axes are garbled"
+            damaged table $path "the header's axes are garbled"
         }
 
         # values and trailer
@@ -228,16 +251,10 @@ proc ::ranfet::table::load {path} {
     }
     set actual [expr {[string length $data] + [string length $tail]}]
     if {$actual != $expected + $trailer_length} {
-        error "table $path: $actual bytes after the header where its axes demand $expected of values and $trailer_length of trailer"
-    }
-    if {![regexp {^ranfet-crc32 ([0-9a-f]{8})\n$} $tail -> written]} {
-        error "table $path: the trailer is not a CRC-32 line (last line '[string trim [string range $tail 0 40]]')"
+        damaged table $path "$actual bytes after the header where its axes demand $expected of values and $trailer_length of trailer"
     }
     check_grid $path $header
-    set crc [format %08x [zlib crc32 $data [zlib crc32 "$first\n$text"]]]
-    if {$crc ne $written} {
-        error "table $path: the header and values give CRC-32 $crc where the trailer holds $written; the file is damaged"
-    }
+    check table $path [zlib crc32 $data [zlib crc32 "$first\n$text"]] $tail
 
     set handle table[incr next]
     set headers($handle) $header
