@@ -69,7 +69,7 @@ size: tables
 # the sizing study of every point tried, kept as a generated document,
 # with the records of the attempts at the row under mismatch
 size-study: tables
-	tclsh $(DESIGN)/size.tcl --study --attempts doc/gilbert_mult_attempts > doc/gilbert_mult_sizing.md.part
+	tclsh $(DESIGN)/size.tcl --study --jobs $(JOBS) --attempts doc/gilbert_mult_attempts > doc/gilbert_mult_sizing.md.part
 	mv doc/gilbert_mult_sizing.md.part doc/gilbert_mult_sizing.md
 
 # every bench in the simulator settings signoff/gilbert_mult.toml holds
@@ -118,7 +118,7 @@ report: netlist layout
 # headroom of every device over the input grid, schematic, every corner
 # and crossing
 study: netlist
-	tclsh $(DESIGN)/study/headroom.tcl
+	tclsh $(DESIGN)/study/headroom.tcl --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

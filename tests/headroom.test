@@ -263,4 +263,148 @@ test corner-6 {a missing log fails} -body {
     run_corner headroom_planted.txt headroom_no_such_file.txt
 } -returnCodes error -match glob -result {headroom: corner ss_hot failed: * (log */ngspice.log)}
 
+# ----------------------------------------------------------------------------
+# Runs at once
+# ----------------------------------------------------------------------------
+
+set temporary_folder [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary_folder ranfet_headroom_[pid]]
+file delete -force -- $scratch
+file mkdir [file join $scratch bin]
+file link -symbolic [file join $scratch bin ngspice] [file join $cases headroom_ngspice.sh]
+
+# Runs the stand-in in count folders at most jobs at once, the decks of
+# the folders in garbled holding the word garbled.  Returns the statuses
+# in folder order and the most runs that overlapped in time.
+proc stand_in_runs {name count jobs {garbled {}}} {
+    global scratch env
+    set folders {}
+    for {set i 1} {$i <= $count} {incr i} {
+        set folder [file join $scratch $name run_$i]
+        file mkdir $folder
+        set chan [open [file join $folder stand_in.sp] w]
+        puts $chan [expr {$i in $garbled ? "garbled deck" : "good deck"}]
+        close $chan
+        lappend folders $folder
+    }
+    set log [file join $scratch $name times.txt]
+    set saved $env(PATH)
+    set env(PATH) [file join $scratch bin]:$env(PATH)
+    set env(HEADROOM_STAND_IN_LOG) $log
+    try {
+        set statuses [::headroom::run $folders stand_in.sp -jobs $jobs -label stand-in]
+    } finally {
+        set env(PATH) $saved
+        unset env(HEADROOM_STAND_IN_LOG)
+    }
+
+    # starts count up and ends down, in time order
+    set chan [open $log]
+    set events [lsort -integer -index 1 [split [string trim [read $chan]] \n]]
+    close $chan
+    set at_once 0
+    set most 0
+    foreach event $events {
+        incr at_once [expr {[lindex $event 0] eq "start" ? 1 : -1}]
+        set most [expr {max($most, $at_once)}]
+    }
+    return [list [lmap folder $folders {dict get $statuses $folder}] $most [llength $events]]
+}
+
+test runs-jobs-1 {one job runs the stand-ins one after the other} -body {
+    stand_in_runs one 4 1
+} -errorOutput * -match glob -result {{ok ok ok ok} 1 8}
+
+test runs-jobs-2 {two jobs run two stand-ins at once and never three} -body {
+    stand_in_runs two 5 2
+} -errorOutput * -match glob -result [list {ok ok ok ok ok} [expr {min(2, [::ranfet::runner::cores])}] 10]
+
+test runs-jobs-3 {more jobs than runs start every run at once} -body {
+    stand_in_runs three 3 3
+} -errorOutput * -match glob -result [list {ok ok ok} [expr {min(3, [::ranfet::runner::cores])}] 6]
+
+test runs-progress-1 {a line counts the runs done and the seconds as each ends} -body {
+    lindex [stand_in_runs progress 3 2] 0
+} -match regexp -result {ok ok ok} -errorOutput \
+    {^stand-in: 1 of 3 runs done at \d+\.\d s\nstand-in: 2 of 3 runs done at \d+\.\d s\nstand-in: 3 of 3 runs done at \d+\.\d s\n$}
+
+test runs-garbled-1 {a stand-in that fails fails its own run alone, and counts as done} -body {
+    lindex [stand_in_runs garbled 3 2 {2}] 0
+} -match glob -result {ok {ngspice exited with code 1, reporting 'Error: stand-in deck stand_in.sp is garbled'} ok} \
+    -errorOutput "*stand-in: 3 of 3 runs done at *"
+
+test runs-missing-1 {a missing ngspice fails every run with its reason} -body {
+    set folder [file join $scratch missing run_1]
+    file mkdir $folder
+    set saved $env(PATH)
+    set env(PATH) [file join $scratch nothing]
+    try {
+        dict get [::headroom::run [list $folder] stand_in.sp -jobs 1] $folder
+    } finally {
+        set env(PATH) $saved
+    }
+} -match glob -result {ngspice did not start (*ngspice*)} -errorOutput "headroom: 1 of 1 runs done at *"
+
+foreach {name jobs} {zero 0 negative -1 word x empty {} fraction 1.5} {
+    test runs-jobs-$name "a job count of '$jobs' is refused before any run starts" -body {
+        set folder [file join $scratch refused_$name]
+        file mkdir $folder
+        ::headroom::run [list $folder] stand_in.sp -jobs $jobs -label stand-in
+    } -returnCodes error -result "stand-in: --jobs must be a whole number of 1 or more, not '$jobs'"
+}
+
+test runs-option-1 {an unknown option of run is refused} -body {
+    ::headroom::run {} stand_in.sp -cores 2
+} -returnCodes error -result {headroom: run has no option '-cores'; the options are -jobs N and -label TEXT}
+
+# ----------------------------------------------------------------------------
+# Job counts of the commands
+# ----------------------------------------------------------------------------
+
+set headroom_script [file join $root designs gilbert_mult study headroom.tcl]
+set size_script     [file join $root designs gilbert_mult size.tcl]
+
+# exit code and output of a script, which must stop at its options
+proc script {path args} {
+    if {![catch {exec [info nameofexecutable] $path {*}$args < /dev/null 2>@1} output options]} {
+        return [list 0 [string trim $output]]
+    }
+    set code [dict get $options -errorcode]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}] [string trim $output]]
+}
+
+foreach {name jobs} {zero 0 negative -1 word x} {
+    test options-headroom-$name "headroom.tcl --jobs $jobs fails, naming --jobs and JOBS" -body {
+        script $headroom_script --jobs $jobs
+    } -result [list 2 "headroom: --jobs must be a whole number of 1 or more, not '$jobs' (make study passes JOBS as --jobs)"]
+
+    test options-size-$name "size.tcl --study --jobs $jobs fails before it writes, naming --jobs and JOBS" -body {
+        set sizes [file join $scratch sizes_$name.tcl]
+        list {*}[script $size_script --study --jobs $jobs --sizes $sizes] [file exists $sizes]
+    } -result [list 2 "size: --jobs must be a whole number of 1 or more, not '$jobs' (make size-study passes JOBS as --jobs)" 0]
+}
+
+test options-headroom-missing {headroom.tcl --jobs without a count fails} -body {
+    script $headroom_script --jobs
+} -result {2 {headroom: --jobs needs a count (make study passes JOBS as --jobs)}}
+
+test options-headroom-twice {headroom.tcl --jobs given twice fails} -body {
+    script $headroom_script --jobs 1 --jobs 2
+} -result {2 {headroom: --jobs is given twice; give it once}}
+
+test options-headroom-unknown {headroom.tcl with an unknown option fails} -body {
+    script $headroom_script --cores 2
+} -result {2 {headroom: unknown option '--cores'; the option is --jobs N}}
+
+# make -n prints the commands without running them
+foreach {target script} {study headroom.tcl size-study size.tcl} {
+    test options-make-$target "make $target passes JOBS to $script as --jobs" -body {
+        set text [exec make -n --no-print-directory -C $root $target JOBS=3 < /dev/null 2>@1]
+        regexp -line -inline "^tclsh \\S+/$script .*--jobs \\S+" $text
+    } -match glob -result "*$script*--jobs 3*"
+}
+
+file delete -force -- $scratch
+
 cleanupTests

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 # Usage, from the project root:
-#   tclsh designs/gilbert_mult/size.tcl ?--study? ?--tables DIR? ?--sizes FILE?
+#   tclsh designs/gilbert_mult/size.tcl ?--study? ?--jobs N? ?--tables DIR? ?--sizes FILE?
 # Sizes the kept point from the device tables and writes sizes.tcl beside
 # this script (or FILE).  With --study it also runs every point tried on the
 # schematic at every corner and both crossings and prints the sizing
@@ -18,6 +18,7 @@ package require ranfet::size
 package require ranfet::corners
 package require ranfet::fit
 package require ranfet::report
+package require ranfet::runner
 source [file join $here rows.tcl]
 set predict_library 1
 source [file join $here predict.tcl]
@@ -530,6 +531,7 @@ if {[info exists size_library]} return
 # ----------------------------------------------------------------------------
 
 set study 0
+set jobs [::ranfet::runner::cores]
 set attempts_dir ""
 set tables [file join $root build tables]
 set path [file join $here sizes.tcl]
@@ -538,6 +540,14 @@ while {[llength $args]} {
     set args [lassign $args option]
     switch -- $option {
         --study  {set study 1}
+        --jobs {
+            if {![llength $args]} {puts stderr "size: --jobs needs a count (make size-study passes JOBS as --jobs)"; exit 2}
+            set args [lassign $args requested]
+            if {[catch {::ranfet::runner::jobs $requested size} jobs]} {
+                puts stderr "$jobs (make size-study passes JOBS as --jobs)"
+                exit 2
+            }
+        }
         --tables {
             if {![llength $args]} {puts stderr "size: --tables needs a folder"; exit 2}
             set args [lassign $args tables]
@@ -551,7 +561,7 @@ while {[llength $args]} {
             set args [lassign $args attempts_dir]
         }
         default {
-            puts stderr "size: unknown option '$option'; the options are --study, --tables DIR, --sizes FILE and --attempts DIR"
+            puts stderr "size: unknown option '$option'; the options are --study, --jobs N, --tables DIR, --sizes FILE and --attempts DIR"
             exit 2
         }
     }
@@ -649,9 +659,9 @@ foreach {name point} $points {
     dict set results $name $record
 }
 puts stderr "size: running [llength $folders] schematic decks"
-set statuses [::headroom::run $folders sizing.sp]
+set statuses [::headroom::run $folders sizing.sp -jobs $jobs -label size]
 puts stderr "size: running [llength $monte_folders] mismatch samples"
-set monte_statuses [::headroom::run $monte_folders monte.sp]
+set monte_statuses [::headroom::run $monte_folders monte.sp -jobs $jobs -label size]
 set failures {}
 foreach {name point} $points {
     foreach entry [concat $corners $crossings] {

@@ -581,10 +581,10 @@ proc ::ranfet::runner::cores {} {
 }
 
 # Processes at a time for a requested count: never more than the
-# machine has cores
-proc ::ranfet::runner::jobs {requested} {
+# machine has cores.  The error names the command that was given it.
+proc ::ranfet::runner::jobs {requested {command runner}} {
     if {![string is integer -strict $requested] || $requested < 1} {
-        error "runner: --jobs must be a whole number of 1 or more, not '$requested'"
+        error "$command: --jobs must be a whole number of 1 or more, not '$requested'"
     }
     return [expr {min($requested, [cores])}]
 }

@@ -2,12 +2,15 @@
 # headroom.tcl    VDS - VDSAT of every device class over the grid
 # ----------------------------------------------------------------------------
 
-# Run from the project root: tclsh designs/gilbert_mult/study/headroom.tcl
+# Run from the project root:
+#   tclsh designs/gilbert_mult/study/headroom.tcl ?--jobs N?
 # The netlist names either end of a finger its drain, so abs(VDS) is used.
 
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
-source [file join $root lib ranfet corners.tcl]
-source [file join $root lib ranfet fit.tcl]
+lappend auto_path [file join $root lib]
+package require ranfet::corners
+package require ranfet::fit
+package require ranfet::runner
 
 set pdk      [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set lib      [file join $pdk sky130A libs.tech combined sky130.lib.spice]
@@ -222,27 +225,48 @@ proc headroom_deck {template corner folder probes} {
 namespace eval ::headroom {
     variable waiting {}
     variable running 0
+    variable finished 0
+    variable total 0
+    variable jobs 1
+    variable label headroom
+    variable start 0
     variable deck {}
     variable output
     variable status
 }
 
-# Runs the deck of the given name in every folder with ngspice, no more
-# at once than cores, writes each run's output to ngspice.log beside its
-# deck, and returns a dict of folder and status: ok, or what failed
-proc ::headroom::run {folders name} {
+# Runs the deck of the given name in every folder with ngspice, at most
+# -jobs at once (never more than cores), writes each run's output to
+# ngspice.log beside its deck, and returns a dict of folder and status:
+# ok, or what failed.  A line on stderr that starts with -label counts
+# the runs done and the seconds since the start as each one ends.
+proc ::headroom::run {folders name args} {
     variable waiting $folders
     variable running 0
+    variable finished 0
+    variable total [llength $folders]
     variable deck $name
+    variable jobs
+    variable label
+    variable start
     variable status
     variable output
-    variable cores
+    set options [dict create -jobs 1 -label headroom]
+    if {[llength $args] % 2} {
+        error "headroom: options of run come in pairs, -jobs N -label TEXT"
+    }
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "headroom: run has no option '$option'; the options are -jobs N and -label TEXT"
+        }
+        dict set options $option $value
+    }
+    set label [dict get $options -label]
+    set jobs [::ranfet::runner::jobs [dict get $options -jobs] $label]
+    set start [clock milliseconds]
     array unset status
     array set status {}
     array unset output
-    if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
-        set cores 1
-    }
     launch
     if {$running > 0} {vwait ::headroom::done}
     return [array get status]
@@ -251,11 +275,11 @@ proc ::headroom::run {folders name} {
 proc ::headroom::launch {} {
     variable waiting
     variable running
-    variable cores
+    variable jobs
     variable deck
     variable output
     variable status
-    while {$running < $cores && [llength $waiting] > 0} {
+    while {$running < $jobs && [llength $waiting] > 0} {
         set waiting [lassign $waiting folder]
         set here [pwd]
         cd $folder
@@ -263,6 +287,7 @@ proc ::headroom::launch {} {
         cd $here
         if {$failed} {
             set status($folder) "ngspice did not start ($chan)"
+            progress
             continue
         }
         fconfigure $chan -blocking 0
@@ -271,6 +296,18 @@ proc ::headroom::launch {} {
         incr running
     }
     if {$running == 0} {set ::headroom::done 1}
+}
+
+# Runs done of the runs, and seconds since the start
+proc ::headroom::progress {} {
+    variable finished
+    variable total
+    variable label
+    variable start
+    incr finished
+    puts stderr [format "%s: %d of %d runs done at %.1f s" $label $finished $total \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
+    flush stderr
 }
 
 proc ::headroom::collect {folder chan} {
@@ -304,11 +341,46 @@ proc ::headroom::finish {folder chan} {
         set status($folder) ok
     }
     incr running -1
+    progress
     launch
 }
 
 # the tests source this file for the procedures alone
 if {[info exists headroom_library]} return
+
+# ----------------------------------------------------------------------------
+# Options
+# ----------------------------------------------------------------------------
+
+# make study passes JOBS as --jobs
+set jobs [::ranfet::runner::cores]
+set given {}
+set arguments $argv
+while {[llength $arguments]} {
+    set arguments [lassign $arguments option]
+    if {$option in $given} {
+        puts stderr "headroom: $option is given twice; give it once"
+        exit 2
+    }
+    lappend given $option
+    switch -- $option {
+        --jobs {
+            if {![llength $arguments]} {
+                puts stderr "headroom: --jobs needs a count (make study passes JOBS as --jobs)"
+                exit 2
+            }
+            set arguments [lassign $arguments requested]
+            if {[catch {::ranfet::runner::jobs $requested headroom} jobs]} {
+                puts stderr "$jobs (make study passes JOBS as --jobs)"
+                exit 2
+            }
+        }
+        default {
+            puts stderr "headroom: unknown option '$option'; the option is --jobs N"
+            exit 2
+        }
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Decks
@@ -336,7 +408,7 @@ foreach corner $corners {
 # Runs, one ngspice process a corner
 # ----------------------------------------------------------------------------
 
-set statuses [::headroom::run [lmap corner $corners {file join $out [dict get $corner name]}] headroom.sp]
+set statuses [::headroom::run [lmap corner $corners {file join $out [dict get $corner name]}] headroom.sp -jobs $jobs]
 
 # ----------------------------------------------------------------------------
 # Tables
