@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 # Usage, from the project root:
-#   tclsh designs/gilbert_mult/size.tcl ?--study? ?--tables DIR? ?--sizes FILE?
+#   tclsh designs/gilbert_mult/size.tcl ?--study? ?--jobs N? ?--tables DIR? ?--sizes FILE?
 # Sizes the kept point from the device tables and writes sizes.tcl beside
 # this script (or FILE).  With --study it also runs every point tried on the
 # schematic at every corner and both crossings and prints the sizing
@@ -20,6 +20,7 @@ package require ranfet::fit
 package require ranfet::report
 package require ranfet::sizes
 package require ranfet::export
+package require ranfet::runner
 source [file join $here rows.tcl]
 set predict_library 1
 source [file join $here predict.tcl]
@@ -670,6 +671,7 @@ if {"--help" in $argv || "-h" in $argv} {
 }
 
 set study 0
+set jobs [::ranfet::runner::cores]
 set attempts_dir ""
 set tables [file join $root build tables]
 set sizes_path [file join $here sizes.tcl]
@@ -684,6 +686,14 @@ while {[llength $args]} {
     lappend given $option
     switch -- $option {
         --study  {set study 1}
+        --jobs {
+            if {![llength $args]} {puts stderr "size: --jobs needs a count (make size-study passes JOBS as --jobs)"; exit 2}
+            set args [lassign $args requested]
+            if {[catch {::ranfet::runner::jobs $requested size} jobs]} {
+                puts stderr "$jobs (make size-study passes JOBS as --jobs)"
+                exit 2
+            }
+        }
         --tables {
             if {![llength $args]} {puts stderr "size: --tables needs a folder"; exit 2}
             set args [lassign $args tables]
@@ -697,7 +707,7 @@ while {[llength $args]} {
             set args [lassign $args attempts_dir]
         }
         default {
-            puts stderr "size: unknown option '$option'; the options are --study, --tables DIR, --sizes FILE and --attempts DIR"
+            puts stderr "size: unknown option '$option'; the options are --study, --jobs N, --tables DIR, --sizes FILE and --attempts DIR"
             exit 2
         }
     }
@@ -797,9 +807,9 @@ foreach {name point} $points {
     dict set results $name $record
 }
 puts stderr "size: running [llength $folders] schematic decks"
-set statuses [::headroom::run $folders sizing.sp]
+set statuses [::headroom::run $folders sizing.sp -jobs $jobs -label size]
 puts stderr "size: running [llength $monte_folders] mismatch samples"
-set monte_statuses [::headroom::run $monte_folders monte.sp]
+set monte_statuses [::headroom::run $monte_folders monte.sp -jobs $jobs -label size]
 set failures {}
 foreach {name point} $points {
     foreach entry [concat $corners $crossings] {
