@@ -51,11 +51,20 @@ set waiting [lmap path $files {expr {[file readable $path] ? $path : [continue]}
 set running 0
 array set outputs {}
 
+# scratch folder of tcltest's makeFile and makeDirectory, one a test
+# file, so that files made by one do not show in another's check of
+# files left behind
+set temporary [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch   [file join $temporary ranfet_tests_[pid]]
+file delete -force -- $scratch
+
 proc start_next {} {
-    global waiting running outputs
+    global waiting running outputs scratch
     set path [lindex $waiting 0]
     set waiting [lrange $waiting 1 end]
-    set chan [open |[list [info nameofexecutable] $path -verbose bpe 2>@1] r]
+    set folder [file join $scratch [file rootname [file tail $path]]]
+    file mkdir $folder
+    set chan [open |[list [info nameofexecutable] $path -verbose bpe -tmpdir $folder 2>@1] r]
     fconfigure $chan -blocking 0
     set outputs($path) ""
     fileevent $chan readable [list take_output $chan $path]
@@ -77,6 +86,8 @@ while {[llength $waiting] || $running} {
     while {[llength $waiting] && $running < $jobs} {start_next}
     vwait ::finished
 }
+
+file delete -force -- $scratch
 
 # ----------------------------------------------------------------------------
 # Results in the order of the files
