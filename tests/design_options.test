@@ -121,6 +121,23 @@ test output-size-3 {size.tcl --sizes refuses a path that ends in a slash} -body 
     list $code [string map [list $scratch SCRATCH] $errors]
 } -result {1 {size: the output 'SCRATCH/' names no file}}
 
+test output-size-4 {size.tcl --attempts refuses a regular file and a link before anything is written} -body {
+    set file [old_file attempts.txt]
+    set link [file join $scratch attempts_link]
+    file mkdir [file join $scratch attempts_real]
+    exec ln -s [file join $scratch attempts_real] $link
+    set sizes [old_file attempts_sizes.tcl]
+    set out {}
+    foreach path [list $file $link] {
+        lassign [run_script size.tcl --study --attempts $path --sizes $sizes] code output errors
+        lappend out $code [string map [list $path PATH] $errors]
+    }
+    set chan [open $sizes]
+    lappend out [string trim [read $chan]]
+    close $chan
+    set out
+} -result {2 {size: --attempts PATH is of type file, not a folder; the attempt records go into a folder, which is made if missing} 2 {size: --attempts PATH is of type link, not a folder; the attempt records go into a folder, which is made if missing} old}
+
 test output-predict-1 {predict.tcl --output refuses a folder and leaves nothing in it} -body {
     set folder [file join $scratch predict_folder]
     file mkdir $folder

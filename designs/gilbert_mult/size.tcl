@@ -595,6 +595,16 @@ proc attempt_text {name point record} {
     global corners table_corners kept samples values values_path commit
     set attempt [dict get $point attempt]
     set sizes [dict get $record sizes]
+    foreach c $table_corners {
+        foreach part {schematic monte} {
+            if {![dict exists $record $part $c]} {
+                error "size: the attempt record of point $name has no $part figures at $c"
+            }
+        }
+    }
+    if {![dict exists $record schematic ss_hot full_scale]} {
+        error "size: the attempt record of point $name has no full scale at ss_hot"
+    }
     set lines {}
     lappend lines "# gilbert_mult nonlinearity under mismatch: attempt [dict get $attempt number]"
     lappend lines ""
@@ -655,7 +665,7 @@ if {[info exists size_library]} return
 # Command
 # ----------------------------------------------------------------------------
 
-set usage "usage: tclsh designs/gilbert_mult/size.tcl ?--study? ?--tables DIR? ?--sizes FILE? ?--attempts DIR?"
+set usage "usage: tclsh designs/gilbert_mult/size.tcl ?--study? ?--jobs N? ?--tables DIR? ?--sizes FILE? ?--attempts DIR?"
 if {"--help" in $argv || "-h" in $argv} {
     puts $usage
     puts ""
@@ -664,6 +674,7 @@ if {"--help" in $argv || "-h" in $argv} {
     puts "every corner and both crossings and prints the sizing study as markdown."
     puts ""
     puts "  --study          run and print the sizing study"
+    puts "  --jobs N         ngspice runs at once (all cores; make size-study passes JOBS)"
     puts "  --tables DIR     device tables (build/tables)"
     puts "  --sizes FILE     sizes file written (designs/gilbert_mult/sizes.tcl)"
     puts "  --attempts DIR   with --study, write the attempt records into DIR"
@@ -714,6 +725,10 @@ while {[llength $args]} {
 }
 if {$attempts_dir ne "" && !$study} {
     puts stderr "size: --attempts needs --study"
+    exit 2
+}
+if {$attempts_dir ne "" && ![catch {file lstat $attempts_dir status}] && $status(type) ne "directory"} {
+    puts stderr "size: --attempts $attempts_dir is of type $status(type), not a folder; the attempt records go into a folder, which is made if missing"
     exit 2
 }
 
