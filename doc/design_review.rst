@@ -11,8 +11,9 @@ of the review of the changed plan (rows D1 to D5) and those of the review
 of the one-process-per-corner runner (rows E1 to E4) into the project,
 with the findings made while the tables were built (rows T1 to T4),
 while the specific current and thresholds were extracted (rows T5 and
-T6), and those of the review of the device tables and figures (rows F1
-to F6). A row names the failing case, its severity, the fix made here or the reason
+T6), those of the review of the device tables and figures (rows F1
+to F6) and those of the review of the sizer and the design scripts (rows
+V1 to V13). A row names the failing case, its severity, the fix made here or the reason
 there is none yet, and the test or run that covers it. Where the part it
 concerns is not built, the row names the pending item of signoff/pending
 that holds it. Figures are from make check on 2026-12-25 (signoff 1.6c,
@@ -734,3 +735,185 @@ corner swapped: 22 cases of runner.test, which no longer hangs).
        worker whose parent ends stops its ngspice.
      - runner.test runner-writer-thresholds, -flicker and -folder,
        runner-stop-1, runner-flicker-6.
+
+9 Review of the sizer and the design scripts
+--------------------------------------------
+
+The review of the sizer and the design scripts tried about 110 bad inputs
+as a new user would, checked 30 random sizing requests against direct
+ngspice operating points (ID, gm and Cgg within 0.47, 0.55 and 0.15 % on
+table lengths) and ran a mutation draw. Its findings were each repaired as
+below, with the tests of make check on the tables of the same run. Each
+surviving mutant of row V12 was applied by hand to a scratch copy of the
+code, and its new test failed there and passed on the repaired code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - V1
+     - An L between table lengths was sized without a word
+       (``--l 0.6``: 25 fingers, ID -3.2 % off ngspice).
+     - high
+     - ``::ranfet::size::size`` and ``operate``, the sizes reader, the
+       design script and the predictor refuse such an L through one
+       check (``::ranfet::devices::table_length``), naming the table
+       lengths on either side (0.5 and 0.75 um for 0.6 um). lookup still
+       interpolates and prints a note with the kit's model bins of both
+       lengths at W = 1 um, chosen as ngspice 45 chooses them (a bound
+       within 1 nm counts as inside, and of two bins the last defined is
+       taken).
+     - size.test size-length-*, size-command-10; sizes_reader.test
+       reader-damaged-2 and -3, limits-length-1 to -3;
+       design_options.test lengths-size-1 to -3; lookup.test
+       lookup-bins-* (lookup-bins-ngspice compares the choice with
+       ngspice's showmod at every table length); command.test
+       command-bins-1 to -3.
+   * - V2
+     - A damaged sizes file was taken by the netlist writer and the
+       layout, which rewrote the committed schematic, bias file and .mag
+       before the predictor refused the same file.
+     - high
+     - One reader (lib/ranfet/sizes.tcl) sources the file in a safe
+       interpreter and checks every field against the cell's declaration
+       in rows.tcl: a kit device that the tables hold, a width of whole
+       1 um reference fingers, L on a table length, whole counts, VCMX
+       and VCMY strictly inside 0 V and the lowest supply of the corners
+       (1.62 V), the reference current above zero, and no field missing,
+       unknown or given twice. The netlist writer, the layout (under
+       Magic's Tcl, which exits 1 on a refused file), the predictor, the
+       design script and the headroom study read through it before any
+       file is written. Note that the reader takes a width of two or more
+       reference fingers while the predictor still takes 1 um fingers
+       only.
+     - sizes_reader.test (37 cases; writer-netlist-1, writer-make-1 and
+       writer-predict-1 leave the committed files byte-identical on each
+       damaged file); build.test draw-fail-1.
+   * - V3
+     - ``size.tcl --sizes DIR`` and ``predict.tcl --output DIR`` printed
+       success and left a .part file in DIR; a repeated option took the
+       last value.
+     - medium
+     - Both call export's check of an output (a directory, a link or a
+       device node is refused, before and again after the write), and
+       size.tcl, predict.tcl, study/solver.tcl and study/headroom.tcl
+       refuse an option given twice; the netlist writer and the coupling
+       study refuse stray arguments. ``size.tcl --attempts`` refuses a
+       file or a link.
+     - design_options.test twice-*, output-size-1 to -4,
+       output-predict-*; headroom.test options-headroom-twice.
+   * - V4
+     - The headroom study, and so make size-study, started as many
+       ngspice processes as cores whatever JOBS said, and printed nothing
+       while it ran.
+     - medium
+     - ``::headroom::run`` takes ``-jobs`` (checked by the runner's job
+       count) and prints "N of M runs done at T s" as each run ends;
+       headroom.tcl and size.tcl take ``--jobs``, which make study and
+       make size-study pass from JOBS. A garbled count is refused before
+       any file is written.
+     - headroom.test runs-jobs-1 to -3 (a stand-in ngspice logs its
+       start and end times), runs-progress-1, runs-jobs-zero and the
+       other garbled counts, options-make-study and
+       options-make-size-study.
+   * - V5
+     - ``size --id 1e14`` printed 3990002524606742528 fingers and
+       ``--id 1e300`` printed 0; rounding that moved gm/ID far from the
+       asked value passed without a word.
+     - medium
+     - A device of more than 10,000 fingers is refused as one that cannot
+       be drawn, with the count and the limit; the size command prints a
+       note where whole fingers move gm/ID by more than 10 % from the
+       asked value.
+     - size.test size-limit-1 to -3, size-command-11, size-note-1
+       (9.9 and 10.1 % moves).
+   * - V6
+     - ``size --gmid 0.57 --id 100e-6`` was refused as out of reach of one
+       finger.
+     - low
+     - One finger at 0.57 S/A carries 85.5 uA and at most 86.0 uA at the
+       last VGS node (2 V), so the nearest count cannot carry 100 uA. The
+       sizer takes the nearest count inside the VGS nodes (2 fingers at
+       1.525 S/A here), keeps the nearest as fingers_nearest, and the
+       command notes why.
+     - size.test size-top-1, size-top-2, size-bottom-1, size-note-2
+       and -3.
+   * - V7
+     - ``size`` left out the IC note, id_w and cgg_id, and took a VDS
+       above the corner's supply without a note.
+     - low
+     - The size command prints id_w and cgg_id, the IC note of lookup by
+       the same 20 % rule through one procedure, and a note where VDS
+       (VSD) is above the supply in the table's header.
+     - size.test size-command-12, size-ic-1 to -3 (20 and 20.001 %),
+       size-vds-1 (1 mV above the supply at tt and ss_hot).
+   * - V8
+     - The thresholds file had no checksum (n changed from 1.46 to 9.46
+       was read as right), and a damaged table's message gave no way to
+       rebuild it while the build marker stood.
+     - medium
+     - The thresholds and flicker files (format 2) end in the tables'
+       CRC-32 line, written and checked by the same procedures. Every
+       error of a damaged table or side file ends with "rebuild with:
+       make -B tables". The table build time did not change measurably
+       (55.5 to 59.5 s against 57.3 s with two jobs, same machine).
+     - extract.test extract-crc-1 to -8; flicker.test flicker-file-1 to
+       -6; store.test store-damaged-1 (make -q tables reports nothing to
+       do while make -B tables would rebuild).
+   * - V9
+     - ``size --help``, ``bin/ranfet --help`` and ``size.tcl --help``
+       gave an error or a non-zero code.
+     - low
+     - ``bin/ranfet --help`` and ``bin/ranfet COMMAND --help``, and
+       ``--help`` of size.tcl, predict.tcl, netlist.tcl and the study
+       scripts print the usage on standard output with exit code 0;
+       without a known command bin/ranfet still exits 2.
+     - command.test command-help-1 to -4; design_options.test help-*.
+   * - V10
+     - The pending row out_of_reach:nonlinearity_mismatch blamed the tool
+       for refusing a second entry of a locked row, which signoff does as
+       it says.
+     - low
+     - The row is removed. The row gilbert_mult:spec:nonlinearity_mismatch
+       names the attempt records (attempt_1.md to attempt_3.md of
+       doc/gilbert_mult_attempts).
+     - signoff/pending.
+   * - V11
+     - The half-tail fault was caught by predicted_current only.
+     - medium
+     - Two more faults on the same patch, half_tail_nonlinearity and
+       half_tail_bandwidth_y, must fail the nonlinearity and Y bandwidth
+       rows. FAULT_FIGURES
+     - make check (signoff's faults).
+   * - V12
+     - Six mutants survived the draw (spine coupling of the wrong sign;
+       a sweep limit of 1; printed gm_y and bw_x scaled; the attempt
+       record's largest nonlinearity taken as the least; the offset
+       budget divided by the margin; the Y bandwidth's scale halved in
+       predict_post.tcl).
+     - medium
+     - Each has a test. A spent sweep limit in the predictor names the
+       corner, X, Y, the limit and the last move (a limit of 0 gave
+       "can't read moved"). The attempt writer stands ahead of the
+       library's return with its bodies unchanged, and refuses a record
+       without a corner by name.
+     - predict.test predict-wire-4 (8.4433 fF), predict-sweeps-1 to -5,
+       predict-command-4 and -5 (gm_y 169.7 uS, bw_x 450.4 MHz at tt);
+       size_design.test size-attempt-1 to -4 (3 % at tt and 5 % at
+       ff_cold in both orders), size-budget-1 and -2; predict_bench.test
+       predict-post-4.
+   * - V13
+     - Several tests made scratch folders in a fixed system folder, and
+       tcltest's own scratch files went into the working folder, where a
+       test file running beside another saw them as files left behind.
+     - low
+     - Every test file makes its scratch folder under TMPDIR (/tmp only
+       where it is unset or empty), and tests/all.tcl gives each file a
+       tcltest scratch folder of its own under TMPDIR.
+     - make check.
+

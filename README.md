@@ -48,13 +48,26 @@ Two commands are used from the project root.
 The layout is drawn into build/ and copied beside the script only after a
 complete draw. `make views` copies the LEF just built beside the .mag for
 committing; signoff compares the two. `make study` runs the headroom study
-alone. `make size` runs the design script, which sizes the kept point from
+alone, with as many ngspice runs at once as `JOBS` gives (all cores by
+default) and a progress line as each run ends. `make size` runs the design script, which sizes the kept point from
 the tables and rewrites designs/gilbert_mult/sizes.tcl (committed; the
 test size-fresh-1 holds it to what the script gives), and `make
 size-study` also simulates every point tried on the schematic at the five
 corners and both crossings, runs a Monte Carlo of 40 fixed seeds a corner
 on the schematic for the attempts and the kept point, and rewrites
-doc/gilbert_mult_sizing.md and the attempt records. `make
+doc/gilbert_mult_sizing.md and the attempt records (`JOBS` runs at once
+here too). Every script that reads designs/gilbert_mult/sizes.tcl (netlist
+writer, layout, predictor, design script, headroom study) reads it through
+one checked reader (lib/ranfet/sizes.tcl) before any file is written: each
+device must be a kit device that the tables hold, in whole fingers of the
+tables' finger width, on a table length; the finger counts and the mirror
+ratio whole numbers; VCMX and VCMY inside the rails of 0 V and the lowest
+supply of the corners; the reference current above zero. A damaged sizes
+file is refused with a message naming the file and the field, and leaves
+the netlist, the bias file, the harness, the .mag and the LEF as they
+were. The design scripts refuse an option given twice and an output that
+is a directory, a link or a device node, and print their usage with
+`--help`. `make
 predict` writes build/gilbert_mult/predict.json, which the predict bench
 reads. `make tables` builds the tables alone, with as many ngspice processes
 at once as the machine has cores (`JOBS=N` sets another count, and
@@ -182,7 +195,10 @@ from), the values as little-endian 4-byte floats, and a last line
 `ranfet-crc32 XXXXXXXX` with the CRC-32 of every byte before it. A load
 checks the length, the CRC-32 and the header's axes against the deck's
 grid, and the files beside a table must hold exactly its lengths; any
-other file is refused with an error naming it. A build writes every new
+other file is refused with an error naming it. The thresholds and flicker
+files beside a table end in the same CRC-32 line. Every error of a damaged
+table or side file ends with "rebuild with: make -B tables", because a plain
+`make tables` does nothing while the build marker stands. A build writes every new
 file of a corner under a temporary name (.new) and renames them over the
 old ones only when all are complete, so a failed or interrupted build
 leaves the old tables readable.
@@ -210,7 +226,7 @@ at every corner, and explains where the time of a bench goes.
 | bin/ | the ranfet command |
 | decks/ | hand-written SPICE and ngspice control templates of the table and point decks |
 | designs/gilbert_mult/ | design script and the sizes file it writes, predictor, port list, row plan, netlist writer and its output (schematic, bias file, bench harness), Magic layout script, .mag and LEF, benches, headroom, sizing, coupling and simulator-setting studies |
-| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, flicker corners, fT check, lookup, sizer, pole combiner, export, device report and its gnuplot script, direct runs, product fit, noise integration, signoff run times, comparison of simulator settings |
+| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, flicker corners, fT check, lookup, sizer, checked reader of a sizes file, pole combiner, export, device report and its gnuplot script, direct runs, product fit, noise integration, signoff run times, comparison of simulator settings |
 | signoff/ | gilbert_mult.toml, the locked limits files (gilbert_mult.limits.toml, lif_neuron.limits.toml), pending |
 | tests/ | tcltest files, tests/cases for inputs written here, tests/faults for planted-bug patches, the table benchmark |
 | doc/ | the generated sizing study of gilbert_mult (gilbert_mult_sizing.md) and the records of its attempts at the row under mismatch (gilbert_mult_attempts), the generated comparison of simulator settings (gilbert_mult_solver.md), the generated device report (devices.md) with its plots (doc/plots), and the project's design review table |
