@@ -888,7 +888,12 @@ code, and its new test failed there and passed on the repaired code.
      - medium
      - Two more faults on the same patch, half_tail_nonlinearity and
        half_tail_bandwidth_y, must fail the nonlinearity and Y bandwidth
-       rows. FAULT_FIGURES
+       rows. Both are caught at the five corners that signoff runs on
+       the extracted copy: the nonlinearity reaches 12.53 % FS at
+       ff_cold (4.57 to 12.53 % FS, four corners over 5 %), and the Y
+       bandwidth falls to 152.4 MHz at ss_hot (152.4 to 189.7 MHz, every
+       corner under 200 MHz), in the clean-clone .ci/run of 803cde5 on
+       2026-12-26.
      - make check (signoff's faults).
    * - V12
      - Six mutants survived the draw (spine coupling of the wrong sign;
