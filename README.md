@@ -89,19 +89,17 @@ of the files. It counts a failing test that signoff/pending lists as
 tests:<name> as a listed miss, which does not fail the run, and fails the
 run when a listed test passes.
 
-A clean-clone `.ci/run` of f927799 with an empty HOME took 12 min 25 s on
-8 cores and 35 min 50 s pinned to 2 cores (`taskset -c 0,1 bash
-.ci/run`), both on 2026-12-26. The stage times on 2 cores were 71 s for
-the tables, 5 s for the build, 132 s for the tests, 19 s for the study
-and 1922 s for signoff, of which the benches took 1713 s and the faults
-209 s; on 8 cores they were 24, 6, 48, 7 and 660 s (benches 464 s,
-faults 196 s). The offset bench's 200 runs take most of sign-off (2751 s
-of run time on 2 cores, 13.8 s a run), because each point of a dc sweep
-is an operating point from the start in ngspice's HSPICE mode and the
-extracted substrate leaves a dense block of 470 nodes on vss (section 6
-of doc/gilbert_mult_solver.md). With the 10 minutes that lif_neuron is
-planned to add on 2 cores (Ranfet architecture, section 7), CI would take
-about 46 of its 60 minutes.
+A clean-clone `.ci/run` of cf7b3b4 with an empty HOME took 40 min 43 s
+pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) on 2026-12-26. The
+stage times were 71 s for the tables, 6 s for the build, 146 s for the
+tests, 21 s for the study and 2198 s for signoff, of which the benches
+took 1943 s and the faults 254 s. The offset bench's 200 runs take most
+of sign-off (3102 s of run time, 15.5 s a run), because each point of a
+dc sweep is an operating point from the start in ngspice's HSPICE mode
+and the extracted substrate leaves a dense block of 470 nodes on vss
+(section 6 of doc/gilbert_mult_solver.md). With the 10 minutes that
+lif_neuron is planned to add on 2 cores (Ranfet architecture, section
+7), CI would take about 51 of its 60 minutes.
 
 ## 3 Device tables
 
