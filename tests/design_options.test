@@ -67,7 +67,7 @@ test twice-size-1 {size.tcl refuses each option given twice} -body {
         lassign [run_script size.tcl {*}$options] code output errors
         list $code $errors
     }
-} -result {{2 {size: --study is given twice}} {2 {size: --tables is given twice}} {2 {size: --sizes is given twice}} {2 {size: --attempts is given twice}}}
+} -result {{2 {size: option --study is given twice}} {2 {size: option --tables is given twice; it takes one value}} {2 {size: option --sizes is given twice; it takes one value}} {2 {size: option --attempts is given twice; it takes one value}}}
 
 test twice-predict-1 {predict.tcl refuses each option given twice and leaves the old output} -body {
     set output [old_file twice.json]
@@ -76,22 +76,22 @@ test twice-predict-1 {predict.tcl refuses each option given twice and leaves the
         list $code $errors
     }]
     lappend out [string trim [read [set chan [open $output]]]][close $chan]
-} -result {{2 {predict: --output is given twice}} {2 {predict: --sizes is given twice}} {2 {predict: --tables is given twice}} old}
+} -result {{2 {predict: option --output is given twice; it takes one value}} {2 {predict: option --sizes is given twice; it takes one value}} {2 {predict: option --tables is given twice; it takes one value}} old}
 
 test twice-study-1 {the solver study refuses --jobs or --reuse given twice} -body {
     lmap options {{--jobs 1 --jobs 2} {--reuse --reuse}} {
         lassign [run_script study/solver.tcl {*}$options] code output errors
         list $code $errors
     }
-} -result {{2 {solver: --jobs is given twice}} {2 {solver: --reuse is given twice}}}
+} -result {{2 {solver: option --jobs is given twice; it takes one value}} {2 {solver: option --reuse is given twice}}}
 
 test twice-arguments-1 {the netlist writer and the coupling study refuse more arguments than they take} -body {
     list [run_script netlist.tcl a b c] [run_script study/coupling.tcl a b]
 } -result {{2 {} {usage: tclsh designs/gilbert_mult/netlist.tcl ?folder? ?sizes?}} {2 {} {usage: tclsh designs/gilbert_mult/study/coupling.tcl ?netlist?}}}
 
-test twice-predict-2 {an option without its value gives the usage} -body {
+test twice-predict-2 {an option without its value is refused, naming the option} -body {
     run_script predict.tcl --sizes
-} -result {2 {} {usage: tclsh designs/gilbert_mult/predict.tcl ?--sizes FILE? ?--tables DIR? ?--output FILE?}}
+} -result {2 {} {predict: option --sizes needs a value}}
 
 # ----------------------------------------------------------------------------
 # Outputs that are no regular file

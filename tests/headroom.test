@@ -387,15 +387,15 @@ foreach {name jobs} {zero 0 negative -1 word x} {
 
 test options-headroom-missing {headroom.tcl --jobs without a count fails} -body {
     script $headroom_script --jobs
-} -result {2 {headroom: --jobs needs a count (make study passes JOBS as --jobs)}}
+} -result {2 {headroom: option --jobs needs a value}}
 
 test options-headroom-twice {headroom.tcl --jobs given twice fails} -body {
     script $headroom_script --jobs 1 --jobs 2
-} -result {2 {headroom: --jobs is given twice; give it once}}
+} -result {2 {headroom: option --jobs is given twice; it takes one value}}
 
 test options-headroom-unknown {headroom.tcl with an unknown option fails} -body {
     script $headroom_script --cores 2
-} -result {2 {headroom: unknown option '--cores'; the option is --jobs N}}
+} -result {2 {headroom: unknown option '--cores'; the options are --jobs}}
 
 # make -n prints the commands without running them
 foreach {target script} {study headroom.tcl size-study size.tcl} {

@@ -280,7 +280,7 @@ test predict-command-1 {a missing sizes file fails and leaves the old output} -b
     set chan [open $output w]; puts $chan old; close $chan
     lassign [run_predict --sizes [file join $scratch none.tcl] --output $output] code text
     set chan [open $output]; set kept [string trim [read $chan]]; close $chan
-    list $code [string match "*sizes file*none.tcl is missing*" $text] $kept
+    list $code [string match "predict: *none.tcl: no such file*" $text] $kept
 } -result {1 1 old}
 
 test predict-command-2 {tables that are not there fail and leave the old output} -body {

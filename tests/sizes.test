@@ -9,6 +9,7 @@ set design [file join $root designs gilbert_mult]
 source [file join $design sizes.tcl]
 set committed $sizes
 source [file join $root tests cases sizes_quad_12.tcl]
+lappend auto_path [file join $root lib]
 source [file join $design rows.tcl]
 
 # -match near: expected is a list of {value tolerance} pairs, one for each
@@ -37,7 +38,8 @@ proc resized {args} {
     foreach {group key value} $args {
         dict set out $group $key $value
     }
-    dict set out ratio [expr {double([dict get $out tail fingers]) / [dict get $out mirror fingers]}]
+    set ratio [expr {double([dict get $out tail fingers]) / [dict get $out mirror fingers]}]
+    dict set out ratio [expr {$ratio == round($ratio) ? int(round($ratio)) : $ratio}]
     return $out
 }
 
@@ -135,9 +137,9 @@ test rules-sizes-1 {the committed sizes keep the rules} -body {
     gilbert_check_sizes $committed
 } -result {}
 
-test rules-least-1 {each group at its least count passes} -body {
-    lmap {group count} {quad 4 ypair 2 mirror 2 tail 2} {
-        gilbert_check_sizes [resized $group fingers $count]
+test rules-least-1 {each group at its least count passes, the tail on a mirror of 2} -body {
+    lmap change {{quad fingers 4} {ypair fingers 2} {mirror fingers 2} {mirror fingers 2 tail fingers 2}} {
+        gilbert_check_sizes [resized {*}$change]
     }
 } -result {{} {} {} {}}
 
@@ -150,33 +152,37 @@ test rules-step-2 {a Y pair of 5 fingers a device fails} -body {
 } -returnCodes error -match glob -result {sizes: ypair fingers 5 is not a multiple of 2 (*)}
 
 test rules-step-3 {3 reference fingers fail} -body {
-    gilbert_check_sizes [resized mirror fingers 3]
+    gilbert_check_sizes [resized mirror fingers 3 tail fingers 39]
 } -returnCodes error -match glob -result {sizes: mirror fingers 3 is not a multiple of 2 (*)}
 
-test rules-step-4 {a tail of 41 fingers fails} -body {
+# An odd tail on an even mirror gives a ratio that is no whole number,
+# which the sizes reader refuses before the tail's own rule
+test rules-step-4 {a tail of 41 fingers on 4 reference fingers fails on its ratio} -body {
     gilbert_check_sizes [resized tail fingers 41]
-} -returnCodes error -match glob -result {sizes: tail fingers 41 is not a multiple of 2 (*)}
+} -returnCodes error -result {sizes: ratio '10.25' is not a whole number of 1 or more}
 
-test rules-least-2 {a count one step under the least fails in every group} -body {
-    lmap group {quad ypair mirror tail} {
-        catch {gilbert_check_sizes [resized $group fingers 0]} message
-        string match "sizes: $group fingers 0 is under the least of *" $message
-    }
-} -result {1 1 1 1}
+test rules-least-2 {a count one under the least fails in every group; the tail of 1 on a mirror of 4 fails on its ratio} -body {
+    set out [lmap {group count} {quad 3 ypair 1 mirror 1} {
+        catch {gilbert_check_sizes [resized $group fingers $count]} message
+        string match "sizes: $group fingers $count is under the least of *" $message
+    }]
+    catch {gilbert_check_sizes [resized tail fingers 1]} message
+    lappend out $message
+} -result {1 1 1 {sizes: ratio '0.25' is not a whole number of 1 or more}}
 
 test rules-whole-1 {a count that is no whole number fails, naming the group} -body {
     lmap count {12.0 twelve} {
         catch {gilbert_check_sizes [dict replace $sizes quad [dict replace [dict get $sizes quad] fingers $count]]} message
         set message
     }
-} -result {{sizes: quad fingers '12.0' is not a whole number} {sizes: quad fingers 'twelve' is not a whole number}}
+} -result {{sizes: quad fingers '12.0' is not a whole number of 1 or more} {sizes: quad fingers 'twelve' is not a whole number of 1 or more}}
 
-test rules-size-1 {a width or length that is no positive number fails} -body {
+test rules-size-1 {a width that is no number and a length of zero fail} -body {
     lmap {group key value} {ypair w abc quad l 0} {
         catch {gilbert_check_sizes [dict replace $sizes $group [dict replace [dict get $sizes $group] $key $value]]} message
         set message
     }
-} -result {{sizes: ypair w 'abc' is not a positive number} {sizes: quad l '0' is not a positive number}}
+} -result {{sizes: ypair w 'abc' is not a number (um)} {sizes: quad l 0 um is not a table length of nfet_01v8; the nearest is 0.15 um}}
 
 # ----------------------------------------------------------------------------
 # Sizes file checks
@@ -184,7 +190,7 @@ test rules-size-1 {a width or length that is no positive number fails} -body {
 
 test sizes-missing-1 {a sizes dict without the quad fails} -body {
     gilbert_rows [dict remove $sizes quad]
-} -returnCodes error -match glob -result {*'quad' missing*}
+} -returnCodes error -result {sizes: field quad is missing}
 
 proc run_writer {sizes_file} {
     set dir [makeDirectory writer_run]

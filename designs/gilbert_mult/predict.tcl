@@ -22,6 +22,7 @@ package require ranfet::fit
 package require ranfet::size
 package require ranfet::sizes
 package require ranfet::export
+package require ranfet::options
 
 source [file join $here rows.tcl]
 source [file join $here ports.tcl]
@@ -679,10 +680,6 @@ if {[info exists predict_library]} return
 
 set root [file dirname [file dirname $here]]
 set usage "usage: tclsh designs/gilbert_mult/predict.tcl ?--sizes FILE? ?--tables DIR? ?--output FILE?"
-set options [dict create --sizes [file join $here sizes.tcl] \
-    --tables [file join $root build tables] \
-    --output [file join $root build gilbert_mult predict.json]]
-
 if {"--help" in $argv || "-h" in $argv} {
     puts $usage
     puts ""
@@ -695,35 +692,22 @@ if {"--help" in $argv || "-h" in $argv} {
     puts "  --output FILE   JSON file (build/gilbert_mult/predict.json)"
     exit 0
 }
-if {[llength $argv] % 2} {
-    puts stderr $usage
+if {[catch {::ranfet::options::parse $argv {sizes text tables text output text}} given]} {
+    puts stderr "predict: $given"
     exit 2
 }
-set given {}
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "predict: unknown option '$key'; the options are [join [dict keys $options] {, }]"
-        exit 2
-    }
-    if {$key in $given} {
-        puts stderr "predict: $key is given twice"
-        exit 2
-    }
-    lappend given $key
-    dict set options $key $value
-}
+set options [dict merge [dict create sizes [file join $here sizes.tcl] \
+    tables [file join $root build tables] \
+    output [file join $root build gilbert_mult predict.json]] $given]
 
 if {[catch {
-    set output [dict get $options --output]
+    set output [dict get $options output]
     ::ranfet::export::target $output predict
-    set sizes_file [dict get $options --sizes]
-    if {![file readable $sizes_file]} {
-        error "predict: the sizes file $sizes_file is missing or unreadable"
-    }
+    set sizes_file [dict get $options sizes]
     if {[catch {gilbert_read_sizes $sizes_file [file join $root signoff gilbert_mult.limits.toml]} sizes]} {
         error "predict: $sizes"
     }
-    ::ranfet::lookup::folder [dict get $options --tables]
+    ::ranfet::lookup::folder [dict get $options tables]
     set corners [::ranfet::corners::read [file join $root signoff gilbert_mult.limits.toml]]
     set figures {}
     foreach entry $corners {

@@ -4,8 +4,10 @@
 
 set design designs/gilbert_mult
 set build  build/gilbert_mult
-source $design/sizes.tcl
+lappend auto_path [file normalize lib]
+package require ranfet::sizes
 source $design/rows.tcl
+set sizes [gilbert_read_sizes $design/sizes.tcl $gilbert_limits]
 
 puts "gilbert_mult build report"
 puts ""
@@ -17,9 +19,9 @@ foreach group {mirror tail ypair quad} {
         [dict get $g w] [dict get $g l] [dict get $g fingers] $area]
 }
 puts ""
-puts [format "VCMX %.3f V, VCMY %.3f V; highest input pin %.3f V (limit 1.47 V)" \
+puts [format "VCMX %.3f V, VCMY %.3f V; highest input pin %.3f V (limit %.2f V)" \
     [dict get $sizes vcmx] [dict get $sizes vcmy] \
-    [expr {max([dict get $sizes vcmx], [dict get $sizes vcmy]) + 0.075}]]
+    [expr {max([dict get $sizes vcmx], [dict get $sizes vcmy]) + 0.075}] [expr {[gilbert_supply] - 0.15}]]
 puts [format "reference %.1f uA, mirror ratio %g, tail %.1f uA" \
     [expr {[dict get $sizes iref] * 1e6}] [dict get $sizes ratio] \
     [expr {[dict get $sizes iref] * [dict get $sizes ratio] * 1e6}]]

@@ -14,6 +14,8 @@
 # whose plan (gilbert_plan) has the smallest box, and layout.tcl draws
 # that plan.
 
+package require ranfet::sizes
+
 # ----------------------------------------------------------------------------
 # Finger rules
 # ----------------------------------------------------------------------------
@@ -49,44 +51,39 @@ proc gilbert_size_fields {} {
     }
 }
 
+# limits file of the cell, whose lowest supply bounds the voltages
+set gilbert_limits [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
+    signoff gilbert_mult.limits.toml]
+
+# Lowest supply of the cell's corners (V), read once
+proc gilbert_supply {} {
+    global gilbert_limits gilbert_lowest
+    if {![info exists gilbert_lowest]} {
+        set gilbert_lowest [::ranfet::sizes::supply $gilbert_limits]
+    }
+    return $gilbert_lowest
+}
+
 # Sizes that a file sets, every field checked against its kind and the
 # cell's rules, the voltages against the lowest supply of the limits
-# file.  The caller loads the package ranfet::sizes.
+# file
 proc gilbert_read_sizes {path limits} {
-    set sizes [::ranfet::sizes::read $path [gilbert_size_fields] [::ranfet::sizes::supply $limits]]
-    gilbert_check_sizes $sizes $path
+    set sizes [::ranfet::sizes::load $path]
+    gilbert_check_sizes $sizes $path [::ranfet::sizes::supply $limits]
     return $sizes
 }
 
-# The cell's rules on a sizes dict; each message starts with the name
-proc gilbert_check_sizes {sizes {name sizes}} {
-    foreach group {mirror tail ypair quad} {
-        if {![dict exists $sizes $group]} {
-            error "$name: group '$group' missing"
-        }
-        foreach key {device w l fingers} {
-            if {![dict exists $sizes $group $key]} {
-                error "$name: $group has no '$key'"
-            }
-        }
-        foreach key {w l} {
-            set value [dict get $sizes $group $key]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "$name: $group $key '$value' is not a positive number"
-            }
-        }
+# A sizes dict through the checks of ::ranfet::sizes and the cell's
+# rules; each message starts with the name.  The supply is the lowest
+# of the cell's corners unless one is given.
+proc gilbert_check_sizes {sizes {name sizes} {supply {}}} {
+    if {$supply eq {}} {
+        set supply [gilbert_supply]
     }
-    foreach key {vcmx vcmy iref ratio} {
-        if {![dict exists $sizes $key]} {
-            error "$name: '$key' missing"
-        }
-    }
+    ::ranfet::sizes::check $sizes [gilbert_size_fields] $supply $name
     dict for {group rule} [gilbert_finger_rules] {
         set count [dict get $sizes $group fingers]
         dict with rule {}
-        if {![string is integer -strict $count]} {
-            error "$name: $group fingers '$count' is not a whole number"
-        }
         if {$count < $least} {
             error "$name: $group fingers $count is under the least of $least ($reason)"
         }
@@ -103,13 +100,16 @@ proc gilbert_check_sizes {sizes {name sizes}} {
     if {abs($ratio - [dict get $sizes ratio]) > 1e-9} {
         error "$name: ratio [dict get $sizes ratio] differs from the finger ratio $ratio"
     }
-    gilbert_check_pins $sizes $name
+    gilbert_check_pins $sizes $name $supply
 }
 
-# Every input pin stays 0.15 V inside the rails at the lowest supply of
-# 1.62 V: at X or Y of +/-150 mV a pin sits 75 mV from its common mode.
-proc gilbert_check_pins {sizes {name sizes}} {
-    set highest [expr {1.62 - 0.15}]
+# Every input pin stays 0.15 V inside the rails at the lowest supply
+# (1.62 V): at X or Y of +/-150 mV a pin sits 75 mV from its common mode.
+proc gilbert_check_pins {sizes {name sizes} {supply {}}} {
+    if {$supply eq {}} {
+        set supply [gilbert_supply]
+    }
+    set highest [expr {$supply - 0.15}]
     foreach key {vcmx vcmy} {
         set pin [expr {[dict get $sizes $key] + 0.075}]
         if {$pin > $highest + 1e-9} {

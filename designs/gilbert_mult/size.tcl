@@ -21,6 +21,7 @@ package require ranfet::report
 package require ranfet::sizes
 package require ranfet::export
 package require ranfet::runner
+package require ranfet::options
 source [file join $here rows.tcl]
 set predict_library 1
 source [file join $here predict.tcl]
@@ -240,11 +241,7 @@ proc check_lengths {point} {
 # A point's sizes through the checks of a sizes file, before a file is
 # written from them
 proc check_point_sizes {name sizes} {
-    global root
-    set label "size: point $name"
-    set supply [::ranfet::sizes::supply [file join $root signoff gilbert_mult.limits.toml]]
-    ::ranfet::sizes::check $sizes [gilbert_size_fields] $supply $label
-    gilbert_check_sizes $sizes $label
+    gilbert_check_sizes $sizes "size: point $name"
 }
 
 # One pass of the sizer over the three groups at the given biases.
@@ -681,47 +678,19 @@ if {"--help" in $argv || "-h" in $argv} {
     exit 0
 }
 
-set study 0
-set jobs [::ranfet::runner::cores]
-set attempts_dir ""
-set tables [file join $root build tables]
-set sizes_path [file join $here sizes.tcl]
-set given {}
-set args $argv
-while {[llength $args]} {
-    set args [lassign $args option]
-    if {$option in $given} {
-        puts stderr "size: $option is given twice"
-        exit 2
-    }
-    lappend given $option
-    switch -- $option {
-        --study  {set study 1}
-        --jobs {
-            if {![llength $args]} {puts stderr "size: --jobs needs a count (make size-study passes JOBS as --jobs)"; exit 2}
-            set args [lassign $args requested]
-            if {[catch {::ranfet::runner::jobs $requested size} jobs]} {
-                puts stderr "$jobs (make size-study passes JOBS as --jobs)"
-                exit 2
-            }
-        }
-        --tables {
-            if {![llength $args]} {puts stderr "size: --tables needs a folder"; exit 2}
-            set args [lassign $args tables]
-        }
-        --sizes {
-            if {![llength $args]} {puts stderr "size: --sizes needs a file"; exit 2}
-            set args [lassign $args sizes_path]
-        }
-        --attempts {
-            if {![llength $args]} {puts stderr "size: --attempts needs a folder"; exit 2}
-            set args [lassign $args attempts_dir]
-        }
-        default {
-            puts stderr "size: unknown option '$option'; the options are --study, --jobs N, --tables DIR, --sizes FILE and --attempts DIR"
-            exit 2
-        }
-    }
+if {[catch {::ranfet::options::parse $argv {study flag jobs text tables text sizes text attempts text}} given]} {
+    puts stderr "size: $given"
+    exit 2
+}
+set given [dict merge [dict create study 0 jobs [::ranfet::runner::cores] attempts "" \
+    tables [file join $root build tables] sizes [file join $here sizes.tcl]] $given]
+set study        [dict get $given study]
+set tables       [dict get $given tables]
+set sizes_path   [dict get $given sizes]
+set attempts_dir [dict get $given attempts]
+if {[catch {::ranfet::runner::jobs [dict get $given jobs] size} jobs]} {
+    puts stderr "$jobs (make size-study passes JOBS as --jobs)"
+    exit 2
 }
 if {$attempts_dir ne "" && !$study} {
     puts stderr "size: --attempts needs --study"

@@ -23,6 +23,7 @@ foreach {name file} {
     ranfet::runtimes runtimes.tcl
     ranfet::solver   solver.tcl
     ranfet::sizes    sizes.tcl
+    ranfet::options  options.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

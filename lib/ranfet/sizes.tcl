@@ -165,10 +165,15 @@ proc ::ranfet::sizes::check {sizes fields supply name} {
     return $given
 }
 
-# The sizes dict that a file sets, checked.  The file is sourced in a
+# The sizes dict that a file sets, checked
+proc ::ranfet::sizes::read {path fields supply} {
+    check [load $path] $fields $supply $path
+}
+
+# The sizes dict that a file sets, unchecked.  The file is sourced in a
 # safe interpreter of its own, so it can neither run a command nor
 # change this one.
-proc ::ranfet::sizes::read {path fields supply} {
+proc ::ranfet::sizes::load {path} {
     if {![file exists $path]} {
         error "$path: no such file"
     }
@@ -194,5 +199,5 @@ proc ::ranfet::sizes::read {path fields supply} {
     } finally {
         interp delete $child
     }
-    check $sizes $fields $supply $path
+    return $sizes
 }

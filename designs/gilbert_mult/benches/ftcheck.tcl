@@ -11,8 +11,10 @@
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 lappend auto_path [file join $root lib]
 package require ranfet::ftcheck
+package require ranfet::sizes
 
 set design [file join $root designs gilbert_mult]
+source [file join $design rows.tcl]
 
 # Device classes of the cell: sizes key, what it is, and its VGS, VDS
 # and VSB from the node voltages at X = Y = 0 (vss is ground)
@@ -32,7 +34,7 @@ set classes {
 # comes from the labelled nets.
 proc class_points {folder} {
     global root design classes env
-    source [file join $design sizes.tcl]
+    set sizes [gilbert_read_sizes [file join $design sizes.tcl] $::gilbert_limits]
     set chan [open [file join $design benches ftcheck op.sp] r]
     set template [read $chan]
     close $chan

@@ -11,6 +11,8 @@ lappend auto_path [file join $root lib]
 package require ranfet::corners
 package require ranfet::fit
 package require ranfet::runner
+package require ranfet::sizes
+package require ranfet::options
 
 set pdk      [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set lib      [file join $pdk sky130A libs.tech combined sky130.lib.spice]
@@ -346,8 +348,6 @@ proc ::headroom::finish {folder chan} {
 # the tests source this file for the procedures alone
 if {[info exists headroom_library]} return
 
-lappend auto_path [file join $root lib]
-package require ranfet::sizes
 if {[catch {gilbert_read_sizes [file join $design sizes.tcl] \
         [file join $root signoff gilbert_mult.limits.toml]} sizes]} {
     puts stderr "headroom: $sizes"
@@ -360,33 +360,14 @@ set devices [headroom_probes $sizes]
 # ----------------------------------------------------------------------------
 
 # make study passes JOBS as --jobs
-set jobs [::ranfet::runner::cores]
-set given {}
-set arguments $argv
-while {[llength $arguments]} {
-    set arguments [lassign $arguments option]
-    if {$option in $given} {
-        puts stderr "headroom: $option is given twice; give it once"
-        exit 2
-    }
-    lappend given $option
-    switch -- $option {
-        --jobs {
-            if {![llength $arguments]} {
-                puts stderr "headroom: --jobs needs a count (make study passes JOBS as --jobs)"
-                exit 2
-            }
-            set arguments [lassign $arguments requested]
-            if {[catch {::ranfet::runner::jobs $requested headroom} jobs]} {
-                puts stderr "$jobs (make study passes JOBS as --jobs)"
-                exit 2
-            }
-        }
-        default {
-            puts stderr "headroom: unknown option '$option'; the option is --jobs N"
-            exit 2
-        }
-    }
+if {[catch {::ranfet::options::parse $argv {jobs text}} given]} {
+    puts stderr "headroom: $given"
+    exit 2
+}
+set given [dict merge [dict create jobs [::ranfet::runner::cores]] $given]
+if {[catch {::ranfet::runner::jobs [dict get $given jobs] headroom} jobs]} {
+    puts stderr "$jobs (make study passes JOBS as --jobs)"
+    exit 2
 }
 
 # ----------------------------------------------------------------------------

@@ -14,6 +14,8 @@ lappend auto_path [file join $root lib]
 package require ranfet::corners
 package require ranfet::runtimes
 package require ranfet::solver
+package require ranfet::runner
+package require ranfet::options
 cd $root
 
 # ----------------------------------------------------------------------------
@@ -50,35 +52,19 @@ set notes [join {
 # Runs
 # ----------------------------------------------------------------------------
 
-set jobs  [exec nproc]
-set reuse 0
-set given {}
-set arguments $argv
-while {[llength $arguments]} {
-    set arguments [lassign $arguments option]
-    if {$option in $given} {
-        puts stderr "solver: $option is given twice"
-        exit 2
-    }
-    lappend given $option
-    switch -- $option {
-        --jobs {
-            set arguments [lassign $arguments jobs]
-            if {![string is integer -strict $jobs] || $jobs < 1} {
-                puts stderr "solver: --jobs takes a whole number of 1 or more, not '$jobs'"
-                exit 2
-            }
-        }
-        --reuse {set reuse 1}
-        --help - -h {
-            puts "usage: tclsh designs/gilbert_mult/study/solver.tcl ?--jobs N? ?--reuse?"
-            exit 0
-        }
-        default {
-            puts stderr "solver: unknown option '$option' (--jobs N, --reuse)"
-            exit 2
-        }
-    }
+if {"--help" in $argv || "-h" in $argv} {
+    puts "usage: tclsh designs/gilbert_mult/study/solver.tcl ?--jobs N? ?--reuse?"
+    exit 0
+}
+if {[catch {::ranfet::options::parse $argv {jobs text reuse flag}} given]} {
+    puts stderr "solver: $given"
+    exit 2
+}
+set given [dict merge [dict create jobs [exec nproc] reuse 0] $given]
+set reuse [dict get $given reuse]
+if {[catch {::ranfet::runner::jobs [dict get $given jobs] solver} jobs]} {
+    puts stderr $jobs
+    exit 2
 }
 
 # signoff names a sim's folder after the configuration and the benches.
