@@ -786,10 +786,13 @@ code, and its new test failed there and passed on the repaired code.
        1 um reference fingers, L on a table length, whole counts, VCMX
        and VCMY strictly inside 0 V and the lowest supply of the corners
        (1.62 V), the reference current above zero, and no field missing,
-       unknown or given twice. The netlist writer, the layout (under
-       Magic's Tcl, which exits 1 on a refused file), the predictor, the
-       design script and the headroom study read through it before any
-       file is written. Note that the reader takes a width of two or more
+       unknown or given twice. The cell's own rules (finger steps and
+       least counts, the mirror ratio, the input pins 0.15 V inside the
+       lowest supply of the limits file) run after those checks in
+       gilbert_check_sizes. The netlist writer, the layout (under Magic's
+       Tcl, which exits 1 on a refused file), the predictor, the design
+       script, the headroom study, the build report and the fT bench read
+       through it before any file is written. Note that the reader takes a width of two or more
        reference fingers while the predictor still takes 1 um fingers
        only.
      - sizes_reader.test (37 cases; writer-netlist-1, writer-make-1 and
@@ -803,11 +806,14 @@ code, and its new test failed there and passed on the repaired code.
      - Both call export's check of an output (a directory, a link or a
        device node is refused, before and again after the write), and
        size.tcl, predict.tcl, study/solver.tcl and study/headroom.tcl
-       refuse an option given twice; the netlist writer and the coupling
+       read their options with the parser of bin/ranfet
+       (lib/ranfet/options.tcl), which refuses an option given twice,
+       one without its value and an unknown one; the netlist writer and the coupling
        study refuse stray arguments. ``size.tcl --attempts`` refuses a
        file or a link.
      - design_options.test twice-*, output-size-1 to -4,
-       output-predict-*; headroom.test options-headroom-twice.
+       output-predict-*; headroom.test options-headroom-twice;
+       options.test.
    * - V4
      - The headroom study, and so make size-study, started as many
        ngspice processes as cores whatever JOBS said, and printed nothing

@@ -224,7 +224,7 @@ at every corner, and explains where the time of a bench goes.
 | bin/ | the ranfet command |
 | decks/ | hand-written SPICE and ngspice control templates of the table and point decks |
 | designs/gilbert_mult/ | design script and the sizes file it writes, predictor, port list, row plan, netlist writer and its output (schematic, bias file, bench harness), Magic layout script, .mag and LEF, benches, headroom, sizing, coupling and simulator-setting studies |
-| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, flicker corners, fT check, lookup, sizer, checked reader of a sizes file, pole combiner, export, device report and its gnuplot script, direct runs, product fit, noise integration, signoff run times, comparison of simulator settings |
+| lib/ranfet/ | Tcl package of the project: corners, devices, deck writer, runner, table store, extraction, flicker corners, fT check, lookup, sizer, checked reader of a sizes file, option parser of the commands and design scripts, pole combiner, export, device report and its gnuplot script, direct runs, product fit, noise integration, signoff run times, comparison of simulator settings |
 | signoff/ | gilbert_mult.toml, the locked limits files (gilbert_mult.limits.toml, lif_neuron.limits.toml), pending |
 | tests/ | tcltest files, tests/cases for inputs written here, tests/faults for planted-bug patches, the table benchmark |
 | doc/ | the generated sizing study of gilbert_mult (gilbert_mult_sizing.md) and the records of its attempts at the row under mismatch (gilbert_mult_attempts), the generated comparison of simulator settings (gilbert_mult_solver.md), the generated device report (devices.md) with its plots (doc/plots), and the project's design review table |
