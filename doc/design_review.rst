@@ -163,8 +163,8 @@ The rows are listed in the order of the review.
        The benches simulate the extracted cell with KLU and an abstol of
        100 pA, the transient and noise analyses with Sparse, and the
        transient with a 50 ps step, which took sign-off on 2 cores from
-       6289 s (5313180) to 1922 s (f927799; 2198 s on cf7b3b4 with two
-       more faults and slower benches, README section 2), and the
+       6289 s (5313180) to 1922 s (f927799; 2198 and 2726 s on cf7b3b4
+       and dfb5a97 with two more faults, README section 2), and the
        test files run at once; make check prints the time of every
        signoff check, bench and fault. The benches still miss the plan's
        10 minutes on 2 cores (signoff/pending, bench:signoff_benches).

@@ -89,17 +89,21 @@ of the files. It counts a failing test that signoff/pending lists as
 tests:<name> as a listed miss, which does not fail the run, and fails the
 run when a listed test passes.
 
-A clean-clone `.ci/run` of cf7b3b4 with an empty HOME took 40 min 43 s
-pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) on 2026-12-26. The
-stage times were 71 s for the tables, 6 s for the build, 146 s for the
-tests, 21 s for the study and 2198 s for signoff, of which the benches
-took 1943 s and the faults 254 s. The offset bench's 200 runs take most
-of sign-off (3102 s of run time, 15.5 s a run), because each point of a
-dc sweep is an operating point from the start in ngspice's HSPICE mode
-and the extracted substrate leaves a dense block of 470 nodes on vss
-(section 6 of doc/gilbert_mult_solver.md). With the 10 minutes that
-lif_neuron is planned to add on 2 cores (Ranfet architecture, section
-7), CI would take about 51 of its 60 minutes.
+Two clean-clone `.ci/run`s with an empty HOME, pinned to 2 cores
+(`taskset -c 0,1 bash .ci/run`) on 2026-12-26, took 40 min 43 s (cf7b3b4)
+and 50 min 9 s (dfb5a97). The stage times were 71 and 73 s for the
+tables, 6 and 9 s for the build, 146 and 175 s for the tests, 21 and 26 s
+for the study, and 2198 and 2726 s for signoff, of which the benches took
+1943 and 2447 s and the faults 254 and 279 s. The change between the two
+commits does not touch the benches or the tables, and the tests and the
+study ran 20 to 24 % slower as well, so most of the spread is the speed of
+the machine at the time. The offset bench's 200 runs take most of
+sign-off (3102 and 3927 s of run time), because each point of a dc sweep
+is an operating point from the start in ngspice's HSPICE mode and the
+extracted substrate leaves a dense block of 470 nodes on vss (section 6
+of doc/gilbert_mult_solver.md). With the 10 minutes that lif_neuron is
+planned to add on 2 cores (Ranfet architecture, section 7), CI would take
+51 to 60 of its 60 minutes, with no margin left on the slower run.
 
 ## 3 Device tables
 
