@@ -12,7 +12,7 @@ of the one-process-per-corner runner (rows E1 to E4) into the project,
 with the findings made while the tables were built (rows T1 to T4),
 while the specific current and thresholds were extracted (rows T5 and
 T6), those of the review of the device tables and figures (rows F1
-to F6) and those of the review of the sizer and the design scripts (rows
+to F7) and those of the review of the sizer and the design scripts (rows
 V1 to V13). A row names the failing case, its severity, the fix made here or the reason
 there is none yet, and the test or run that covers it. Where the part it
 concerns is not built, the row names the pending item of signoff/pending
@@ -736,6 +736,12 @@ corner swapped: 22 cases of runner.test, which no longer hangs).
        worker whose parent ends stops its ngspice.
      - runner.test runner-writer-thresholds, -flicker and -folder,
        runner-stop-1, runner-flicker-6.
+   * - F7
+     - VT(gm)'s tangent took the model's gm, which leaves out the kit's
+       series resistance: 72.9 mV high (pfet_01v8_lvt, 0.35 um, fs).
+     - low
+     - The slope is the drain current's difference quotient over VGS.
+     - vtgm.test vtgm-direct-1; extract.test extract-gm-1.
 
 9 Review of the sizer and the design scripts
 --------------------------------------------

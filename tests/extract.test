@@ -305,35 +305,66 @@ test extract-fit-1 {gm at or below zero inside the window fails} -body {
 # Maximum-gm threshold
 # ----------------------------------------------------------------------------
 
-# Chosen: VT = 0.45 V, VDS = 50 mV, beta = 200 uA/V2, theta = 0.5 /V.
-# The largest gm is at x = VDS (VGS = 0.5 V, a node), where
+# VGS and ID of a curve, its gm left out: the maximum-gm threshold
+# takes its slope from ID alone
+proc vgs_id {curve} {
+    return [lrange $curve 0 1]
+}
+
+# Chosen: ID = 20 uA + 100 uS (VGS - 0.5) - 100 uA/V3 (VGS - 0.5)^3 on
+# 0.3 to 0.7 V in 5 mV steps, VDS = 50 mV.  The central difference
+# quotient with h = 5 mV is 100 uS (1 - 3 (VGS - 0.5)^2 - h^2), largest
+# at the node 0.5 V, where it is 100 uS (1 - 25e-6) = 99.9975 uS, so
+#   VT(gm) = 0.5 - 20 uA / 99.9975 uS - 25 mV = 0.5 - 0.200005 - 0.025
+#          = 0.274995 V
+# (the analytic gm of 100 uS would give 0.275 V).
+proc cubic {} {
+    set vgs [grid 0.3 0.005 81]
+    set id [lmap v $vgs {expr {20e-6 + 1e-4 * ($v - 0.5) - 1e-4 * ($v - 0.5) ** 3}}]
+    return [list $vgs $id]
+}
+
+test extract-gm-1 {the tangent takes the central difference quotient of ID at its largest} -body {
+    set strong [::ranfet::extract::max_gm {*}[cubic] 0.05]
+    list [dict get $strong vt_gm] [dict get $strong vgs_gm_max] [dict get $strong gm_max]
+} -match near -result {{0.274995 2e-7} {0.5 1e-9} {99.9975e-6 1e-11}}
+
+# Square law with VT = 0.45 V, VDS = 50 mV, beta = 200 uA/V2, theta =
+# 0.5 /V: the analytic gm is largest at x = VDS (VGS = 0.5 V), where
 #   ID = beta VDS^2 / (2 (1 + theta VDS)),
 #   gm = beta VDS (1 + theta VDS/2) / (1 + theta VDS)^2,
-# so the intercept less VDS/2 is
-#   0.5 - 25 mV x 1.025 / 1.0125 - 25 mV = 0.5 - 25.3086 mV - 25 mV
-#   = 0.449691 V.
-test extract-gm-1 {the tangent at the largest gm of a square-law curve gives its threshold} -body {
-    set strong [::ranfet::extract::max_gm {*}[square_law $curve_nodes 0.45 0.05 2e-4 0.5] 0.05]
-    list [dict get $strong vt_gm] [dict get $strong vgs_gm_max]
-} -match near -result {{0.449691 1e-6} {0.5 1e-9}}
+# so the analytic tangent less VDS/2 meets
+#   0.5 - 25 mV x 1.025 / 1.0125 - 25 mV = 0.449691 V.
+# The difference quotients of 5 mV nodes straddle the kink of gm there
+# and land the tangent within 1 mV of it.
+test extract-gm-4 {the tangent of a square-law curve lies within 1 mV of the analytic one} -body {
+    set strong [::ranfet::extract::max_gm {*}[vgs_id [square_law $curve_nodes 0.45 0.05 2e-4 0.5]] 0.05]
+    dict get $strong vt_gm
+} -match near -result {{0.449691 1e-3}}
 
 test extract-gm-2 {without degradation the tangent meets VT + VDS/2 exactly} -body {
     # theta = 0: the linear region is a straight line through VT + VDS/2;
-    # every node above VT + VDS has the same gm, and the first is taken
-    set strong [::ranfet::extract::max_gm {*}[square_law [grid 0.0 0.005 201] 0.45 0.05 2e-4 0.0] 0.05]
+    # every node above VT + VDS + 5 mV has the same difference quotient
+    set strong [::ranfet::extract::max_gm {*}[vgs_id [square_law [grid 0.0 0.005 201] 0.45 0.05 2e-4 0.0]] 0.05]
     dict get $strong vt_gm
 } -match near -result {{0.45 1e-6}}
 
-# Two maxima of gm, the higher one first and then second
+# Two maxima of gm, the higher one first and then second: ID the running
+# trapezoid sum of gm over VGS
 proc two_humps {first second} {
     set vgs [grid 0.0 0.01 101]
     set id {}
-    set gm {}
+    set previous {}
     foreach v $vgs {
-        lappend id [expr {1e-6 * (1.0 + $v)}]
-        lappend gm [expr {$first * exp(-pow(($v - 0.3) / 0.05, 2)) + $second * exp(-pow(($v - 0.7) / 0.05, 2)) + 1e-9}]
+        set g [expr {$first * exp(-pow(($v - 0.3) / 0.05, 2)) + $second * exp(-pow(($v - 0.7) / 0.05, 2)) + 1e-9}]
+        if {$previous eq {}} {
+            lappend id 1e-6
+        } else {
+            lappend id [expr {[lindex $id end] + 0.005 * ($g + $previous)}]
+        }
+        set previous $g
     }
-    return [list $vgs $id $gm]
+    return [list $vgs $id]
 }
 
 test extract-gm-3 {the higher of two gm maxima is taken, first or second} -body {
@@ -388,8 +419,13 @@ test extract-fail-3 {gm/ID that never falls to IC = 4 fails} -body {
 } -returnCodes error -match glob -result {curve: gm/ID never falls to * S/A (IC = 4) up to VGS 2.5 V}
 
 test extract-fail-4 {gm that is largest at the top of the curve fails} -body {
-    ::ranfet::extract::max_gm {*}[square_law [grid 0.0 0.005 101] 0.45 0.05 2e-4 0.5] 0.05
-} -returnCodes error -match glob -result {curve: gm is largest at the end of the curve, VGS 0.5 V*}
+    ::ranfet::extract::max_gm {*}[vgs_id [square_law [grid 0.0 0.005 101] 0.45 0.05 2e-4 0.5]] 0.05
+} -returnCodes error -match glob -result {curve: gm is largest at the end of the curve, VGS 0.495 V*}
+
+test extract-fail-11 {gm that is largest at the foot of the curve fails} -body {
+    # above VT + VDS with theta = 0.5 /V gm falls all the way
+    ::ranfet::extract::max_gm {*}[vgs_id [square_law [grid 0.6 0.005 81] 0.45 0.05 2e-4 0.5]] 0.05
+} -returnCodes error -match glob -result {curve: gm is largest at the end of the curve, VGS 0.605 V*}
 
 test extract-fail-6 {a value that is not a number fails} -body {
     lassign [ekv $curve_nodes 1.35 $ut 400e-9 0.4] vgs id gm
@@ -398,8 +434,13 @@ test extract-fail-6 {a value that is not a number fails} -body {
 
 test extract-fail-7 {lists of unequal length fail} -body {
     lassign [ekv $curve_nodes 1.35 $ut 400e-9 0.4] vgs id gm
-    ::ranfet::extract::max_gm $vgs [lrange $id 0 end-1] $gm 0.05
-} -returnCodes error -match glob -result {curve: a curve needs equal lists*}
+    ::ranfet::extract::max_gm $vgs [lrange $id 0 end-1] 0.05
+} -returnCodes error -result {curve: a curve needs equal lists of VGS and ID of three points or more}
+
+test extract-fail-12 {an ID that is not a number fails the maximum-gm threshold} -body {
+    lassign [cubic] vgs id
+    ::ranfet::extract::max_gm $vgs [lreplace $id 40 40 x2e-5] 0.05
+} -returnCodes error -result {curve: 'x2e-5' is not a number}
 
 test extract-fail-8 {VGS that does not rise fails} -body {
     lassign [ekv $curve_nodes 1.35 $ut 400e-9 0.4] vgs id gm

@@ -5,7 +5,7 @@
 #   set weak [::ranfet::extract::specific $vgs $id $gm [::ranfet::extract::ut 27] 2.0]
 #   dict get $weak n                ;# 1.31
 #   dict get $weak fit_rms          ;# % of gm/ID, EKV fit over the window
-#   set strong [::ranfet::extract::max_gm $vgs $id $gm 0.05]
+#   set strong [::ranfet::extract::max_gm $vgs $id 0.05]
 #   dict get $strong vt_gm          ;# V
 
 package provide ranfet::extract 1.0
@@ -51,15 +51,17 @@ proc ::ranfet::extract::ut {temp} {
 # Curves
 # ----------------------------------------------------------------------------
 
-# A curve is three equal lists: VGS rising, ID above zero, gm
+# A curve is equal lists of three points or more: VGS rising, ID above
+# zero, and gm where the caller gives it
 proc ::ranfet::extract::check_curve {vgs id gm what} {
     set count [llength $vgs]
-    if {$count < 3 || [llength $id] != $count || [llength $gm] != $count} {
-        error "$what: a curve needs equal lists of VGS, ID and gm of three points or more"
+    set names [expr {$gm eq "" ? "VGS and ID" : "VGS, ID and gm"}]
+    if {$count < 3 || [llength $id] != $count || ($gm ne "" && [llength $gm] != $count)} {
+        error "$what: a curve needs equal lists of $names of three points or more"
     }
     set previous {}
     foreach v $vgs i $id g $gm {
-        foreach value [list $v $i $g] {
+        foreach value [list $v $i {*}[expr {$gm eq "" ? {} : [list $g]}]] {
             if {![::ranfet::fit::is_number $value]} {
                 error "$what: '$value' is not a number"
             }
@@ -261,29 +263,39 @@ proc ::ranfet::extract::crossing {vgs id ratios start target what name} {
 }
 
 # Maximum-gm threshold of one curve at a small VDS: the VGS intercept of
-# the tangent to ID(VGS) at the node of largest gm, less VDS/2.  The
-# intercept is stationary at the maximum, so the node is close enough.
-proc ::ranfet::extract::max_gm {vgs id gm vds {what curve}} {
-    check_curve $vgs $id $gm $what
-    set best 0
-    set k 0
-    foreach g $gm {
-        if {$g > [lindex $gm $best]} {set best $k}
-        incr k
+# the tangent to ID(VGS) at the node of largest gm, less VDS/2.  ID is
+# the drain current, which is the current through the drain terminal
+# but for the junction currents, and gm at an inner node is its central
+# difference quotient over VGS, so that the tangent touches the curve
+# that the terminals see, series source and drain resistance included
+# (the model's own gm leaves them out).  The intercept is stationary at
+# the maximum, so the node is close enough.
+proc ::ranfet::extract::max_gm {vgs id vds {what curve}} {
+    check_curve $vgs $id {} $what
+    set last [expr {[llength $id] - 2}]
+    set best 1
+    set best_slope {}
+    for {set k 1} {$k <= $last} {incr k} {
+        set slope [expr {([lindex $id $k+1] - [lindex $id $k-1]) \
+            / double([lindex $vgs $k+1] - [lindex $vgs $k-1])}]
+        if {$best_slope eq {} || $slope > $best_slope} {
+            set best $k
+            set best_slope $slope
+        }
     }
-    if {$best == 0 || $best == [llength $gm] - 1} {
+    if {$best == 1 || $best == $last} {
         error "$what: gm is largest at the end of the curve, VGS [lindex $vgs $best] V; no maximum in the curve"
     }
     set v [lindex $vgs $best]
-    set vt [expr {$v - double([lindex $id $best]) / [lindex $gm $best] - $vds / 2.0}]
-    return [dict create vt_gm $vt vgs_gm_max $v gm_max [lindex $gm $best]]
+    set vt [expr {$v - double([lindex $id $best]) / $best_slope - $vds / 2.0}]
+    return [dict create vt_gm $vt vgs_gm_max $v gm_max $best_slope]
 }
 
 # Every figure of one length: IS per square (IS L / W) with the
 # finger width w and the length l in um
 proc ::ranfet::extract::length {l w ut vds_linear half linear what} {
     set weak [specific {*}$half $ut [expr {double($w) / $l}] "$what, VDS = VDD/2"]
-    set strong [max_gm {*}$linear $vds_linear "$what, VDS = $vds_linear V"]
+    set strong [max_gm [lindex $linear 0] [lindex $linear 1] $vds_linear "$what, VDS = $vds_linear V"]
     set result [dict create n [dict get $weak n] \
         is [expr {[dict get $weak is] * $l / $w}] \
         fit_rms [dict get $weak fit_rms] fit_worst [dict get $weak fit_worst] \

@@ -128,7 +128,9 @@ serve the tables.
 Beside each table a file (<device>.thresholds) holds, for every length,
 the slope factor n, the specific current IS per square, the rms and worst
 error of their fit, the constant-current threshold at IS and the
-maximum-gm threshold. They are taken from a VGS sweep from -0.8 to 2.0 V
+maximum-gm threshold, whose tangent takes its slope from the difference
+quotient of the drain current over VGS (the model's own gm leaves out
+the kit's series source and drain resistance). They are taken from a VGS sweep from -0.8 to 2.0 V
 in 5 mV steps at VSB = 0, at VDS of half the corner's supply and at
 50 mV, which the table's ngspice process runs after the table steps. n
 and IS are fitted together to the EKV interpolation of gm/ID on every
