@@ -89,21 +89,22 @@ of the files. It counts a failing test that signoff/pending lists as
 tests:<name> as a listed miss, which does not fail the run, and fails the
 run when a listed test passes.
 
-Two clean-clone `.ci/run`s with an empty HOME, pinned to 2 cores
-(`taskset -c 0,1 bash .ci/run`) on 2026-12-26, took 40 min 43 s (cf7b3b4)
-and 50 min 9 s (dfb5a97). The stage times were 71 and 73 s for the
-tables, 6 and 9 s for the build, 146 and 175 s for the tests, 21 and 26 s
-for the study, and 2198 and 2726 s for signoff, of which the benches took
-1943 and 2447 s and the faults 254 and 279 s. The change between the two
-commits does not touch the benches or the tables, and the tests and the
-study ran 20 to 24 % slower as well, so most of the spread is the speed of
-the machine at the time. The offset bench's 200 runs take most of
-sign-off (3102 and 3927 s of run time), because each point of a dc sweep
-is an operating point from the start in ngspice's HSPICE mode and the
-extracted substrate leaves a dense block of 470 nodes on vss (section 6
-of doc/gilbert_mult_solver.md). With the 10 minutes that lif_neuron is
-planned to add on 2 cores (Ranfet architecture, section 7), CI would take
-51 to 60 of its 60 minutes, with no margin left on the slower run.
+Three clean-clone `.ci/run`s with an empty HOME, pinned to 2 cores
+(`taskset -c 0,1 bash .ci/run`), took 40 min 43 s (cf7b3b4, 2026-12-26),
+50 min 9 s (dfb5a97, 2026-12-26) and 56 min 7 s (56e8094, 2026-12-27,
+alone on the machine). The stage times were 71, 73 and 65 s for the
+tables, 6, 9 and 6 s for the build, 146, 175 and 177 s for the tests, 21,
+26 and 28 s for the study, and 2198, 2726 and 3090 s for signoff, of
+which the benches took 1943, 2447 and 2766 s and the faults 254, 279 and
+324 s. None of the changes between the three commits touches the benches
+or the cell, so the spread is the speed of the machine at the time. The
+offset bench's 200 runs take most of sign-off (3102, 3927 and 4437 s of
+run time), because each point of a dc sweep is an operating point from
+the start in ngspice's HSPICE mode and the extracted substrate leaves a
+dense block of 470 nodes on vss (section 6 of doc/gilbert_mult_solver.md).
+With the 10 minutes that lif_neuron is planned to add on 2 cores (Ranfet
+architecture, section 7), CI would take 51 to 67 minutes, over its 60
+minutes on the slowest run.
 
 ## 3 Device tables
 
