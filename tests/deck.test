@@ -63,10 +63,10 @@ test deck-curves-1 {two extraction sweeps after the steps, written per device} -
         [string first {ranfet: curves written} $deck]]
     list [regexp -all -line -inline {^alter v\S+ dc = \S+$} $after] \
         [regexp -all -line {^dc vgs -0.8 2.0 0.005$} $after] \
-        [regexp -all -line -inline {^wrdata \S+_curve_\S+ n0p15_id n0p15_gm n0p18_id} $after] \
+        [regexp -all -line -inline {^wrdata nfet_01v8_curve_\S+ n0p15_id \S+ \S+} $after] \
         [regexp -all -line {^let q4_gm = @m.xq4.msky130_fd_pr__pfet_01v8_lvt\[gm\]$} $after] \
         [regexp -line {^echo ranfet: curves written$} $after]
-} -result {{{alter vsb dc = 0} {alter vds dc = 0.05} {alter vds dc = 0.81}} 2 {{wrdata nfet_01v8_curve_linear.txt n0p15_id n0p15_gm n0p18_id} {wrdata nfet_01v8_curve_half.txt n0p15_id n0p15_gm n0p18_id}} 2 0}
+} -result {{{alter vsb dc = 0} {alter vds dc = 0.05} {alter vds dc = 0.81}} 2 {{wrdata nfet_01v8_curve_linear.txt n0p15_id n0p18_id n0p25_id} {wrdata nfet_01v8_curve_half.txt n0p15_id n0p15_gm n0p18_id}} 2 0}
 
 # after the curves: one noise run a length and gm/ID, on that instance's
 # own output, with the gate at the last falling crossing of the target

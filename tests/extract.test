@@ -91,6 +91,12 @@ proc square_law {vgs vt vds beta theta} {
     return [list $vgs $id $gm]
 }
 
+# VGS and ID of a curve, its gm left out: the maximum-gm threshold
+# takes its slope from ID alone
+proc vgs_id {curve} {
+    return [lrange $curve 0 1]
+}
+
 # UT at 27 C: 8.617333e-5 V/K x 300.15 K = 25.8649 mV
 set ut [::ranfet::extract::ut 27]
 set curve_nodes [grid -0.1 0.005 321]
@@ -113,7 +119,7 @@ test extract-ekv-1 {an EKV curve gives its chosen n, IS and VT(IS) with no fit e
 
 test extract-ekv-2 {IS per square of a length: IS L / W} -body {
     set half [ekv $curve_nodes 1.35 $ut 400e-9 0.4]
-    set linear [square_law $curve_nodes 0.45 0.05 2e-4 0.5]
+    set linear [vgs_id [square_law $curve_nodes 0.45 0.05 2e-4 0.5]]
     set result [::ranfet::extract::length 0.5 1.0 $ut 0.05 $half $linear test]
     list [dict get $result is] [dict get $result n]
 } -match near -result {{200e-9 0.2e-9} {1.35 1e-4}}
@@ -304,12 +310,6 @@ test extract-fit-1 {gm at or below zero inside the window fails} -body {
 # ----------------------------------------------------------------------------
 # Maximum-gm threshold
 # ----------------------------------------------------------------------------
-
-# VGS and ID of a curve, its gm left out: the maximum-gm threshold
-# takes its slope from ID alone
-proc vgs_id {curve} {
-    return [lrange $curve 0 1]
-}
 
 # Chosen: ID = 20 uA + 100 uS (VGS - 0.5) - 100 uA/V3 (VGS - 0.5)^3 on
 # 0.3 to 0.7 V in 5 mV steps, VDS = 50 mV.  The central difference

@@ -226,10 +226,9 @@ test figures-gmid-7 {the gm/ID solve refuses a length the device lacks, the kit 
 
 # The extraction comes from its own VGS sweep in 5 mV steps.  The table
 # sweep, read at VT(IS), VDS = VDD/2 and VSB = 0, must give ID = IS W/L
-# and gm/ID = (sqrt(5) - 1)/2 of the peak, and the tangent to the
-# table's ID at VDS = 50 mV, its slope the central difference quotient
-# over the table's 25 mV VGS nodes, taken where that is largest, must
-# give VT(gm).
+# and gm/ID = (sqrt(5) - 1)/2 of the peak, and the extraction's
+# tangent taken on the table's ID at VDS = 50 mV over its 25 mV VGS
+# nodes must give VT(gm).
 proc extraction_misses {corner} {
     global limit
     set vds [::ranfet::devices::vds_half $corner]
@@ -250,16 +249,8 @@ proc extraction_misses {corner} {
             set ids [lmap vgs $nodes {
                 dict get [::ranfet::lookup::point $device $name $l $vgs 0.05 0.0] id
             }]
-            set best {}
-            for {set k 1} {$k < [llength $nodes] - 1} {incr k} {
-                set slope [expr {([lindex $ids $k+1] - [lindex $ids $k-1]) \
-                    / ([lindex $nodes $k+1] - [lindex $nodes $k-1])}]
-                if {$best eq {} || $slope > [lindex $best 1]} {
-                    set best [list $k $slope]
-                }
-            }
-            lassign $best k slope
-            set vt [expr {[lindex $nodes $k] - [lindex $ids $k] / $slope - 0.025}]
+            set vt [dict get [::ranfet::extract::max_gm $nodes $ids 0.05 \
+                "$device L $l, table at VDS = 50 mV"] vt_gm]
             set e_vt [expr {1000.0 * ($vt - [dict get $e vt_gm])}]
             if {abs($e_id) > $limit || abs($e_ratio) > $limit || abs($e_vt) > 5.0} {
                 lappend off [format "%s L %s: ID at VT(IS) %+.2f %%, gm/ID %+.2f %%, VT(gm) from the table %+.1f mV" \

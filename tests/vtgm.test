@@ -4,9 +4,10 @@
 
 # Needs the extractions of build/tables (make tables).  One ngspice
 # process sweeps pfet_01v8_lvt at L = 0.35 um, fs, VSB = 0 and VSD =
-# 50 mV in 5 mV steps with the table's finger, and the tangent is taken
-# here with the difference quotient of the terminal drain current (the
-# current through the drain's sense source) over VGS as its slope.
+# 50 mV in 5 mV steps with the table's finger, and the extraction's
+# tangent is taken on the terminal drain current (the current through
+# the drain's sense source) of that sweep.  extract.test holds the
+# tangent's own hand calculation (extract-gm-1).
 
 package require tcltest
 namespace import ::tcltest::*
@@ -39,25 +40,10 @@ proc direct_sweep {corner device l vds first last step folder} {
     return [list [dict get $table v-sweep] [dict get $table id_terminal]]
 }
 
-# VGS intercept less VDS/2 of the tangent at the node of largest
-# dID/dVGS, the slope being the central difference quotient of ID
-proc terminal_vt_gm {vgs id vds} {
-    set best {}
-    for {set k 1} {$k < [llength $id] - 1} {incr k} {
-        set slope [expr {([lindex $id $k+1] - [lindex $id $k-1]) \
-            / ([lindex $vgs $k+1] - [lindex $vgs $k-1])}]
-        if {$best eq {} || $slope > [lindex $best 1]} {
-            set best [list $k $slope]
-        }
-    }
-    lassign $best k slope
-    return [expr {[lindex $vgs $k] - [lindex $id $k] / $slope - $vds / 2.0}]
-}
-
 test vtgm-direct-1 {pfet_01v8_lvt, L = 0.35 um, fs: the stored VT(gm) within 5 mV of the tangent to the terminal ID(VGS) of a direct sweep} -body {
     set corner [lindex $corners [lsearch -index 1 $corners fs]]
     lassign [direct_sweep $corner pfet_01v8_lvt 0.35 0.05 -0.8 2.0 0.005 $scratch] vgs id
-    set direct [terminal_vt_gm $vgs $id 0.05]
+    set direct [dict get [::ranfet::extract::max_gm $vgs $id 0.05 "direct sweep"] vt_gm]
     set stored [dict get [::ranfet::extract::read \
         [::ranfet::extract::path $tables fs pfet_01v8_lvt]] lengths 0.35 vt_gm]
     set off [expr {1000.0 * ($stored - $direct)}]

@@ -193,7 +193,7 @@ proc ::ranfet::deck::sweep {corner devices} {
     set writes [dict create half {} linear {}]
     foreach device $devices {
         foreach kind {half linear} {
-            dict lappend writes $kind "wrdata [curve_file $device $kind] [join [curve_columns $records $device]]"
+            dict lappend writes $kind "wrdata [curve_file $device $kind] [join [curve_columns $records $device $kind]]"
         }
     }
     set curves [string map [list \
@@ -242,11 +242,16 @@ proc ::ranfet::deck::curve_file {device kind} {
 }
 
 # Columns of a curve file after the VGS scale: ID and gm of each length
-proc ::ranfet::deck::curve_columns {records device} {
+# in the half-supply curve, ID alone in the linear one, whose maximum-gm
+# threshold takes its slope from ID
+proc ::ranfet::deck::curve_columns {records device kind} {
+    set quantities [expr {$kind eq "linear" ? {id} : {id gm}}]
     set columns {}
     foreach record $records {
         if {[dict get $record device] ne $device} continue
-        lappend columns [dict get $record name]_id [dict get $record name]_gm
+        foreach quantity $quantities {
+            lappend columns [dict get $record name]_$quantity
+        }
     }
     return $columns
 }

@@ -61,7 +61,9 @@ proc ::ranfet::extract::check_curve {vgs id gm what} {
     }
     set previous {}
     foreach v $vgs i $id g $gm {
-        foreach value [list $v $i {*}[expr {$gm eq "" ? {} : [list $g]}]] {
+        set values [list $v $i]
+        if {$gm ne ""} {lappend values $g}
+        foreach value $values {
             if {![::ranfet::fit::is_number $value]} {
                 error "$what: '$value' is not a number"
             }
@@ -292,10 +294,11 @@ proc ::ranfet::extract::max_gm {vgs id vds {what curve}} {
 }
 
 # Every figure of one length: IS per square (IS L / W) with the
-# finger width w and the length l in um
+# finger width w and the length l in um; half is the VDD/2 curve {VGS
+# ID gm}, linear the small-VDS curve {VGS ID}
 proc ::ranfet::extract::length {l w ut vds_linear half linear what} {
     set weak [specific {*}$half $ut [expr {double($w) / $l}] "$what, VDS = VDD/2"]
-    set strong [max_gm [lindex $linear 0] [lindex $linear 1] $vds_linear "$what, VDS = $vds_linear V"]
+    set strong [max_gm {*}$linear $vds_linear "$what, VDS = $vds_linear V"]
     set result [dict create n [dict get $weak n] \
         is [expr {[dict get $weak is] * $l / $w}] \
         fit_rms [dict get $weak fit_rms] fit_worst [dict get $weak fit_worst] \

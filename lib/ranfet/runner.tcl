@@ -113,9 +113,9 @@ proc ::ranfet::runner::reduce_curves {run device} {
     foreach key {folder corner records} {set $key [dict get $run $key]}
     set where "run $folder, device $device, extraction curves"
     set nodes [::ranfet::devices::curve_nodes]
-    set columns [concat v-sweep [::ranfet::deck::curve_columns $records $device]]
     set curves {}
     foreach kind {half linear} {
+        set columns [concat v-sweep [::ranfet::deck::curve_columns $records $device $kind]]
         set path [file join $folder [::ranfet::deck::curve_file $device $kind]]
         if {[catch {::ranfet::fit::read_table $path} table]} {
             error "$where: $table"
@@ -142,10 +142,9 @@ proc ::ranfet::runner::reduce_curves {run device} {
         if {[dict get $record device] ne $device} continue
         set name [dict get $record name]
         set l [dict get $record l]
-        foreach kind {half linear} {
-            set table [dict get $curves $kind]
-            set $kind [list $nodes [dict get $table ${name}_id] [dict get $table ${name}_gm]]
-        }
+        set half [dict get $curves half]
+        set half [list $nodes [dict get $half ${name}_id] [dict get $half ${name}_gm]]
+        set linear [list $nodes [dict get $curves linear ${name}_id]]
         dict set lengths $l [::ranfet::extract::length $l $w $ut \
             $::ranfet::devices::vds_linear $half $linear "$where, L = $l um"]
     }

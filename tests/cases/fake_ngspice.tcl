@@ -56,8 +56,8 @@ for {set i 0} {$g0 + $i * $gs <= $g1 + 1e-9} {incr i} {lappend vgs [expr {$g0 + 
 set vds {}
 for {set i 0} {$d0 + $i * $ds <= $d1 + 1e-9} {incr i} {lappend vds [expr {$d0 + $i * $ds}]}
 
-# Drain current of the curve at VDS = 50 mV and its slope: a softplus
-# squared, degraded at high VGS, so that gm has a maximum inside the
+# Drain current of the curve at VDS = 50 mV: a softplus squared,
+# degraded at high VGS, so that its slope has a maximum inside the
 # sweep.  The softplus takes its series where log(1 + e) would lose
 # digits.
 proc softplus {x} {
@@ -70,12 +70,6 @@ proc softplus {x} {
 proc current {v} {
     set s [softplus [expr {($v - 0.4) / (2.0 * 1.3 * 0.0259)}]]
     return [expr {1e-6 * $s * $s / (1.0 + 0.5 * $s) ** 2}]
-}
-proc slope {v} {
-    set x [expr {($v - 0.4) / (2.0 * 1.3 * 0.0259)}]
-    set s [softplus $x]
-    set sigmoid [expr {1.0 / (1.0 + exp(-$x))}]
-    return [expr {1e-6 * 2.0 * $s / (1.0 + 0.5 * $s) ** 3 * $sigmoid / (2.0 * 1.3 * 0.0259)}]
 }
 
 # The curve at half the supply is the charge-based EKV curve with
@@ -150,11 +144,13 @@ foreach line [split $deck \n] {
         set rows {}
         foreach v $curve {
             set row [list $v]
-            foreach {id gm} $columns {
-                if {[string match *half $file]} {
-                    lappend row [ekv_current $v] [ekv_slope $v]
+            foreach column $columns {
+                if {![string match *half $file]} {
+                    lappend row [current $v]
+                } elseif {[string match *_gm $column]} {
+                    lappend row [ekv_slope $v]
                 } else {
-                    lappend row [current $v] [slope $v]
+                    lappend row [ekv_current $v]
                 }
             }
             lappend rows " [join $row { }]"
