@@ -103,7 +103,7 @@ run time), because each point of a dc sweep is an operating point from
 the start in ngspice's HSPICE mode and the extracted substrate leaves a
 dense block of 470 nodes on vss (section 6 of doc/gilbert_mult_solver.md).
 With the 10 minutes that lif_neuron is planned to add on 2 cores (Ranfet
-architecture, section 7), CI would take 51 to 67 minutes, over its 60
+architecture, section 7), CI would take 51 to 66 minutes, over its 60
 minutes on the slowest run.
 
 ## 3 Device tables
