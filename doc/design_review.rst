@@ -12,7 +12,7 @@ of the one-process-per-corner runner (rows E1 to E4) into the project,
 with the findings made while the tables were built (rows T1 to T4),
 while the specific current and thresholds were extracted (rows T5 and
 T6), those of the review of the device tables and figures (rows F1
-to F7) and those of the review of the sizer and the design scripts (rows
+to F8) and those of the review of the sizer and the design scripts (rows
 V1 to V13). A row names the failing case, its severity, the fix made here or the reason
 there is none yet, and the test or run that covers it. Where the part it
 concerns is not built, the row names the pending item of signoff/pending
@@ -742,6 +742,13 @@ corner swapped: 22 cases of runner.test, which no longer hangs).
      - low
      - The slope is the drain current's difference quotient over VGS.
      - vtgm.test vtgm-direct-1; extract.test extract-gm-1.
+   * - F8
+     - devices.md named ngspice-45 only; the tables run in ngspice's
+       default mode, signoff's benches in the kit's (ngbehavior=hsa), and
+       pfet_01v8's output conductance differs at ff_cold.
+     - low
+     - README section 3 and devices.md section 1 name both modes.
+     - figures.test figures-report-1.
 
 9 Review of the sizer and the design scripts
 --------------------------------------------
