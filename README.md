@@ -8,33 +8,33 @@ threshold) as lookup tables, and sizes transistors from those tables. The
 tool is written in Tcl and writes hand-written SPICE decks and ngspice
 control scripts.
 
-The first block is gilbert_mult, a Gilbert-type four-quadrant multiplier that
-serves as the synapse-weight cell of an analog multiply-accumulate column. Its
-design script (designs/gilbert_mult/size.tcl) sizes the tail, the Y pair and
-the quad with the sizer from chosen gm/ID, L and tail current and writes the
-sizes file, from which the netlist writer and a Magic Tcl script draw the
-cell; signoff checks it after Magic's RC extraction. The predictor
-(designs/gilbert_mult/predict.tcl) forms the transconductances, the supply
-current and both bandwidths of the cell from the tables alone, and the
-predict bench compares them with the extracted cell. The cell meets every
-binding row but nonlinearity_mismatch, the product fit residual under
-mismatch, which it meets at tt, ss_hot, sf and fs (3.08 to 3.50 % FS) and
-misses at ff_cold with 6.56 % FS against 5 % (signoff run on 2026-12-25).
-Both nonlinearity rows read one fit, made by the dc bench's post script
-(lib/ranfet/fit.tcl): Vout = V(outp) - V(outn) is fitted by K X Y + c in
-least squares with equal weights over the 13 by 13 points of X and Y from
--150 to 150 mV in 25 mV steps, the full scale FS is abs(K) (0.15 V)^2,
-and the figure is the largest residual over FS. Under mismatch the same
-fit is made on each sample, so the sample's input offsets count in the
-residual and its output offset, which c takes up, does not. The figure
-depends on that grid: 48 of the 169 points (28 %) lie on the edges of
-the range, where the cell compresses, and a fit over a finer
-grid, or one weighted over the continuous input square, gives a higher K,
-with which the nominal nonlinearity at ff_cold (4.63 % FS on the 13 by 13
-grid in the same run) fails 5 % FS. The gain of the 13 by 13 fit holds the residual
-within the limit at every input of +/-150 mV.
-The sizing study (doc/gilbert_mult_sizing.md) records the points tried,
-its Monte Carlo on the schematic and why the kept one was kept; the three
+The first block is gilbert_mult, a Gilbert-type four-quadrant multiplier
+that serves as the synapse-weight cell of an analog multiply-accumulate
+column. Its design script (designs/gilbert_mult/size.tcl) sizes the tail,
+the Y pair and the quad with the sizer from chosen gm/ID, L and tail
+current and writes the sizes file, from which the netlist writer and a
+Magic Tcl script draw the cell; signoff checks it after Magic's RC
+extraction. The predictor (designs/gilbert_mult/predict.tcl) forms the
+transconductances, the supply current and both bandwidths of the cell from
+the tables alone, and the predict bench compares them with the extracted
+cell. The cell meets every binding row but nonlinearity_mismatch, the
+product fit residual under mismatch, which it meets at tt, ss_hot, sf and
+fs (3.08 to 3.50 % FS) and misses at ff_cold with 6.56 % FS against 5 %
+(signoff run on 2026-12-25). Both nonlinearity rows read one fit, made by
+the dc bench's post script (lib/ranfet/fit.tcl): Vout = V(outp) - V(outn)
+is fitted by K X Y + c in least squares with equal weights over the 13 by
+13 points of X and Y from -150 to 150 mV in 25 mV steps, the full scale FS
+is abs(K) (0.15 V)^2, and the figure is the largest residual over FS.
+Under mismatch the same fit is made on each sample, so the sample's input
+offsets count in the residual and its output offset, which c takes up,
+does not. The figure depends on that grid: 48 of the 169 points (28 %) lie
+on the edges of the range, where the cell compresses, and a fit over a
+finer grid, or one weighted over the continuous input square, gives a
+higher K, with which the nominal nonlinearity at ff_cold (4.63 % FS on the
+13 by 13 grid in the same run) fails 5 % FS. The gain of the 13 by 13 fit
+holds the residual within the limit at every input of +/-150 mV. The
+sizing study (doc/gilbert_mult_sizing.md) records the points tried, its
+Monte Carlo on the schematic and why the kept one was kept; the three
 attempts at that row are recorded in doc/gilbert_mult_attempts.
 
 The device tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt are built at
@@ -143,29 +143,29 @@ Beside each table a file (<device>.thresholds) holds, for every length,
 the slope factor n, the specific current IS per square, the rms and worst
 error of their fit, the constant-current threshold at IS and the
 maximum-gm threshold, whose tangent takes its slope from the difference
-quotient of the drain current over VGS (the model's own gm leaves out
-the kit's series source and drain resistance). They are taken from a VGS sweep from -0.8 to 2.0 V
-in 5 mV steps at VSB = 0, at VDS of half the corner's supply and at
-50 mV, which the table's ngspice process runs after the table steps. n
-and IS are fitted together to the EKV interpolation of gm/ID on every
-node of the half-supply sweep whose drain current per square (ID L/W)
-lies between 100 pA and 10 uA, by least squares on the logarithm of
-gm/ID. The tables and these extractions are simulated in ngspice's default
-mode, whereas the kit's spinit sets the HSPICE compatibility mode
-(`set ngbehavior=hsa`), which signoff uses for every bench of the cell;
-at ff_cold the output conductance of pfet_01v8 differs between the two,
-so figures simulated in the kit's mode can differ from the tables there.
-(ngspice also reads a .spiceinit in the home folder; .ci/run builds the
-tables with an empty one.) A second file (<device>.flicker) holds the flicker
-corner of every length at gm/ID of 5, 10, 15 and 20 S/A, VDS of half the
-supply and VSB = 0: the same process sets the gate for each target from
-the sweep at half the supply and runs a noise analysis of one instance
-at a time, from 1 Hz to 1 THz. The corner is where the drain-current
-noise density is twice its thermal floor. The figures are formed at
-lookup and never stored, and IC is ID/(IS W/L). Where the fit's worst
-error is large (over 20 % on pfet_01v8 at most lengths, whose gm/ID has a
-shoulder in moderate inversion), IC is an approximate inversion level,
-and the lookup says so.
+quotient of the drain current over VGS (the model's own gm leaves out the
+kit's series source and drain resistance). They are taken from a VGS sweep
+from -0.8 to 2.0 V in 5 mV steps at VSB = 0, at VDS of half the corner's
+supply and at 50 mV, which the table's ngspice process runs after the
+table steps. n and IS are fitted together to the EKV interpolation of
+gm/ID on every node of the half-supply sweep whose drain current per
+square (ID L/W) lies between 100 pA and 10 uA, by least squares on the
+logarithm of gm/ID. The tables and these extractions are simulated in
+ngspice's default mode, whereas the kit's spinit sets the HSPICE
+compatibility mode (`set ngbehavior=hsa`), which signoff uses for every
+bench of the cell; at ff_cold the output conductance of pfet_01v8 differs
+between the two, so figures simulated in the kit's mode can differ from
+the tables there. (ngspice also reads a .spiceinit in the home folder;
+.ci/run builds the tables with an empty one.) A second file
+(<device>.flicker) holds the flicker corner of every length at gm/ID of 5,
+10, 15 and 20 S/A, VDS of half the supply and VSB = 0: the same process
+sets the gate for each target from the sweep at half the supply and runs a
+noise analysis of one instance at a time, from 1 Hz to 1 THz. The corner
+is where the drain-current noise density is twice its thermal floor. The
+figures are formed at lookup and never stored, and IC is ID/(IS W/L).
+Where the fit's worst error is large (over 20 % on pfet_01v8 at most
+lengths, whose gm/ID has a shoulder in moderate inversion), IC is an
+approximate inversion level, and the lookup says so.
 
 The sizer (lib/ranfet/size.tcl) takes the current of one finger at the
 asked gm/ID from the lookup, rounds the finger count to the nearest whole
