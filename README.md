@@ -102,17 +102,18 @@ of the files. It counts a failing test that signoff/pending lists as
 tests:<name> as a listed miss, which does not fail the run, and fails the
 run when a listed test passes.
 
-Three clean-clone `.ci/run`s with an empty HOME, pinned to 2 cores
+Four clean-clone `.ci/run`s with an empty HOME, pinned to 2 cores
 (`taskset -c 0,1 bash .ci/run`), took 40 min 43 s (cf7b3b4, 2026-12-26),
-50 min 9 s (dfb5a97, 2026-12-26) and 56 min 7 s (56e8094, 2026-12-27,
-alone on the machine). The stage times were 71, 73 and 65 s for the
-tables, 6, 9 and 6 s for the build, 146, 175 and 177 s for the tests, 21,
-26 and 28 s for the study, and 2198, 2726 and 3090 s for signoff, of
-which the benches took 1943, 2447 and 2766 s and the faults 254, 279 and
-324 s. None of the changes between the three commits touches the benches
-or the cell, so the spread is the speed of the machine at the time. The
-offset bench's 200 runs take most of sign-off (3102, 3927 and 4437 s of
-run time), because each point of a dc sweep is an operating point from
+50 min 9 s (dfb5a97, 2026-12-26), 56 min 7 s (56e8094, 2026-12-27) and 48
+min 59 s (80b8c9d, 2026-12-27), the last two alone on the machine. The
+stage times were 71, 73, 65 and 81 s for the tables, 6, 9, 6 and 6 s for
+the build, 146, 175, 177 and 224 s for the tests, 21, 26, 28 and 27 s for
+the study, and 2198, 2726, 3090 and 2600 s for signoff, of which the
+benches took 1943, 2447, 2766 and 2345 s and the faults 254, 279, 324 and
+254 s. None of the changes between the four commits touches the benches or
+the cell, so the spread is the speed of the machine at the time. The
+offset bench's 200 runs take most of sign-off (3102, 3927, 4437 and 3645 s
+of run time), because each point of a dc sweep is an operating point from
 the start in ngspice's HSPICE mode and the extracted substrate leaves a
 dense block of 470 nodes on vss (section 6 of doc/gilbert_mult_solver.md).
 With the 10 minutes that lif_neuron is planned to add on 2 cores (Ranfet
